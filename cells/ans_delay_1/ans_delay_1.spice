@@ -1,0 +1,11 @@
+* ans_delay_1 fast-line stage, every starving branch on
+.subckt ans_delay_1 A VGND VNB VPB VPWR Y
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMN1 n1 A x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMB x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.50
+XMT0 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.60
+XMT1 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XMT2 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMN2 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

@@ -1,0 +1,87 @@
+#include "json.h"
+
+#include <iomanip>
+#include <sstream>
+
+namespace anstick {
+
+std::string json_string(const std::string& text) {
+    std::ostringstream out;
+    out << '"';
+    for (char c : text) {
+        if (c == '"' || c == '\\') out << '\\' << c;
+        else if (c == '\n') out << "\\n";
+        else if (static_cast<unsigned char>(c) < 0x20) out << "\\u" << std::hex << std::setw(4) << std::setfill('0') << int(c);
+        else out << c;
+    }
+    out << '"';
+    return out.str();
+}
+
+namespace {
+
+void write_arc(std::ostringstream& out, const Arc& arc) {
+    out << "{\"from\": " << arc.from << ", \"to\": " << arc.to << ", \"weight\": " << arc.weight
+        << ", \"kind\": " << json_string(arc.kind) << ", \"rule\": " << json_string(arc.rule) << "}";
+}
+
+void write_graph(std::ostringstream& out, const Instance& instance, int axis) {
+    out << "{\"nodes\": [";
+    for (size_t i = 0; i < instance.nodes[axis].size(); ++i)
+        out << (i ? ", " : "") << json_string(instance.nodes[axis][i]);
+    out << "],\n      \"arcs\": [\n";
+    for (size_t i = 0; i < instance.arcs[axis].size(); ++i) {
+        out << "        ";
+        write_arc(out, instance.arcs[axis][i]);
+        out << (i + 1 < instance.arcs[axis].size() ? ",\n" : "\n");
+    }
+    out << "      ]}";
+}
+
+}  // namespace
+
+std::string write_result_json(const Model& model, const Instance& instance, const Search& search,
+                              const Placement& placement, long node_limit) {
+    std::ostringstream out;
+    const Floorplan& plan = model.floorplan();
+    out << "{\n  \"cell\": " << json_string(model.cell().name) << ",\n";
+    out << "  \"rules\": " << json_string(model.rules().relaxed() ? "relaxed" : "default") << ",\n";
+    out << "  \"instance\": {\n    \"grid_nm\": 5,\n    \"pitch_mode\": true,\n";
+    out << "    \"height\": " << plan.height << ",\n    \"site\": " << plan.site << ",\n";
+    out << "    \"objective\": \"width: x[1] - x[0]\",\n";
+    out << "    \"x\": ";
+    write_graph(out, instance, 0);
+    out << ",\n    \"y\": ";
+    write_graph(out, instance, 1);
+    out << ",\n    \"duals\": [\n";
+    for (size_t i = 0; i < instance.duals.size(); ++i) {
+        const DualPair& pair = instance.duals[i];
+        out << "      {\"name\": " << json_string(pair.name) << ", \"x\": ";
+        write_arc(out, pair.x);
+        out << ", \"y\": ";
+        write_arc(out, pair.y);
+        out << "}" << (i + 1 < instance.duals.size() ? ",\n" : "\n");
+    }
+    out << "    ]\n  },\n";
+    out << "  \"pairs_considered\": " << instance.pairs_considered << ",\n";
+    out << "  \"pairs_dropped\": " << instance.pairs_dropped << ",\n";
+    out << "  \"initial_guess\": ";
+    if (search.initial_guess >= 0) out << search.initial_guess;
+    else out << "null";
+    out << ",\n  \"optimum\": " << search.optimum << ",\n";
+    out << "  \"optimum_um\": " << std::fixed << std::setprecision(3) << search.optimum / 200.0 << ",\n";
+    out << "  \"sites\": " << placement.width / plan.site << ",\n";
+    out << "  \"width_um\": " << placement.width / 200.0 << ",\n";
+    out << std::defaultfloat;
+    out << "  \"choice\": [";
+    for (size_t i = 0; i < search.choice.size(); ++i) out << (i ? ", " : "") << search.choice[i];
+    out << "],\n";
+    out << "  \"node_limit\": " << node_limit << ",\n";
+    out << "  \"nodes_visited\": " << search.nodes << ",\n";
+    out << "  \"nodes_to_optimum\": " << search.nodes_to_optimum << ",\n";
+    out << "  \"status\": " << json_string(search.proven ? "proven" : "not proven") << ",\n";
+    out << "  \"seconds\": " << std::setprecision(4) << search.seconds << "\n}\n";
+    return out.str();
+}
+
+}  // namespace anstick
