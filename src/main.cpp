@@ -96,7 +96,7 @@ int main(int argc, char** argv) {
         placement.x = search.x;
         placement.y = search.y;
         const Coord site = model.floorplan().site;
-        placement.width = (search.optimum + site - 1) / site * site;
+        placement.width = round_up_to_sites(search.optimum, site);
         for (const auto& align : cell.aligns) {
             if (align.terms.size() != 2 || align.terms[0].sign != align.terms[1].sign) continue;
             Coord sum = 0;

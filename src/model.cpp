@@ -75,10 +75,11 @@ Model::Model(const StickCell& cell, const RuleTable& rules) : cell_(cell), rules
     tap_cell_ = std::any_of(cell_.contacts.begin(), cell_.contacts.end(), [](const Contact& c) {
         return c.kind == ContactKind::NTap || c.kind == ContactKind::PTap;
     });
+    // the VPWR rail runs on the row above the highest symbol, or on the highest wire end
     auto row = [&](int y) { top_row_ = std::max(top_row_, y); };
-    for (const auto& d : cell_.devices) row(d.at.y);
-    for (const auto& c : cell_.contacts) row(c.at.y);
-    for (const auto& p : cell_.pins) row(p.at.y);
+    for (const auto& d : cell_.devices) row(d.at.y + 1);
+    for (const auto& c : cell_.contacts) row(c.at.y + 1);
+    for (const auto& p : cell_.pins) row(p.at.y + 1);
     for (const auto& w : cell_.wires)
         for (const auto& p : w.points) row(p.y);
     if (top_row_ < 2) fail(cell_.cell_line, "rows", "a row cell needs rails on row 0 and a top row above 1");
@@ -522,6 +523,7 @@ void Model::check_nets() {
     std::vector<std::string> net;
     std::vector<int> line;
     std::vector<std::string> label;
+    std::vector<bool> is_device;
     std::vector<int> terminal(objects_.size());
     std::vector<std::array<int, 3>> device_terminals(objects_.size());
     for (size_t i = 0; i < objects_.size(); ++i) {
@@ -533,12 +535,14 @@ void Model::check_nets() {
                 device_terminals[i][t] = int(net.size());
                 line.push_back(o.line);
                 label.push_back(o.name + (t == 0 ? " gate" : t == 1 ? " left" : " right"));
+                is_device.push_back(true);
                 net.push_back(t == 0 ? d.gate : "");
             }
         } else {
             net.push_back(o.net);
             line.push_back(o.line);
             label.push_back(o.name);
+            is_device.push_back(false);
         }
     }
     std::vector<int> parent(net.size());
@@ -586,9 +590,12 @@ void Model::check_nets() {
     }
     for (const auto& entry : groups) {
         if (entry.second.size() < 2) continue;
+        // name a contact, pin or wire of the stray piece rather than a device terminal
         int second = -1;
-        for (size_t t = 0; t < net.size() && second < 0; ++t)
-            if (net[t] == entry.first && find(int(t)) == entry.second[1]) second = int(t);
+        for (int pass = 0; pass < 2 && second < 0; ++pass)
+            for (size_t t = 0; t < net.size() && second < 0; ++t)
+                if (net[t] == entry.first && find(int(t)) == entry.second[1] && (pass == 1 || !is_device[t]))
+                    second = int(t);
         fail(line[second], "net",
              "open: net " + entry.first + " is drawn in " + std::to_string(entry.second.size()) +
                  " unjoined pieces; " + label[second] + " is not joined to the rest");

@@ -83,6 +83,8 @@ bool held(const Arc& arc, const std::vector<Coord>& position) { return slack(arc
 
 }  // namespace
 
+Coord round_up_to_sites(Coord width, Coord site) { return (width + site - 1) / site * site; }
+
 Search branch_and_bound(const Instance& instance, long node_limit) {
     auto start = std::chrono::steady_clock::now();
     Search search;

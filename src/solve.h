@@ -40,6 +40,9 @@ struct Fixing {
 
 Search branch_and_bound(const Instance& instance, long node_limit);
 
+// a row cell takes whole sites
+Coord round_up_to_sites(Coord width, Coord site);
+
 // both graphs for one set of choices; -1 leaves a pair out
 bool solve_choice(const Instance& instance, const std::vector<int>& choice, Paths& x, Paths& y);
 

@@ -1,1 +1,84 @@
 #include <gtest/gtest.h>
+
+#include "error.h"
+#include "solve.h"
+
+using namespace anstick;
+
+namespace {
+
+Arc arc(int from, int to, Coord weight, const std::string& rule = "test", const std::string& kind = "simple") {
+    return Arc{from, to, weight, rule, kind};
+}
+
+// two pairs whose y arcs cannot both hold in a row of height 50: one must take its x arc
+Instance two_alternatives(Coord first_x, Coord second_x, bool swapped) {
+    Instance instance;
+    instance.nodes[0] = {"s", "t", "a", "b"};
+    instance.nodes[1] = {"s", "t", "u"};
+    instance.arcs[0] = {arc(0, 2, 0), arc(0, 3, 0), arc(2, 1, 0), arc(3, 1, 0)};
+    instance.arcs[1] = {arc(0, 1, 50, "pitch"), arc(1, 0, -50, "pitch"), arc(0, 2, 0), arc(2, 1, 0)};
+    DualPair first{arc(2, 1, first_x, "first", "dual"), arc(0, 2, 30, "first", "dual"), 0, 0, "first"};
+    DualPair second{arc(3, 1, second_x, "second", "dual"), arc(2, 1, 30, "second", "dual"), 0, 0, "second"};
+    instance.duals = swapped ? std::vector<DualPair>{second, first} : std::vector<DualPair>{first, second};
+    return instance;
+}
+
+}  // namespace
+
+TEST(LongestPath, RunsThroughAConnectivityCycle) {
+    std::vector<Arc> arcs = {arc(0, 2, 0), arc(2, 3, 10, "attach", "connectivity"),
+                             arc(3, 2, -10, "attach", "connectivity"), arc(3, 1, 5)};
+    Paths paths = longest_paths(4, arcs, 0);
+    ASSERT_TRUE(paths.feasible);
+    EXPECT_EQ(paths.position[2], 0);
+    EXPECT_EQ(paths.position[3], 10);
+    EXPECT_EQ(paths.position[1], 15);
+}
+
+TEST(LongestPath, PositiveCycleIsCaughtWithItsArcs) {
+    std::vector<Arc> arcs = {arc(0, 2, 0), arc(2, 3, 10, "li.3", "simple"), arc(3, 2, -5, "attach", "connectivity"),
+                             arc(3, 1, 5)};
+    Paths paths = longest_paths(4, arcs, 0);
+    ASSERT_FALSE(paths.feasible);
+    ASSERT_EQ(paths.cycle.size(), 2u);
+    std::string text = describe_cycle({"s", "t", "a", "b"}, arcs, paths.cycle, "x");
+    EXPECT_NE(text.find("a -> b  50 nm  simple  li.3"), std::string::npos) << text;
+    EXPECT_NE(text.find("b -> a  -25 nm  connectivity  attach"), std::string::npos) << text;
+    EXPECT_NE(text.find("sum 25 nm"), std::string::npos) << text;
+}
+
+TEST(LongestPath, InfeasibleCellStopsTheSearch) {
+    Instance instance;
+    instance.nodes[0] = {"s", "t", "a"};
+    instance.nodes[1] = {"s", "t"};
+    instance.arcs[0] = {arc(0, 2, 10), arc(2, 0, -5, "licon.11", "connectivity"), arc(2, 1, 0)};
+    instance.arcs[1] = {arc(0, 1, 50), arc(1, 0, -50)};
+    EXPECT_THROW(branch_and_bound(instance, 100), InfeasibleError);
+}
+
+TEST(BranchAndBound, PicksTheSmallerWidth) {
+    Search search = branch_and_bound(two_alternatives(100, 60, false), 1000);
+    ASSERT_TRUE(search.proven);
+    EXPECT_EQ(search.optimum, 60);
+    EXPECT_EQ(search.choice, (std::vector<int>{0, 1}));
+}
+
+TEST(BranchAndBound, PicksTheSmallerWidthInTheOtherOrder) {
+    Search search = branch_and_bound(two_alternatives(100, 60, true), 1000);
+    ASSERT_TRUE(search.proven);
+    EXPECT_EQ(search.optimum, 60);
+    EXPECT_EQ(search.choice, (std::vector<int>{1, 0}));
+}
+
+TEST(BranchAndBound, SmallerWidthWhenTheCostsAreSwapped) {
+    Search search = branch_and_bound(two_alternatives(60, 100, false), 1000);
+    ASSERT_TRUE(search.proven);
+    EXPECT_EQ(search.optimum, 60);
+    EXPECT_EQ(search.choice, (std::vector<int>{1, 0}));
+}
+
+TEST(BranchAndBound, StopAtTheNodeLimitIsNotProven) {
+    Search search = branch_and_bound(two_alternatives(100, 60, false), 1);
+    EXPECT_FALSE(search.proven);
+}

@@ -1,1 +1,89 @@
 #include <gtest/gtest.h>
+
+#include "error.h"
+#include "model.h"
+#include "rules.h"
+#include "sticks.h"
+
+using namespace anstick;
+
+namespace {
+
+std::string source(const std::string& relative) { return std::string(ANSTICK_SOURCE_DIR) + "/" + relative; }
+
+RuleTable default_rules() { return RuleTable::read(source("rules/sky130.rules"), false); }
+
+void expect_error(const std::function<void()>& run, const std::string& file, int line, const std::string& field) {
+    try {
+        run();
+        FAIL() << "no error raised";
+    } catch (const InputError& error) {
+        EXPECT_EQ(error.file(), file);
+        EXPECT_EQ(error.line(), line);
+        EXPECT_EQ(error.field(), field);
+    }
+}
+
+}  // namespace
+
+TEST(Sticks, ReadsTheDelayCell) {
+    StickCell cell = read_sticks(source("cells/ans_delay_1/ans_delay_1.stk"));
+    EXPECT_EQ(cell.name, "ans_delay_1");
+    EXPECT_EQ(cell.devices.size(), 8u);
+    EXPECT_EQ(cell.pins.size(), 2u);
+}
+
+TEST(Sticks, GarbledLineNamesFileLineAndField) {
+    std::string file = source("tests/cases/garbled_line.stk");
+    expect_error([&] { read_sticks(file); }, file, 4, "w");
+}
+
+TEST(Sticks, UnknownFieldNamesFileLineAndField) {
+    std::string file = source("tests/cases/unknown_field.stk");
+    expect_error([&] { read_sticks(file); }, file, 3, "depth");
+}
+
+TEST(Sticks, MissingFileFails) {
+    std::string file = source("tests/cases/no_such_cell.stk");
+    expect_error([&] { read_sticks(file); }, file, 0, "file");
+}
+
+TEST(Sticks, OpenNetIsReportedWithItsLine) {
+    std::string file = source("tests/cases/open_net.stk");
+    RuleTable rules = default_rules();
+    StickCell cell = read_sticks(file);
+    try {
+        Model model(cell, rules);
+        FAIL() << "no open reported";
+    } catch (const InputError& error) {
+        EXPECT_EQ(error.line(), 10);
+        EXPECT_EQ(error.field(), "net");
+        EXPECT_NE(std::string(error.what()).find("open: net n1 is drawn in 2 unjoined pieces"), std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(Sticks, UnknownElementAndMissingFields) {
+    expect_error([] { parse_sticks("cell c sites\nvia v1 at 1 1\n", "inline"); }, "inline", 2, "element");
+    expect_error([] { parse_sticks("cell c sites\ndevice m1 nfet_01v8 w=0.42 g=A s=B d=C at 1 1\n", "inline"); },
+                 "inline", 2, "l");
+    expect_error([] { parse_sticks("cell c sites\ncontact c1 ndiff n at 1\n", "inline"); }, "inline", 2, "at.y");
+    expect_error([] { parse_sticks("cell c sites\nwire li1 n 1 1 2 2\n", "inline"); }, "inline", 2, "point 2");
+    expect_error([] { parse_sticks("cell c sites\npin A input li1 at 1 1 y=0.851\n", "inline"); }, "inline", 2, "y");
+    expect_error([] { parse_sticks("device m1 nfet_01v8 w=0.42 l=0.15 g=A s=B d=C at 1 1\n", "inline"); }, "inline", 1,
+                 "element");
+}
+
+TEST(Sticks, NamesAreUnique) {
+    expect_error([] { parse_sticks("cell c sites\ncontact a ndiff n at 1 1\ncontact a ndiff n at 3 1\n", "inline"); },
+                 "inline", 3, "name");
+}
+
+TEST(Sticks, AlignExpressions) {
+    StickCell cell = parse_sticks("cell c sites\nalign y(A) + y(Y) = pitch\nalign x(B) - x(A) >= 0.5\n", "inline");
+    ASSERT_EQ(cell.aligns.size(), 2u);
+    EXPECT_EQ(cell.aligns[0].constant, 544);
+    EXPECT_EQ(cell.aligns[1].relation, ">=");
+    EXPECT_EQ(cell.aligns[1].terms[1].sign, -1);
+    expect_error([] { parse_sticks("cell c sites\nalign x(A) + y(B) = 1\n", "inline"); }, "inline", 2, "expression");
+}

@@ -1,0 +1,44 @@
+#!/bin/bash
+# each bad input ends with a non-zero status, a message naming file, line and field, and no output
+anstick=$1
+root=$2
+out=$(mktemp -d)
+trap 'rm -rf "$out"' EXIT
+failures=0
+
+expect_error() {
+    local name=$1 file=$2 pattern=$3
+    shift 3
+    echo stale > "$out/$name.mag"
+    if "$anstick" compact "$file" --rules "$@" --mag "$out/$name.mag" --json "$out/$name.json" 2> "$out/$name.err"; then
+        echo "FAIL $name: exit status 0"
+        failures=$((failures + 1))
+        return
+    fi
+    if ! grep -q -- "$pattern" "$out/$name.err"; then
+        echo "FAIL $name: message '$(cat "$out/$name.err")' lacks '$pattern'"
+        failures=$((failures + 1))
+        return
+    fi
+    if [ -e "$out/$name.mag" ] || [ -e "$out/$name.json" ]; then
+        echo "FAIL $name: output left behind"
+        failures=$((failures + 1))
+        return
+    fi
+    echo "pass $name"
+}
+
+rules=$root/rules/sky130.rules
+cases=$root/tests/cases
+expect_error garbled "$cases/garbled_line.stk" "garbled_line.stk:4: field 'w'" "$rules"
+expect_error unknown "$cases/unknown_field.stk" "unknown_field.stk:3: field 'depth'" "$rules"
+expect_error missing "$cases/no_such_cell.stk" "no_such_cell.stk:0: field 'file'" "$rules"
+expect_error open "$cases/open_net.stk" "open_net.stk:10: field 'net': open: net n1" "$rules"
+expect_error no_rules "$cases/site_round.stk" "nokit.rules:0: field 'file'" "$root/rules/nokit.rules"
+expect_error infeasible "$cases/li_spacing_under.stk" "li.3" "$rules"
+expect_error limit "$root/cells/ans_delay_1/ans_delay_1.stk" "not proven" "$rules" --node-limit 1
+
+if [ "$failures" -ne 0 ]; then
+    echo "$failures command-line cases failed"
+    exit 1
+fi

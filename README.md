@@ -1,0 +1,39 @@
+# anstick
+
+anstick compacts stick diagrams into SKY130 layout by the method of Kedem and Watanabe (Optimization Techniques for IC Layout and Compaction, Sections 2 and 3). It builds the row cells of a pitch-matched Vernier time-to-digital converter for PLL test logic. The compactor is written in C++17 with LEMON's Bellman-Ford. Magic writes GDS and LEF from its output, and every cell is judged by the sign-off command.
+
+## Commands
+
+Both commands install what is missing (Debian packages through apt-get) before they run.
+
+| Command | Does |
+|---|---|
+| `make` | builds anstick, compacts every cell in cells/ and streams its GDS and LEF to build/ |
+| `make check` | builds, runs the unit tests, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
+
+`make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
+
+## Tools
+
+The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the sky130A process kit under `$PDK_ROOT`. The last line that `signoff` prints is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src/ | the compactor: sticks reader, rule table, constraint graphs, longest paths, branch and bound, .mag writer |
+| rules/ | sky130.rules, the kit's rules that the compactor uses, default and relaxed |
+| cells/NAME/ | the sticks (NAME.stk) and the hand-written schematic (NAME.spice) of each cell |
+| flow/magic/ | stream.tcl, which writes GDS and LEF from a .mag |
+| lef/, verilog/ | committed abstracts and functional models |
+| benches/ | ngspice studies |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | reference documents and the design review table |
+| tests/ | unit tests, hand-written cases in tests/cases/ |
+
+## Running the compactor
+
+    build/cmake/anstick compact cells/ans_delay_1/ans_delay_1.stk --rules rules/sky130.rules \
+        --mag build/mag/ans_delay_1.mag --json build/compact/ans_delay_1.json [--relaxed] [--node-limit N]
+
+The exit status is 0 on success, 1 for an input error (the message names the file, the line and the field), 2 for an infeasible cell (the message lists the arcs of the positive cycle with their rules) and 3 when the search stops at the node limit before the optimum is proven. No output is written unless the run succeeds.
