@@ -21,39 +21,55 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit check signoff sizing clean
+.PHONY: all deps tool cells views unit optimality bench check sizing clean
 
 all: cells
 
 deps:
 	bash scripts/deps.sh
 
+# a copied tree (a fault build) carries a cache that names the original source folder
 tool: deps
+	@grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt 2> /dev/null || rm -rf build/cmake
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build build/cmake -j $(JOBS)
-
-$(ANSTICK): tool
+	cmake --build build/cmake -j $(JOBS) --target anstick
 
 cells: tool
 	$(MAKE) --no-print-directory $(GDS) $(LEF)
 
-$(BUILD)/mag/%.mag $(BUILD)/compact/%.json: cells/%/%.stk rules/sky130.rules $(ANSTICK)
+define cell_rules
+$(BUILD)/mag/$(1).mag $(BUILD)/compact/$(1).json: cells/$(1)/$(1).stk rules/sky130.rules $(ANSTICK)
 	@mkdir -p $(BUILD)/mag $(BUILD)/compact
-	$(ANSTICK) compact $< --rules rules/sky130.rules $(RULE_FLAG) --node-limit $(NODE_LIMIT) \
-		--mag $(BUILD)/mag/$*.mag --json $(BUILD)/compact/$*.json
+	$(ANSTICK) compact $$< --rules rules/sky130.rules $(RULE_FLAG) --node-limit $(NODE_LIMIT) \
+		--mag $(BUILD)/mag/$(1).mag --json $(BUILD)/compact/$(1).json
 
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag flow/magic/stream.tcl
+$(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef: $(BUILD)/mag/$(1).mag flow/magic/stream.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	env CELL=$* MAG_DIR=$(BUILD)/mag GDS_DIR=$(BUILD)/gds LEF_DIR=$(BUILD)/lef \
-		magic -dnull -noconsole -rcfile $(MAGICRC) flow/magic/stream.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1 \
-		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	env CELL=$(1) MAG_DIR=$(BUILD)/mag GDS_DIR=$(BUILD)/gds LEF_DIR=$(BUILD)/lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) flow/magic/stream.tcl < /dev/null > $(BUILD)/gds/$(1).log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/$(1).log; exit 1; }
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 # copies the rebuilt abstracts over the committed ones
 views: cells
 	cp $(LEF) lef/$(if $(RULE_FLAG),relaxed/)
 
+PYTHON := .venv/bin/python
+CASES := $(wildcard tests/cases/*.inst)
+
 unit: tool
+	cmake --build build/cmake -j $(JOBS) --target unit_tests
 	ctest --test-dir build/cmake --output-on-failure
+	$(PYTHON) -m pytest -q tests/python
+
+optimality: cells
+	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
+		--cells $(CELLS) --cases $(CASES)
+
+bench: cells
+	$(PYTHON) check/bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --cells $(CELLS) --cases $(CASES) \
+		--out reports/compactor_bench.md
 
 sizing:
 	python3 benches/delay_sizing.py
@@ -62,7 +78,8 @@ check:
 	@rm -f build/minutes.tsv
 	$(TIMED) deps bash scripts/deps.sh
 	$(TIMED) build $(MAKE) --no-print-directory cells
-	$(TIMED) unit-tests ctest --test-dir build/cmake --output-on-failure
+	$(TIMED) unit-tests $(MAKE) --no-print-directory unit
+	$(TIMED) optimality $(MAKE) --no-print-directory optimality
 	@$(TIMED) signoff-anstick signoff run signoff/anstick.toml; echo $$? > build/signoff.status
 	@echo "--- signoff/pending"
 	@cat signoff/pending

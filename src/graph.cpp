@@ -1,6 +1,7 @@
 #include "graph.h"
 
 #include <algorithm>
+#include <map>
 #include <limits>
 
 #include "error.h"
@@ -43,8 +44,33 @@ bool notch_free(const Model& model, int a, int b) {
     for (int wire : model.attached_to(a)) {
         if (model.objects()[wire].kind != ObjectKind::Wire) continue;
         if (!model.attached(wire, b)) continue;
-        if (!protrudes(model, a, wire) && !protrudes(model, b, wire)) return true;
+        // a notch beside the wire needs both shapes to stick out of it
+        if (!protrudes(model, a, wire) || !protrudes(model, b, wire)) return true;
     }
+    return false;
+}
+
+// an object with the wires that continue it straight, neither one wider than the other across the wire
+std::vector<int> continued(const Model& model, int object, Layer layer) {
+    std::vector<int> result = {object};
+    const Object& o = model.objects()[object];
+    for (int wire : model.attached_to(object)) {
+        const Object& w = model.objects()[wire];
+        if (w.kind != ObjectKind::Wire || wire_shape_layer(w.wire_layer) != layer) continue;
+        if (o.kind == ObjectKind::Wire || protrudes(model, object, wire)) continue;
+        bool narrower = true;
+        for (const auto& s : o.shapes)
+            if (s.layer == layer && (w.vertical ? s.right - s.left : s.top - s.bottom) < w.width) narrower = false;
+        if (narrower) result.push_back(wire);
+    }
+    return result;
+}
+
+// same-net shapes of one layer that meet without leaving a notch between them
+bool merge_cleanly(const Model& model, int a, int b, Layer layer) {
+    for (int x : continued(model, a, layer))
+        for (int y : continued(model, b, layer))
+            if (x == y || model.attached(x, y) || model.share_symbol(x, y) || notch_free(model, x, y)) return true;
     return false;
 }
 
@@ -120,8 +146,8 @@ Instance build_instance(const Model& model) {
                     auto rule = spacing_rule(model.rules(), sa.layer, sb.layer);
                     if (rule.first.empty()) continue;
                     if (same_island && (rule.first == "difftap.3" || rule.first == "poly.4")) continue;
-                    bool same_net = !a.net.empty() && a.net == b.net && sa.layer == sb.layer;
-                    if (same_net && (model.share_symbol(int(i), int(j)) || notch_free(model, int(i), int(j)))) continue;
+                    bool same_net = !sa.net.empty() && sa.net == sb.net && sa.layer == sb.layer;
+                    if (same_net && merge_cleanly(model, int(i), int(j), sa.layer)) continue;
                     pairs.push_back({&sa, &sb, rule.first, rule.second});
                 }
             }
@@ -145,14 +171,21 @@ Instance build_instance(const Model& model) {
                 y_gap = a_below ? b.gy1 - a.gy2 : a.gy1 - b.gy2;
             }
             if (x_apart && y_apart) {
-                DualPair pair;
-                pair.x = x_arc;
-                pair.y = y_arc;
-                pair.x.kind = pair.y.kind = "dual";
-                pair.a = int(i);
-                pair.b = int(j);
-                pair.name = name;
-                duals.push_back(pair);
+                // one decision for each rule, so that one rule may hold in x while another holds in y
+                std::map<std::string, std::vector<LayerPair>> by_rule;
+                for (const auto& p : pairs) by_rule[p.rule].push_back(p);
+                for (const auto& group : by_rule) {
+                    DualPair pair;
+                    pair.x = a_left ? facing(a, b, group.second, true, Axis::X, name)
+                                    : facing(b, a, group.second, false, Axis::X, name);
+                    pair.y = a_below ? facing(a, b, group.second, true, Axis::Y, name)
+                                     : facing(b, a, group.second, false, Axis::Y, name);
+                    pair.x.kind = pair.y.kind = "dual";
+                    pair.a = int(i);
+                    pair.b = int(j);
+                    pair.name = name + " " + group.first;
+                    duals.push_back(pair);
+                }
             } else if (x_apart) {
                 simple.push_back({Axis::X, x_arc, x_gap});
             } else {

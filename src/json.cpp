@@ -40,14 +40,12 @@ void write_graph(std::ostringstream& out, const Instance& instance, int axis) {
 
 }  // namespace
 
-std::string write_result_json(const Model& model, const Instance& instance, const Search& search,
-                              const Placement& placement, long node_limit) {
+std::string write_result_json(const std::string& name, const JsonFields& head, const Instance& instance,
+                              const Search& search, long node_limit, const JsonFields& tail) {
     std::ostringstream out;
-    const Floorplan& plan = model.floorplan();
-    out << "{\n  \"cell\": " << json_string(model.cell().name) << ",\n";
-    out << "  \"rules\": " << json_string(model.rules().relaxed() ? "relaxed" : "default") << ",\n";
-    out << "  \"instance\": {\n    \"grid_nm\": 5,\n    \"pitch_mode\": true,\n";
-    out << "    \"height\": " << plan.height << ",\n    \"site\": " << plan.site << ",\n";
+    out << "{\n  \"cell\": " << json_string(name) << ",\n";
+    for (const auto& field : head) out << "  " << json_string(field.first) << ": " << field.second << ",\n";
+    out << "  \"instance\": {\n    \"grid_nm\": 5,\n";
     out << "    \"objective\": \"width: x[1] - x[0]\",\n";
     out << "    \"x\": ";
     write_graph(out, instance, 0);
@@ -68,18 +66,17 @@ std::string write_result_json(const Model& model, const Instance& instance, cons
     out << "  \"initial_guess\": ";
     if (search.initial_guess >= 0) out << search.initial_guess;
     else out << "null";
-    out << ",\n  \"optimum\": " << search.optimum << ",\n";
-    out << "  \"optimum_um\": " << std::fixed << std::setprecision(3) << search.optimum / 200.0 << ",\n";
-    out << "  \"sites\": " << placement.width / plan.site << ",\n";
-    out << "  \"width_um\": " << placement.width / 200.0 << ",\n";
-    out << std::defaultfloat;
-    out << "  \"choice\": [";
+    out << ",\n  \"optimum\": ";
+    if (search.found) out << search.optimum;
+    else out << "null";
+    out << ",\n  \"choice\": [";
     for (size_t i = 0; i < search.choice.size(); ++i) out << (i ? ", " : "") << search.choice[i];
     out << "],\n";
     out << "  \"node_limit\": " << node_limit << ",\n";
-    out << "  \"nodes_visited\": " << search.nodes << ",\n";
     out << "  \"nodes_to_optimum\": " << search.nodes_to_optimum << ",\n";
+    out << "  \"nodes_to_proof\": " << search.nodes << ",\n";
     out << "  \"status\": " << json_string(search.proven ? "proven" : "not proven") << ",\n";
+    for (const auto& field : tail) out << "  " << json_string(field.first) << ": " << field.second << ",\n";
     out << "  \"seconds\": " << std::setprecision(4) << search.seconds << "\n}\n";
     return out.str();
 }

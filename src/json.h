@@ -9,7 +9,10 @@
 namespace anstick {
 
 std::string json_string(const std::string& text);
-std::string write_result_json(const Model& model, const Instance& instance, const Search& search,
-                              const Placement& placement, long node_limit);
+using JsonFields = std::vector<std::pair<std::string, std::string>>;
+
+// the instance, as CP-SAT and enumeration read it, and what the search found
+std::string write_result_json(const std::string& name, const JsonFields& head, const Instance& instance,
+                              const Search& search, long node_limit, const JsonFields& tail);
 
 }  // namespace anstick

@@ -5,6 +5,8 @@
 #include <set>
 #include <sstream>
 
+#include "json.h"
+
 namespace anstick {
 
 namespace {
@@ -89,30 +91,52 @@ std::string rect_text(const Rect& r) {
 
 }  // namespace
 
+std::vector<PlacedShape> place_shapes(const Model& model, const Placement& placement) {
+    std::vector<PlacedShape> placed;
+    const auto& objects = model.objects();
+    auto x_of = [&](int node) {
+        return node == Model::kSource ? 0 : node == Model::kSink ? placement.width : placement.x[node];
+    };
+    for (size_t i = 0; i < objects.size(); ++i) {
+        const Object& o = objects[i];
+        Coord left = o.kind == ObjectKind::Rail ? 0 : x_of(o.left);
+        Coord right = o.kind == ObjectKind::Rail ? placement.width : x_of(o.right);
+        for (const auto& s : o.shapes)
+            placed.push_back({int(i), &s,
+                              Rect{left + s.left, placement.y[o.bottom] + s.bottom, right + s.right, placement.y[o.top] + s.top}});
+    }
+    return placed;
+}
+
+std::string shapes_json(const Model& model, const Placement& placement) {
+    std::ostringstream out;
+    out << "[\n";
+    auto placed = place_shapes(model, placement);
+    for (size_t i = 0; i < placed.size(); ++i) {
+        const auto& p = placed[i];
+        const Object& o = model.objects()[p.object];
+        out << "    {\"object\": " << json_string(o.name) << ", \"line\": " << o.line
+            << ", \"layer\": " << json_string(layer_label(p.shape->layer)) << ", \"net\": " << json_string(p.shape->net)
+            << ", \"rect\": [" << p.rect.x1 << ", " << p.rect.y1 << ", " << p.rect.x2 << ", " << p.rect.y2 << "]}"
+            << (i + 1 < placed.size() ? ",\n" : "\n");
+    }
+    out << "  ]";
+    return out.str();
+}
+
 std::vector<Paint> paint_layout(const Model& model, const Placement& placement) {
     std::vector<Paint> paint;
-    const auto& objects = model.objects();
     const Floorplan& plan = model.floorplan();
-    auto absolute = [&](const Object& o, const Shape& s) {
-        Coord left = o.left == Model::kSource ? 0 : o.left == Model::kSink ? placement.width : placement.x[o.left];
-        Coord right = o.right == Model::kSource ? 0 : o.right == Model::kSink ? placement.width : placement.x[o.right];
-        if (o.kind == ObjectKind::Rail) {
-            left = 0;
-            right = placement.width;
-        }
-        return Rect{left + s.left, placement.y[o.bottom] + s.bottom, right + s.right, placement.y[o.top] + s.top};
-    };
-    for (const auto& o : objects) {
-        for (const auto& s : o.shapes) {
-            Rect r = absolute(o, s);
-            std::string type;
-            if (s.layer == Layer::DiffLicon || s.layer == Layer::TapLicon || s.layer == Layer::PolyLicon ||
-                (s.layer == Layer::Mcon && o.kind == ObjectKind::Contact))
-                type = contact_type(model.cell().contacts[o.source_index].kind);
-            else
-                type = magic_type(s.layer);
-            paint.push_back({type, r});
-        }
+    for (const auto& p : place_shapes(model, placement)) {
+        const Object& o = model.objects()[p.object];
+        const Shape& s = *p.shape;
+        std::string type;
+        if (s.layer == Layer::DiffLicon || s.layer == Layer::TapLicon || s.layer == Layer::PolyLicon ||
+            (s.layer == Layer::Mcon && o.kind == ObjectKind::Contact))
+            type = contact_type(model.cell().contacts[o.source_index].kind);
+        else
+            type = magic_type(s.layer);
+        paint.push_back({type, p.rect});
     }
 
     // rail vias, one a site as in the kit's cells

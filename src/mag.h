@@ -21,8 +21,20 @@ struct Paint {
     Rect rect;
 };
 
+struct PlacedShape {
+    int object;
+    const Shape* shape;
+    Rect rect;
+};
+
+// every shape of every object where the solution puts it
+std::vector<PlacedShape> place_shapes(const Model& model, const Placement& placement);
+
 // absolute shapes of every object in Magic layer types
 std::vector<Paint> paint_layout(const Model& model, const Placement& placement);
+
+// the placed shapes as a JSON list
+std::string shapes_json(const Model& model, const Placement& placement);
 
 std::string write_mag(const Model& model, const Placement& placement);
 

@@ -1,10 +1,13 @@
 #include <cstdio>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
+#include <sstream>
 #include <string>
 
 #include "error.h"
 #include "graph.h"
+#include "instance_io.h"
 #include "json.h"
 #include "mag.h"
 #include "model.h"
@@ -15,8 +18,52 @@
 
 namespace {
 
+using namespace anstick;
+
 const char* kUsage =
-    "usage: anstick compact STICKS --rules TABLE [--relaxed] [--mag OUT.mag] [--json OUT.json] [--node-limit N]\n";
+    "usage: anstick compact STICKS --rules TABLE [--relaxed] [--mag OUT.mag] [--json OUT.json] [--node-limit N]\n"
+    "       anstick solve CASE.inst [--json OUT.json] [--node-limit N]\n"
+    "       anstick enumerate (CASE.inst | STICKS --rules TABLE [--relaxed])\n";
+
+struct Options {
+    std::string command, input, rules, mag, json;
+    bool relaxed = false;
+    long node_limit = 200000;
+};
+
+[[noreturn]] void usage(const std::string& message) {
+    std::cerr << "anstick: " << message << "\n" << kUsage;
+    std::exit(64);
+}
+
+Options parse_options(int argc, char** argv) {
+    if (argc < 3) usage("missing command or input");
+    Options options;
+    options.command = argv[1];
+    options.input = argv[2];
+    if (options.command != "compact" && options.command != "solve" && options.command != "enumerate")
+        usage("unknown command " + options.command);
+    for (int i = 3; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) usage(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--rules") options.rules = value();
+        else if (arg == "--relaxed") options.relaxed = true;
+        else if (arg == "--mag") options.mag = value();
+        else if (arg == "--json") options.json = value();
+        else if (arg == "--node-limit") {
+            long long limit = 0;
+            std::string text = value();
+            if (!parse_integer(text, limit) || limit < 1) usage("--node-limit takes a count, got '" + text + "'");
+            options.node_limit = long(limit);
+        } else {
+            usage("unknown option " + arg);
+        }
+    }
+    return options;
+}
 
 bool write_file(const std::string& path, const std::string& text) {
     std::string temporary = path + ".tmp";
@@ -29,99 +76,152 @@ bool write_file(const std::string& path, const std::string& text) {
     return std::rename(temporary.c_str(), path.c_str()) == 0;
 }
 
+bool is_instance_file(const std::string& path) {
+    return path.size() > 5 && path.compare(path.size() - 5, 5, ".inst") == 0;
+}
+
+std::string number(double value, int digits) {
+    std::ostringstream out;
+    out << std::fixed << std::setprecision(digits) << value;
+    return out.str();
+}
+
+void check_sums(const StickCell& cell, const Model& model, const Placement& placement) {
+    for (const auto& align : cell.aligns) {
+        if (align.terms.size() != 2 || align.terms[0].sign != align.terms[1].sign) continue;
+        Coord sum = 0;
+        for (const auto& term : align.terms)
+            for (const auto& o : model.objects())
+                if (o.name == term.name && o.kind != ObjectKind::Wire)
+                    sum += term.axis == 'x' ? placement.x[o.x_node] : placement.y[o.y_node];
+        bool holds = align.relation == "=" ? sum == align.constant
+                     : align.relation == ">=" ? sum >= align.constant : sum <= align.constant;
+        if (!holds)
+            throw InfeasibleError(cell.file + ":" + std::to_string(align.line) + ": align " + align.text +
+                                  " does not hold (sum " + std::to_string(sum * 5) + " nm)");
+    }
+}
+
+int report_search(const std::string& name, const Search& search, long node_limit) {
+    if (!search.proven) {
+        std::cerr << "anstick: " << name << ": not proven after " << search.nodes << " nodes (limit " << node_limit
+                  << ")\n";
+        return 3;
+    }
+    if (!search.found) {
+        std::cerr << "anstick: " << name << ": no choice of corners is feasible\n";
+        return 2;
+    }
+    return 0;
+}
+
+int compact(const Options& options) {
+    if (options.rules.empty()) usage("compact needs --rules");
+    RuleTable rules = RuleTable::read(options.rules, options.relaxed);
+    StickCell cell = read_sticks(options.input);
+    Model model(cell, rules);
+    Instance instance = build_instance(model);
+    Search search = branch_and_bound(instance, options.node_limit);
+    std::cout << cell.name << ": " << instance.nodes[0].size() << " x nodes, " << instance.nodes[1].size()
+              << " y nodes, " << instance.arcs[0].size() + instance.arcs[1].size() << " arcs, " << instance.duals.size()
+              << " dual pairs (" << instance.pairs_dropped << " pairs held by walls)\n";
+    if (int status = report_search(cell.name, search, options.node_limit)) return status;
+    Placement placement;
+    placement.x = search.x;
+    placement.y = search.y;
+    const Coord site = model.floorplan().site;
+    placement.width = round_up_to_sites(search.optimum, site);
+    check_sums(cell, model, placement);
+    std::cout << cell.name << ": width " << search.optimum * 5 << " nm, " << placement.width / site
+              << " sites, optimum at node " << search.nodes_to_optimum << ", proven after " << search.nodes
+              << " nodes\n";
+    if (!options.mag.empty() && !write_file(options.mag, write_mag(model, placement))) {
+        std::cerr << "anstick: cannot write " << options.mag << "\n";
+        return 1;
+    }
+    JsonFields head = {{"rules", json_string(rules.relaxed() ? "relaxed" : "default")},
+                       {"pitch_mode", "true"},
+                       {"height", std::to_string(model.floorplan().height)},
+                       {"site", std::to_string(site)}};
+    JsonFields tail = {{"sites", std::to_string(placement.width / site)},
+                       {"width_um", number(placement.width / 200.0, 3)},
+                       {"optimum_um", number(search.optimum / 200.0, 3)},
+                       {"shapes", shapes_json(model, placement)}};
+    if (!options.json.empty() &&
+        !write_file(options.json, write_result_json(cell.name, head, instance, search, options.node_limit, tail))) {
+        std::cerr << "anstick: cannot write " << options.json << "\n";
+        return 1;
+    }
+    return 0;
+}
+
+int solve(const Options& options) {
+    InstanceFile file = read_instance(options.input);
+    Search search;
+    try {
+        search = branch_and_bound(file.instance, options.node_limit);
+    } catch (const InfeasibleError& error) {
+        if (!file.optimum_infeasible) throw;
+        std::cout << options.input << ": infeasible, as stated\n";
+        return 0;
+    }
+    if (!search.proven) return report_search(options.input, search, options.node_limit);
+    std::cout << options.input << ": optimum " << (search.found ? std::to_string(search.optimum) : "infeasible")
+              << ", optimum at node " << search.nodes_to_optimum << ", proven after " << search.nodes << " nodes\n";
+    if (!options.json.empty()) {
+        JsonFields head = {{"pitch_mode", "true"}};
+        JsonFields tail = {{"stated_optimum", file.optimum_infeasible ? "null" : std::to_string(file.optimum)}};
+        if (!write_file(options.json, write_result_json(options.input, head, file.instance, search,
+                                                        options.node_limit, tail))) {
+            std::cerr << "anstick: cannot write " << options.json << "\n";
+            return 1;
+        }
+    }
+    bool agrees = file.optimum_infeasible ? !search.found : (search.found && search.optimum == file.optimum);
+    if (!agrees) {
+        std::cerr << "anstick: " << options.input << ": the search does not give the stated optimum\n";
+        return 4;
+    }
+    return 0;
+}
+
+int enumerate_command(const Options& options) {
+    Instance instance;
+    if (is_instance_file(options.input)) {
+        instance = read_instance(options.input).instance;
+    } else {
+        if (options.rules.empty()) usage("enumerate on sticks needs --rules");
+        RuleTable rules = RuleTable::read(options.rules, options.relaxed);
+        StickCell cell = read_sticks(options.input);
+        Model model(cell, rules);
+        instance = build_instance(model);
+    }
+    Enumeration result;
+    try {
+        result = enumerate(instance);
+    } catch (const InfeasibleError& error) {
+        std::cerr << "anstick: " << error.what() << "\n";
+        return 2;
+    }
+    std::cout << options.input << ": " << instance.duals.size() << " dual pairs, " << result.leaves << " choices, "
+              << result.feasible << " feasible, least width ";
+    if (result.found) std::cout << result.least;
+    else std::cout << "infeasible";
+    std::cout << ", " << number(result.seconds, 3) << " s\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    using namespace anstick;
-    if (argc < 3 || std::string(argv[1]) != "compact") {
-        std::cerr << kUsage;
-        return 64;
-    }
-    std::string sticks = argv[2], rules_path, mag_path, json_path;
-    bool relaxed = false;
-    long node_limit = 200000;
-    for (int i = 3; i < argc; ++i) {
-        std::string arg = argv[i];
-        auto value = [&]() -> std::string {
-            if (i + 1 >= argc) {
-                std::cerr << "anstick: " << arg << " needs a value\n" << kUsage;
-                std::exit(64);
-            }
-            return argv[++i];
-        };
-        if (arg == "--rules") rules_path = value();
-        else if (arg == "--relaxed") relaxed = true;
-        else if (arg == "--mag") mag_path = value();
-        else if (arg == "--json") json_path = value();
-        else if (arg == "--node-limit") {
-            long long limit = 0;
-            std::string text = value();
-            if (!parse_integer(text, limit) || limit < 1) {
-                std::cerr << "anstick: --node-limit takes a count, got '" << text << "'\n";
-                return 64;
-            }
-            node_limit = long(limit);
-        } else {
-            std::cerr << "anstick: unknown option " << arg << "\n" << kUsage;
-            return 64;
-        }
-    }
-    if (rules_path.empty()) {
-        std::cerr << kUsage;
-        return 64;
-    }
+    Options options = parse_options(argc, argv);
     // a failed run leaves no stale output behind
-    for (const auto& path : {mag_path, json_path})
+    for (const auto& path : {options.mag, options.json})
         if (!path.empty()) std::remove(path.c_str());
-
     try {
-        RuleTable rules = RuleTable::read(rules_path, relaxed);
-        StickCell cell = read_sticks(sticks);
-        Model model(cell, rules);
-        Instance instance = build_instance(model);
-        Search search = branch_and_bound(instance, node_limit);
-        std::cout << cell.name << ": " << instance.nodes[0].size() << " x nodes, " << instance.nodes[1].size()
-                  << " y nodes, " << instance.arcs[0].size() + instance.arcs[1].size() << " arcs, "
-                  << instance.duals.size() << " dual pairs (" << instance.pairs_dropped << " pairs held by walls)\n";
-        if (!search.proven) {
-            std::cerr << "anstick: " << cell.name << ": not proven after " << search.nodes << " nodes (limit "
-                      << node_limit << ")\n";
-            return 3;
-        }
-        if (!search.found) {
-            std::cerr << "anstick: " << cell.name << ": no choice of corners is feasible\n";
-            return 2;
-        }
-        Placement placement;
-        placement.x = search.x;
-        placement.y = search.y;
-        const Coord site = model.floorplan().site;
-        placement.width = round_up_to_sites(search.optimum, site);
-        for (const auto& align : cell.aligns) {
-            if (align.terms.size() != 2 || align.terms[0].sign != align.terms[1].sign) continue;
-            Coord sum = 0;
-            for (const auto& term : align.terms)
-                for (const auto& o : model.objects())
-                    if (o.name == term.name && o.kind != ObjectKind::Wire)
-                        sum += term.axis == 'x' ? placement.x[o.x_node] : placement.y[o.y_node];
-            bool holds = align.relation == "=" ? sum == align.constant
-                         : align.relation == ">=" ? sum >= align.constant : sum <= align.constant;
-            if (!holds)
-                throw InfeasibleError(cell.file + ":" + std::to_string(align.line) + ": align " + align.text +
-                                      " does not hold (sum " + std::to_string(sum * 5) + " nm)");
-        }
-        std::cout << cell.name << ": width " << search.optimum * 5 << " nm, " << placement.width / site
-                  << " sites, proven after " << search.nodes << " nodes (optimum at node " << search.nodes_to_optimum
-                  << ")\n";
-        if (!mag_path.empty() && !write_file(mag_path, write_mag(model, placement))) {
-            std::cerr << "anstick: cannot write " << mag_path << "\n";
-            return 1;
-        }
-        if (!json_path.empty() &&
-            !write_file(json_path, write_result_json(model, instance, search, placement, node_limit))) {
-            std::cerr << "anstick: cannot write " << json_path << "\n";
-            return 1;
-        }
+        if (options.command == "compact") return compact(options);
+        if (options.command == "solve") return solve(options);
+        return enumerate_command(options);
     } catch (const InputError& error) {
         std::cerr << "anstick: " << error.what() << "\n";
         return 1;
@@ -129,5 +229,4 @@ int main(int argc, char** argv) {
         std::cerr << "anstick: infeasible\n" << error.what() << "\n";
         return 2;
     }
-    return 0;
 }

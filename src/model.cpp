@@ -168,10 +168,10 @@ void Model::build_symbols() {
         Coord extension = std::max(rules_.get("poly.7"),
                                    rules_.get("licon.11") + licon + rules_.get("licon.5a"));
         bool p = d.is_pfet();
-        o.shapes.push_back({p ? Layer::PDiff : Layer::NDiff, -half_l - extension, half_l + extension, -half_w, half_w});
-        o.shapes.push_back({p ? Layer::PGate : Layer::NGate, -half_l, half_l, -half_w, half_w});
+        o.shapes.push_back({p ? Layer::PDiff : Layer::NDiff, -half_l - extension, half_l + extension, -half_w, half_w, ""});
+        o.shapes.push_back({p ? Layer::PGate : Layer::NGate, -half_l, half_l, -half_w, half_w, d.gate});
         Coord endcap = rules_.get("poly.8");
-        o.shapes.push_back({Layer::Poly, -half_l, half_l, -half_w - endcap, half_w + endcap});
+        o.shapes.push_back({Layer::Poly, -half_l, half_l, -half_w - endcap, half_w + endcap, d.gate});
         place(o, d.at, d.line);
         objects_.push_back(o);
     }
@@ -191,42 +191,53 @@ void Model::build_symbols() {
             case ContactKind::PDiff: {
                 if (tap_cell_) fail(c.line, "kind", "a tap cell holds only tap contacts");
                 Layer diff = c.kind == ContactKind::NDiff ? Layer::NDiff : Layer::PDiff;
-                o.shapes.push_back({Layer::DiffLicon, -half, half, -half_stack, half_stack});
+                o.shapes.push_back({Layer::DiffLicon, -half, half, -half_stack, half_stack, ""});
                 Coord ex = half + rules_.get("licon.5a"), ey = half_stack + rules_.get("licon.5c");
-                o.shapes.push_back({diff, -ex, ex, -ey, ey});
+                o.shapes.push_back({diff, -ex, ex, -ey, ey, ""});
                 break;
             }
             case ContactKind::NTap:
             case ContactKind::PTap: {
                 Layer tap = c.kind == ContactKind::NTap ? Layer::NTap : Layer::PTap;
-                o.shapes.push_back({Layer::TapLicon, -half, half, -half_stack, half_stack});
+                o.shapes.push_back({Layer::TapLicon, -half, half, -half_stack, half_stack, ""});
                 // a tap needs its enclosure in one direction only (licon.7)
                 Coord ey = half_stack + rules_.get("licon.7");
                 const char* area_rule = c.kind == ContactKind::NTap ? "nsd.10b" : "psd.10b";
                 ey = std::max(ey, ceil_div(ceil_div(rules_.get(area_rule), 2 * half), 2));
-                o.shapes.push_back({tap, -half, half, -ey, ey});
+                o.shapes.push_back({tap, -half, half, -ey, ey, ""});
                 break;
             }
             case ContactKind::Poly: {
                 if (c.cuts != 1) fail(c.line, "cuts", "a poly contact takes one cut in the NPC band");
-                o.shapes.push_back({Layer::PolyLicon, -half, half, -half_stack, half_stack});
-                Coord ex = half + rules_.get("licon.8"), ey = half_stack + rules_.get("licon.8a");
-                o.shapes.push_back({Layer::Poly, -ex, ex, -ey, ey});
-                break;
+                // a pad along the band lets li1 pass under it
+                o.shapes.push_back({Layer::PolyLicon, -half, half, -half_stack, half_stack, ""});
+                Coord wide = rules_.get("licon.8a"), narrow = rules_.get("licon.8");
+                if (c.horizontal_pad) {
+                    o.shapes.push_back({Layer::Poly, -half - wide, half + wide, -half - narrow, half + narrow, ""});
+                    o.shapes.push_back({Layer::Li, -li_half, li_half, -half, half, ""});
+                } else {
+                    o.shapes.push_back({Layer::Poly, -half - narrow, half + narrow, -half - wide, half + wide, ""});
+                    o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, ""});
+                }
+                for (auto& shape : o.shapes) shape.net = c.net;
+                place(o, c.at, c.line);
+                objects_.push_back(o);
+                continue;
             }
             case ContactKind::Mcon: {
                 Coord mcon = rules_.get("ct.1_a") / 2;
                 if (c.cuts != 1) fail(c.line, "cuts", "an mcon takes one cut");
-                o.shapes.push_back({Layer::Mcon, -mcon, mcon, -mcon, mcon});
+                o.shapes.push_back({Layer::Mcon, -mcon, mcon, -mcon, mcon, ""});
                 Coord m = mcon + rules_.get("m1.5");
                 Coord m_half_y = std::max(m, ceil_div(rules_.get("m1.6"), 2 * m) / 2 + 1);
-                o.shapes.push_back({Layer::M1, -m, m, -m_half_y, m_half_y});
+                o.shapes.push_back({Layer::M1, -m, m, -m_half_y, m_half_y, ""});
                 li_half = pad_half_height(2 * mcon, li_area, mcon + rules_.get("ct.4"));
                 half = mcon;
                 break;
             }
         }
-        o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half});
+        o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, ""});
+        for (auto& shape : o.shapes) shape.net = c.net;
         place(o, c.at, c.line);
         objects_.push_back(o);
     }
@@ -240,7 +251,7 @@ void Model::build_symbols() {
         o.source_index = int(i);
         Coord half = rules_.get("li.1") / 2;
         Coord li_half = pad_half_height(2 * half, li_area, half);
-        o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half});
+        o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, p.name});
         place(o, p.at, p.line);
         objects_.push_back(o);
     }
@@ -259,8 +270,8 @@ void Model::build_rails() {
         o.left = kSource;
         o.right = kSink;
         o.bottom = o.top = o.y_node = rail == 0 ? kSource : kSink;
-        o.shapes.push_back({Layer::Li, 0, 0, -plan_.rail_li_half, plan_.rail_li_half});
-        o.shapes.push_back({Layer::M1, 0, 0, -plan_.rail_m1_half, plan_.rail_m1_half});
+        o.shapes.push_back({Layer::Li, 0, 0, -plan_.rail_li_half, plan_.rail_li_half, o.net});
+        o.shapes.push_back({Layer::M1, 0, 0, -plan_.rail_m1_half, plan_.rail_m1_half, o.net});
         (rail == 0 ? rail_vgnd_ : rail_vpwr_) = int(objects_.size());
         objects_.push_back(o);
     }
@@ -292,11 +303,11 @@ void Model::build_wires() {
             if (o.vertical) {
                 o.x_node = add_node(Axis::X, "x(" + o.name + ")");
                 o.left = o.right = o.x_node;
-                o.shapes.push_back({wire_shape_layer(w.layer), -width / 2, width / 2, 0, 0});
+                o.shapes.push_back({wire_shape_layer(w.layer), -width / 2, width / 2, 0, 0, w.net});
             } else {
                 o.y_node = add_node(Axis::Y, "y(" + o.name + ")");
                 o.bottom = o.top = o.y_node;
-                o.shapes.push_back({wire_shape_layer(w.layer), 0, 0, -width / 2, width / 2});
+                o.shapes.push_back({wire_shape_layer(w.layer), 0, 0, -width / 2, width / 2, w.net});
             }
             objects_.push_back(o);
         }

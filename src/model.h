@@ -18,6 +18,7 @@ const char* layer_label(Layer layer);
 struct Shape {
     Layer layer;
     Coord left, right, bottom, top;
+    std::string net;  // a device's poly carries its gate net, its diffusion none
 };
 
 enum class ObjectKind { Device, Contact, Pin, Wire, Rail };

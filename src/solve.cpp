@@ -85,6 +85,72 @@ bool held(const Arc& arc, const std::vector<Coord>& position) { return slack(arc
 
 Coord round_up_to_sites(Coord width, Coord site) { return (width + site - 1) / site * site; }
 
+IncrementalPaths::IncrementalPaths(int nodes, const std::vector<Arc>& arcs, const std::vector<Coord>& position)
+    : out_(nodes), position_(position) {
+    for (const auto& arc : arcs) out_[arc.from].push_back({arc.to, arc.weight});
+}
+
+bool IncrementalPaths::add(const Arc& arc) {
+    out_[arc.from].push_back({arc.to, arc.weight});
+    tails_.push_back(arc.from);
+    trail_.emplace_back();
+    auto& changes = trail_.back();
+    if (position_[arc.from] + arc.weight <= position_[arc.to]) return true;
+    changes.push_back({arc.to, position_[arc.to]});
+    position_[arc.to] = position_[arc.from] + arc.weight;
+    std::vector<int> queue = {arc.to};
+    // before the arc every constraint held, so a rise that reaches its tail closes a positive cycle
+    while (!queue.empty()) {
+        int node = queue.back();
+        queue.pop_back();
+        for (const auto& edge : out_[node]) {
+            Coord reach = position_[node] + edge.second;
+            if (reach <= position_[edge.first]) continue;
+            if (edge.first == arc.from) {
+                undo();
+                return false;
+            }
+            changes.push_back({edge.first, position_[edge.first]});
+            position_[edge.first] = reach;
+            queue.push_back(edge.first);
+        }
+    }
+    return true;
+}
+
+void IncrementalPaths::undo() {
+    auto& changes = trail_.back();
+    for (auto it = changes.rbegin(); it != changes.rend(); ++it) position_[it->first] = it->second;
+    trail_.pop_back();
+    // the arc added last is the last in its tail's list
+    out_[last_tail()].pop_back();
+    tails_.pop_back();
+}
+
+int IncrementalPaths::last_tail() const { return tails_.back(); }
+
+namespace {
+
+// longest path from every node to the sink, on the current arcs
+std::vector<Coord> tails(int nodes, const std::vector<std::vector<std::pair<int, Coord>>>& out, int sink) {
+    const Coord none = std::numeric_limits<Coord>::min() / 4;
+    std::vector<Coord> tail(nodes, none);
+    tail[sink] = 0;
+    for (int round = 0; round < nodes; ++round) {
+        bool changed = false;
+        for (int node = 0; node < nodes; ++node)
+            for (const auto& edge : out[node])
+                if (tail[edge.first] > none && tail[edge.first] + edge.second > tail[node]) {
+                    tail[node] = tail[edge.first] + edge.second;
+                    changed = true;
+                }
+        if (!changed) break;
+    }
+    return tail;
+}
+
+}  // namespace
+
 Search branch_and_bound(const Instance& instance, long node_limit) {
     auto start = std::chrono::steady_clock::now();
     Search search;
@@ -100,13 +166,14 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
     }
 
     Coord best = std::numeric_limits<Coord>::max();
-    auto record = [&](const std::vector<int>& choice, const Paths& x, const Paths& y, Coord width) {
+    auto record = [&](const std::vector<int>& choice, const std::vector<Coord>& x, const std::vector<Coord>& y,
+                      Coord width) {
         best = width;
         search.found = true;
         search.optimum = width;
         search.choice = choice;
-        search.x = x.position;
-        search.y = y.position;
+        search.x = x;
+        search.y = y;
         search.nodes_to_optimum = search.nodes;
     };
 
@@ -116,41 +183,80 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
         guess[i] = slack(instance.duals[i].x, root_x.position) >= slack(instance.duals[i].y, root_y.position) ? 1 : 0;
     Paths guess_x, guess_y;
     if (solve_choice(instance, guess, guess_x, guess_y)) {
-        Coord width = guess_x.position[1];
-        search.initial_guess = width;
-        record(guess, guess_x, guess_y, width);
+        search.initial_guess = guess_x.position[1];
+        record(guess, guess_x.position, guess_y.position, guess_x.position[1]);
     }
 
+    IncrementalPaths x(int(instance.nodes[0].size()), instance.arcs[0], root_x.position);
+    IncrementalPaths y(int(instance.nodes[1].size()), instance.arcs[1], root_y.position);
     bool stopped = false;
     std::vector<int> choice(pairs, -1);
     std::function<void()> visit = [&]() {
-        if (stopped) return;
         if (search.nodes >= node_limit) {
             stopped = true;
             return;
         }
         ++search.nodes;
-        Paths x, y;
-        if (!solve_choice(instance, choice, x, y)) return;
-        Coord bound = x.position[1];
+        Coord bound = x.position()[1];
         if (bound >= best) return;
+
+        // pairs that the lower-bound solution breaks; one whose x arc would lie on the critical path goes first
         int branch = -1;
-        for (size_t i = 0; i < pairs && branch < 0; ++i) {
+        bool critical = false;
+        std::vector<Coord> tail;
+        for (size_t i = 0; i < pairs; ++i) {
             if (choice[i] >= 0) continue;
-            if (!held(instance.duals[i].x, x.position) && !held(instance.duals[i].y, y.position)) branch = int(i);
+            const DualPair& pair = instance.duals[i];
+            if (held(pair.x, x.position()) || held(pair.y, y.position())) continue;
+            if (tail.empty()) tail = tails(int(instance.nodes[0].size()), x.out(), 1);
+            bool on_path = x.position()[pair.x.from] + pair.x.weight + tail[pair.x.to] > bound;
+            if (branch < 0 || (on_path && !critical)) {
+                branch = int(i);
+                critical = on_path;
+            }
+            if (critical) break;
         }
         if (branch < 0) {
             std::vector<int> complete = choice;
             for (size_t i = 0; i < pairs; ++i)
-                if (complete[i] < 0) complete[i] = held(instance.duals[i].x, x.position) ? 1 : 0;
-            record(complete, x, y, bound);
+                if (complete[i] < 0) complete[i] = held(instance.duals[i].x, x.position()) ? 1 : 0;
+            record(complete, x.position(), y.position(), bound);
             return;
         }
-        int first = slack(instance.duals[branch].x, x.position) >= slack(instance.duals[branch].y, y.position) ? 1 : 0;
-        for (int side : {first, 1 - first}) {
+        // no broken pair lies on the critical path: their x arcs together may still leave the bound, and then
+        // no pair needs a branch
+        if (!critical) {
+            std::vector<int> taken;
+            bool cycle = false;
+            for (size_t i = 0; i < pairs && !cycle; ++i) {
+                if (choice[i] >= 0) continue;
+                const DualPair& pair = instance.duals[i];
+                if (held(pair.x, x.position()) || held(pair.y, y.position())) continue;
+                if (x.add(pair.x)) taken.push_back(int(i));
+                else cycle = true;
+            }
+            bool all_held = !cycle && x.position()[1] == bound;
+            for (size_t i = 0; i < pairs && all_held; ++i)
+                if (choice[i] < 0 && !held(instance.duals[i].x, x.position()) && !held(instance.duals[i].y, y.position()))
+                    all_held = false;
+            if (all_held) {
+                std::vector<int> complete = choice;
+                for (size_t i = 0; i < pairs; ++i)
+                    if (complete[i] < 0) complete[i] = held(instance.duals[i].x, x.position()) ? 1 : 0;
+                record(complete, x.position(), y.position(), bound);
+            }
+            for (size_t i = 0; i < taken.size(); ++i) x.undo();
+            if (all_held) return;
+        }
+        const DualPair& pair = instance.duals[branch];
+        int order[2] = {critical ? 0 : 1, critical ? 1 : 0};
+        for (int side : order) {
+            IncrementalPaths& paths = side == 1 ? x : y;
+            if (!paths.add(side == 1 ? pair.x : pair.y)) continue;
             choice[branch] = side;
             visit();
             choice[branch] = -1;
+            paths.undo();
             if (stopped) return;
         }
     };
@@ -158,6 +264,28 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
     search.proven = !stopped;
     search.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return search;
+}
+
+Enumeration enumerate(const Instance& instance) {
+    Enumeration result;
+    const size_t pairs = instance.duals.size();
+    if (pairs > 20) throw InfeasibleError("enumeration takes at most 20 dual pairs, this instance has " + std::to_string(pairs));
+    auto start = std::chrono::steady_clock::now();
+    std::vector<int> choice(pairs, 0);
+    for (unsigned long mask = 0; mask < (1ul << pairs); ++mask) {
+        for (size_t i = 0; i < pairs; ++i) choice[i] = (mask >> i) & 1;
+        Paths x, y;
+        ++result.leaves;
+        if (!solve_choice(instance, choice, x, y)) continue;
+        ++result.feasible;
+        if (!result.found || x.position[1] < result.least) {
+            result.found = true;
+            result.least = x.position[1];
+            result.choice = choice;
+        }
+    }
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return result;
 }
 
 }  // namespace anstick

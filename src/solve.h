@@ -33,10 +33,35 @@ struct Search {
     double seconds = 0;
 };
 
-// all dual pairs decided, or none fixed yet (-1)
-struct Fixing {
-    std::vector<int> choice;
+// longest paths kept up to date as arcs are added and taken back (observation 4 of Section 3)
+class IncrementalPaths {
+public:
+    IncrementalPaths(int nodes, const std::vector<Arc>& arcs, const std::vector<Coord>& position);
+    // false, with nothing changed, when the arc closes a positive cycle
+    bool add(const Arc& arc);
+    void undo();
+    const std::vector<Coord>& position() const { return position_; }
+    const std::vector<std::vector<std::pair<int, Coord>>>& out() const { return out_; }
+
+private:
+    int last_tail() const;
+    std::vector<std::vector<std::pair<int, Coord>>> out_;
+    std::vector<Coord> position_;
+    std::vector<std::vector<std::pair<int, Coord>>> trail_;
+    std::vector<int> tails_;
 };
+
+struct Enumeration {
+    bool found = false;
+    Coord least = 0;
+    std::vector<int> choice;
+    long leaves = 0;
+    long feasible = 0;
+    double seconds = 0;
+};
+
+// every one of the 2^n choices, each solved from scratch
+Enumeration enumerate(const Instance& instance);
 
 Search branch_and_bound(const Instance& instance, long node_limit);
 

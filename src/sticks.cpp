@@ -185,7 +185,12 @@ Contact parse_contact(LineReader& reader) {
     contact.net = reader.name("net");
     reader.keyword("at");
     contact.at = reader.point("at");
-    auto options = reader.options({"cuts"});
+    auto options = reader.options({"cuts", "pad"});
+    if (options.count("pad")) {
+        if (contact.kind != ContactKind::Poly) reader.fail("pad", "only a poly contact takes a pad direction");
+        if (options["pad"] != "h" && options["pad"] != "v") reader.fail("pad", "expected h or v, got '" + options["pad"] + "'");
+        contact.horizontal_pad = options["pad"] == "h";
+    }
     if (options.count("cuts")) {
         long long cuts = 0;
         if (!parse_integer(options["cuts"], cuts) || cuts < 1 || cuts > 2)

@@ -36,6 +36,7 @@ struct Contact {
     std::string net;
     GridPoint at;
     int cuts = 1;
+    bool horizontal_pad = false;  // poly contacts: pads along the band
     int line = 0;
 };
 

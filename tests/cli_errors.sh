@@ -36,7 +36,17 @@ expect_error missing "$cases/no_such_cell.stk" "no_such_cell.stk:0: field 'file'
 expect_error open "$cases/open_net.stk" "open_net.stk:10: field 'net': open: net n1" "$rules"
 expect_error no_rules "$cases/site_round.stk" "nokit.rules:0: field 'file'" "$root/rules/nokit.rules"
 expect_error infeasible "$cases/li_spacing_under.stk" "li.3" "$rules"
-expect_error limit "$root/cells/ans_delay_1/ans_delay_1.stk" "not proven" "$rules" --node-limit 1
+
+# a stop at the node limit is no result
+if "$anstick" solve "$cases/unequal_first.inst" --node-limit 1 --json "$out/limit.json" 2> "$out/limit.err"; then
+    echo "FAIL limit: exit status 0"
+    failures=$((failures + 1))
+elif ! grep -q "not proven" "$out/limit.err" || [ -e "$out/limit.json" ]; then
+    echo "FAIL limit: '$(cat "$out/limit.err")'"
+    failures=$((failures + 1))
+else
+    echo "pass limit"
+fi
 
 if [ "$failures" -ne 0 ]; then
     echo "$failures command-line cases failed"

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include "error.h"
+#include "instance_io.h"
 #include "rules.h"
 
 using namespace anstick;
@@ -82,4 +83,37 @@ TEST(Rules, GarbledTableFails) {
 TEST(Rules, MissingRuleIsNamed) {
     RuleTable plain = RuleTable::read(source("rules/sky130.rules"), false);
     EXPECT_THROW(plain.get("m9.1"), InputError);
+}
+
+TEST(Instances, StatedOptimumIsRead) {
+    InstanceFile file = read_instance(source("tests/cases/tie.inst"));
+    EXPECT_EQ(file.optimum, 40);
+    EXPECT_EQ(file.instance.duals.size(), 2u);
+}
+
+TEST(Instances, GarbledInstanceFails) {
+    struct Case {
+        std::string text;
+        int line;
+        std::string field;
+    };
+    std::vector<Case> cases = {
+        {"graph x s t\ngraph y s t\narc x s q 1\noptimum 1\n", 3, "to"},
+        {"graph x s t\ngraph y s t\narc x s t one\noptimum 1\n", 3, "weight"},
+        {"graph x s t\ngraph y s t\ndual p x s t 1 y s t\noptimum 1\n", 3, "dual"},
+        {"graph x s t\ngraph y s t\n", 2, "optimum"},
+        {"graph x s t\narc x s t 1\noptimum 1\n", 3, "graph"},
+        {"graph z s t\n", 1, "axis"},
+    };
+    for (size_t i = 0; i < cases.size(); ++i) {
+        std::string path = write_table("instance_" + std::to_string(i) + ".inst", cases[i].text);
+        try {
+            read_instance(path);
+            ADD_FAILURE() << "case " << i << " passed";
+        } catch (const InputError& error) {
+            EXPECT_EQ(error.line(), cases[i].line) << "case " << i << ": " << error.what();
+            EXPECT_EQ(error.field(), cases[i].field) << "case " << i << ": " << error.what();
+        }
+    }
+    EXPECT_THROW(read_instance(source("tests/cases/nokit.inst")), InputError);
 }

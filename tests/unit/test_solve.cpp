@@ -82,3 +82,49 @@ TEST(BranchAndBound, StopAtTheNodeLimitIsNotProven) {
     Search search = branch_and_bound(two_alternatives(100, 60, false), 1);
     EXPECT_FALSE(search.proven);
 }
+
+TEST(IncrementalPaths, AgreesWithAFreshSolveAfterEachArc) {
+    // a chain with a connectivity pair, then arcs added one at a time and taken back
+    std::vector<Arc> base = {arc(0, 2, 0), arc(0, 3, 0), arc(0, 4, 0), arc(2, 1, 0), arc(3, 1, 0), arc(4, 1, 0),
+                             arc(2, 3, 10, "attach", "connectivity"), arc(3, 2, -10, "attach", "connectivity")};
+    Paths start = longest_paths(5, base, 0);
+    ASSERT_TRUE(start.feasible);
+    IncrementalPaths paths(5, base, start.position);
+    std::vector<Arc> added = {arc(4, 2, 7), arc(3, 1, 30), arc(0, 4, 12), arc(0, 3, 15)};
+    std::vector<Arc> all = base;
+    for (const auto& extra : added) {
+        ASSERT_TRUE(paths.add(extra));
+        all.push_back(extra);
+        Paths fresh = longest_paths(5, all, 0);
+        ASSERT_TRUE(fresh.feasible);
+        EXPECT_EQ(paths.position(), fresh.position);
+    }
+    // with 4 -> 2 (7) in place, 2 -> 4 (20) closes a positive cycle
+    EXPECT_FALSE(paths.add(arc(2, 4, 20)));
+    for (size_t i = added.size(); i > 0; --i) {
+        paths.undo();
+        all.pop_back();
+        EXPECT_EQ(paths.position(), longest_paths(5, all, 0).position);
+    }
+}
+
+TEST(Enumeration, AgreesWithBranchAndBoundInBothOrders) {
+    for (bool swapped : {false, true}) {
+        Enumeration all = enumerate(two_alternatives(100, 60, swapped));
+        EXPECT_EQ(all.leaves, 4);
+        EXPECT_EQ(all.feasible, 3);
+        EXPECT_EQ(all.least, 60);
+    }
+}
+
+TEST(Enumeration, RefusesMoreThanTwentyPairs) {
+    Instance instance = two_alternatives(100, 60, false);
+    while (instance.duals.size() <= 20) instance.duals.push_back(instance.duals[0]);
+    EXPECT_THROW(enumerate(instance), InfeasibleError);
+}
+
+TEST(BranchAndBound, RecordsTheInitialGuessAndNodes) {
+    Search search = branch_and_bound(two_alternatives(100, 60, false), 1000);
+    EXPECT_LE(search.nodes_to_optimum, search.nodes);
+    EXPECT_EQ(search.initial_guess, -1);  // both pairs prefer y by slack, which does not fit the row
+}

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Holds anstick's optimum against CP-SAT and, for up to 20 dual pairs, against enumeration."""
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpsat_check  # noqa: E402
+
+ENUMERATED = re.compile(r": (\d+) dual pairs, (\d+) choices, (\d+) feasible, least width (\d+|infeasible), ")
+
+
+def enumerate_least(anstick, target, rules):
+    command = [anstick, "enumerate", str(target)] + (rules or [])
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"enumeration failed: {run.stderr.strip()}")
+    match = ENUMERATED.search(run.stdout)
+    if not match:
+        raise RuntimeError(f"unreadable enumeration output: {run.stdout.strip()!r}")
+    least = match.group(4)
+    return None if least == "infeasible" else int(least)
+
+
+def check_one(name, result_json, anstick, enumerate_target, rules, conflicts, seed):
+    try:
+        data = json.loads(Path(result_json).read_text())
+    except (FileNotFoundError, json.JSONDecodeError) as error:
+        return [f"{name}: cannot read {result_json}: {error}"], {}
+    problems = []
+    if data.get("status") != "proven":
+        problems.append(f"{name}: branch and bound status is {data.get('status')!r}, not proven")
+    try:
+        _, graphs, pairs, optimum = cpsat_check.read_instance(result_json)
+    except cpsat_check.InstanceError as error:
+        return [f"{name}: {error}"], {}
+    cpsat = cpsat_check.solve(graphs, pairs, conflicts, seed)
+    row = {"name": name, "pairs": len(pairs), "bnb": optimum, "cpsat": cpsat["optimum"], "enumerated": "-"}
+    if cpsat["status"] != "OPTIMAL":
+        problems.append(f"{name}: CP-SAT status {cpsat['status']}, not OPTIMAL")
+    elif cpsat["optimum"] != optimum:
+        problems.append(f"{name}: CP-SAT optimum {cpsat['optimum']} differs from branch and bound's {optimum}")
+    if len(pairs) <= 20:
+        try:
+            least = enumerate_least(anstick, enumerate_target, rules)
+            row["enumerated"] = least
+            if least != optimum:
+                problems.append(f"{name}: enumeration gives {least}, branch and bound {optimum}")
+        except RuntimeError as error:
+            problems.append(f"{name}: {error}")
+    return problems, row
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--anstick", required=True)
+    parser.add_argument("--rules", required=True)
+    parser.add_argument("--build", required=True, help="the build folder holding compact/NAME.json")
+    parser.add_argument("--relaxed", action="store_true")
+    parser.add_argument("--cells", nargs="*", default=[])
+    parser.add_argument("--cases", nargs="*", default=[])
+    parser.add_argument("--conflicts", type=int, default=100000)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    if not args.cells and not args.cases:
+        print("optimality: nothing to check", file=sys.stderr)
+        return 2
+    problems, rows = [], []
+    rules = ["--rules", args.rules] + (["--relaxed"] if args.relaxed else [])
+    for cell in args.cells:
+        found, row = check_one(cell, Path(args.build) / "compact" / f"{cell}.json", args.anstick,
+                               Path("cells") / cell / f"{cell}.stk", rules, args.conflicts, args.seed)
+        problems += found
+        rows.append(row)
+    case_dir = Path(args.build) / "cases"
+    case_dir.mkdir(parents=True, exist_ok=True)
+    for case in args.cases:
+        name = Path(case).stem
+        out = case_dir / f"{name}.json"
+        run = subprocess.run([args.anstick, "solve", case, "--json", str(out)], capture_output=True, text=True)
+        if run.returncode != 0:
+            problems.append(f"{name}: anstick solve failed: {run.stderr.strip()}")
+            continue
+        found, row = check_one(name, out, args.anstick, case, None, args.conflicts, args.seed)
+        problems += found
+        rows.append(row)
+    print(f"{'instance':24} {'pairs':>5} {'branch and bound':>17} {'CP-SAT':>8} {'enumerated':>11}")
+    for row in rows:
+        if row:
+            print(f"{row['name']:24} {row['pairs']:5} {row['bnb']!s:>17} {row['cpsat']!s:>8} {row['enumerated']!s:>11}")
+    for problem in problems:
+        print(f"FAIL {problem}")
+    print(f"{len(rows) - len(set(p.split(':')[0] for p in problems))} agreed, {len(set(p.split(':')[0] for p in problems))} disagreed")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The table holds the faults found in the first plan of the converter and what the project does about each. A row whose part is not built yet names the part that will bring its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - high
+     - In a mirrored slice the input pin lies above the output pin, so a single strap column per line would join the strap arriving from below with the one leaving upward over 1.02 um, and short A to Y in every mirrored slice.
+     - Each line gets two strap columns, used by even and odd slices in turn, both between x(A) and x(Y). Thermometer neighbour nets rotate over three columns. The tiler refuses any overlap within a column.
+     - Not built yet. The tiler (flow/magic/tile_tdc.tcl) brings its overlap check with a unit test of two overlapping segments, and LVS of ans_tdc16 covers the array.
+   * - R2
+     - high
+     - Jogs on met3 at the pin heights 0.85 and 1.87 um lie off the met3 track grid, so a via2 pad at 0.85 um breaks m3.2 against the track at 0.34 um.
+     - Jogs are met1 at the pin heights, and cells keep met1 out of those rows. Met3 is used only for runs inside a slice.
+     - The cells drawn so far carry met1 only in their rails (the .mag writer draws no other met1 unless a stick names it). DRC of ans_tdc16 covers the jogs once the tiler exists.
+   * - R3
+     - high
+     - Removing the T0 gate contact from the sticks makes the reader report an open and write no cell, so a fault planted there either crashes its build or leaves the clean layout in place.
+     - The trim-gate fault patches the .mag writer to leave that contact out. Removing it from the sticks becomes a unit test that expects the open report.
+     - The open report itself is tested on tests/cases/open_net.stk (unit test Sticks.OpenNetIsReportedWithItsLine and the command-line test cli_errors). The T0 case and the [[fault]] trim_gate_contact come with ans_trimdelay_1.
+   * - R4
+     - medium
+     - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
+     - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
+     - Not built yet. The [[fault]] dropped_dual_arc and its gap test come with the full branch and bound.
+   * - R5
+     - high
+     - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
+     - Thresholds come from one transient per trim code, measuring arrivals at every sampler. The sampler offset is bisected on the extracted sampler alone. Full-array bisection of three thresholds at tt runs as a project test.
+     - Not built yet. benches/tdc_linearity.py and benches/tdc_bisect.py come with ans_tdc16, and CI prints the minutes of each step.
+   * - R6
+     - high
+     - Reading the outputs 2 ns after STOP misses codes at ss, because Q16 waits for sampler 17 after 18 fast stages.
+     - Latency is a bench figure with a binding row at every corner, and the bench reads the outputs after it.
+     - The locked row tdc_latency; measured once the bench exists.
+   * - R7
+     - high
+     - With buf_1 as its fast stage the kit-cell converter misses lsb_ps at every code, and its three einvp_1 drivers give only four delays.
+     - The kit-cell rows are recorded, not binding. Its trim drivers are einvp_1, einvp_2 and einvp_4, and its fast stage has every enable tied on. ans_delay_1 is likewise ans_trimdelay_1's circuit with every branch on.
+     - ans_delay_1's schematic and its LVS (8 devices, all three trim branches with the gate on VPWR). The kit-cell side comes with tdc16_hd.
+   * - R8
+     - high
+     - A configuration of kind analog with only tt and ss is refused by the sign-off command, so every landing would fail.
+     - tdc16_hd carries tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with its rows restricted to tt and ss and the reason written.
+     - Not built yet. signoff/tdc16_hd.toml brings its validation run.
+   * - R9
+     - medium
+     - OpenROAD's defaults remove every cell with the function Y = A, add port buffers, and let the platform's tap cell override the design's.
+     - Every instance is dont_touch, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no repair and no clock tree, and a design TAPCELL_TCL.
+     - Not built yet. tdc16_ans brings a test that compares the routed instance list with the netlist, and the routed check.
+   * - R10
+     - medium
+     - At equal area the kit-cell converter sits above 100 % utilisation, and a retry loop would need many full OpenROAD runs.
+     - One area budget for both designs, the kit-cell core area at 70 % utilisation of its own cells, computed before the flow.
+     - Not built yet. The comparison brings a test that ans_tdc16's box fits the budget.
+   * - R11
+     - medium
+     - Pin centres on the routing grid are no difference constraints. Snapping them after the solve lets an independent solver find a smaller width whenever the shift crosses a site boundary.
+     - The pin's x is left to the compactor, and every pin is large enough for an mcon landing.
+     - Pins are free in x in the compactor (tests/cases/li_spacing.stk compacts two pins to exactly li.3 apart). The independent optimum check and the routed check come with the full branch and bound and tdc16_ans.
+   * - R12
+     - medium
+     - Fault builds that run plain ``make cells`` under the relaxed table rewrite the default build, and one set of committed views is compared with two builds.
+     - The Makefile variable RULES selects the table for every step and build folder (build/relaxed, lef/relaxed). signoff/anstick_relaxed.toml signs off the relaxed library.
+     - The Makefile's RULES switch exists for compaction and stream-out. The relaxed library and its sign-off run are on the pending list.
+   * - R13
+     - medium
+     - Characterising about 1,400 table points a corner with one ngspice start a point takes about 41 minutes.
+     - Models are loaded once per process, and each process measures many points. Setup and hold tables are 3 x 3.
+     - Not built yet. The characteriser brings it, and CI prints its minutes.

@@ -1,0 +1,78 @@
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+PATCH = ROOT / "tests" / "faults" / "drop_dual_arc.patch"
+CELL = ROOT / "cells" / "ans_delay_1" / "ans_delay_1.stk"
+RULES = ROOT / "rules" / "sky130.rules"
+
+
+def li_space():
+    for line in RULES.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "li.3":
+            return int(fields[3]) // 5
+    raise AssertionError("li.3 is missing from the rule table")
+
+
+def gap(shapes, first, second_line, layer):
+    """Least x and y gaps between the li1 of an object and the li1 of a stick line's wire."""
+    mine = [s["rect"] for s in shapes if s["object"] == first and s["layer"] == layer]
+    theirs = [s["rect"] for s in shapes if s["line"] == second_line and s["layer"] == layer and s["object"] != first]
+    assert mine and theirs, "shapes not found"
+    best = None
+    for a in mine:
+        for b in theirs:
+            dx = max(b[0] - a[2], a[0] - b[2])
+            dy = max(b[1] - a[3], a[1] - b[3])
+            if best is None or dx * dx + dy * dy < best[0] ** 2 + best[1] ** 2:
+                best = (dx, dy)
+    return best
+
+
+def compact(anstick, out):
+    run = subprocess.run([str(anstick), "compact", str(CELL), "--rules", str(RULES), "--json", str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return json.loads(out.read_text())
+
+
+@pytest.fixture(scope="module")
+def patched_anstick(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("fault") / "tree"
+    copy.mkdir()
+    for part in ["CMakeLists.txt", "src", "tests/unit", "tests/cli_errors.sh"]:
+        source = ROOT / part
+        target = copy / part
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            shutil.copy2(source, target)
+    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    build = copy / "build"
+    for command in (["cmake", "-S", str(copy), "-B", str(build), "-DCMAKE_BUILD_TYPE=Release"],
+                    ["cmake", "--build", str(build), "--target", "anstick", "-j", "4"]):
+        run = subprocess.run(command, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return build / "anstick"
+
+
+def test_clean_build_keeps_the_pair_apart(tmp_path):
+    data = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")
+    dx, dy = gap(data["shapes"], "cp2", 43, "li1")
+    assert max(dx, dy) >= li_space()
+
+
+def test_dropped_pair_leaves_a_gap_under_the_rule_on_both_axes(patched_anstick, tmp_path):
+    data = compact(patched_anstick, tmp_path / "patched.json")
+    dx, dy = gap(data["shapes"], "cp2", 43, "li1")
+    space = li_space()
+    assert 0 < dx < space, dx
+    assert 0 < dy < space, dy
+    assert dx * dx + dy * dy < space * space
