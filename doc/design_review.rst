@@ -31,7 +31,7 @@ The table holds the faults found in the first plan of the converter and what the
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
      - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
-     - Not built yet. The [[fault]] dropped_dual_arc and its gap test come with the full branch and bound.
+     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds their li1 pads 35 nm apart in x and 5 nm in y, against 170 nm for li.3.
    * - R5
      - high
      - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
@@ -66,7 +66,7 @@ The table holds the faults found in the first plan of the converter and what the
      - medium
      - Pin centres on the routing grid are no difference constraints. Snapping them after the solve lets an independent solver find a smaller width whenever the shift crosses a site boundary.
      - The pin's x is left to the compactor, and every pin is large enough for an mcon landing.
-     - Pins are free in x in the compactor (tests/cases/li_spacing.stk compacts two pins to exactly li.3 apart). The independent optimum check and the routed check come with the full branch and bound and tdc16_ans.
+     - Pins are free in x in the compactor (tests/cases/li_spacing.stk compacts two pins to exactly li.3 apart). check/optimality.py, run by ``make check``, holds branch and bound, CP-SAT and enumeration to one optimum on every cell and every case in tests/cases/. The routed check comes with tdc16_ans.
    * - R12
      - medium
      - Fault builds that run plain ``make cells`` under the relaxed table rewrite the default build, and one set of committed views is compared with two builds.

@@ -1,0 +1,107 @@
+anstick reference
+=================
+
+anstick turns a stick diagram of a row cell into SKY130 layout. Each symbol (transistor, contact, pin) has a fixed shape, and each wire keeps its width and direction. The compactor builds two constraint graphs, G_x and G_y, from the rule table and the stick topology, and chooses the corner decisions that minimise the cell width with the height held at the row pitch (Kedem and Watanabe, Optimization Techniques for IC Layout and Compaction, Sections 2 and 3). The result is written as a Magic .mag file in the sky130A layer types, and Magic streams GDS and LEF from it.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``anstick compact CELL.stk --rules rules/sky130.rules [--relaxed] [--mag OUT] [--json OUT] [--node-limit N]``
+     - compacts a cell and writes its layout and its instance
+   * - ``anstick solve CASE.inst [--json OUT] [--node-limit N]``
+     - solves a hand-written instance and compares the result with the optimum the file states
+   * - ``anstick enumerate (CASE.inst | CELL.stk --rules TABLE)``
+     - solves every one of the 2^n corner choices from scratch, for n of at most 20, and prints the least width
+
+.. list-table:: Exit status
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - success
+   * - 1
+     - input error; the message names the file, the line and the field
+   * - 2
+     - infeasible; the message lists the arcs of a positive cycle with their rules
+   * - 3
+     - the search stopped at the node limit before the optimum was proven
+   * - 4
+     - ``solve`` found an optimum other than the one the case states
+
+No output file is written unless the run succeeds, and a stale one is removed first.
+
+Stick format
+------------
+
+A stick file is a list of elements, one a line, on an integer grid. Grid coordinates give topology only. ``#`` starts a comment. Lengths are in um and must lie on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Form
+   * - cell
+     - ``cell NAME sites``
+   * - device
+     - ``device NAME nfet_01v8|pfet_01v8 w=W l=L [nf=1] g=NET s=NET d=NET at X Y [orient=R0|MY]``
+   * - contact
+     - ``contact NAME ndiff|pdiff|ntap|ptap|poly|mcon NET at X Y [cuts=1|2] [pad=h|v]``
+   * - wire
+     - ``wire poly|li1|met1 NET X1 Y1 X2 Y2 [X3 Y3 ...] [w=W]``
+   * - pin
+     - ``pin NAME input|output|inout li1 at X Y [y=Y]``
+   * - align
+     - ``align x(A) - x(B) >= 0.5``, ``align y(P) = 1.16`` or ``align y(A) + y(Y) = pitch``
+
+Row 0 carries the VGND rail and the row above the highest symbol carries the VPWR rail. No symbol may stand on a rail row. A wire end must meet a symbol with the wire's layer, a perpendicular wire of the same layer, or a rail. A device needs a diffusion contact of its own type in the grid columns on both sides. Devices that share a contact must have the same width. The orientation is taken from the nets of the neighbouring contacts unless ``orient`` fixes it. A poly contact's pads lie across the band by default (``pad=v``). ``pad=h`` lays them along the band, which lets li1 pass under the contact. A sum of two terms in ``align`` is no difference constraint and is only checked after the solve.
+
+The reader refuses a garbled line, an unknown element or field, a repeated name, and a net that is drawn in two pieces which no wire joins (an open) or two nets that touch (a short). Each message names the file, the line and the field.
+
+Rule table
+----------
+
+rules/sky130.rules holds one rule a line: the kit's rule name, the kind (width, spacing, enclosure, extension, overlap or area), the layers, the default value in nm (nm2 for an area), the relaxed value and the file the name comes from (klayout for sky130A_mr.drc, magic for sky130A.tech). The relaxed column widens every spacing by 20 %, rounded up to 5 nm, and keeps every other value. ``--relaxed`` selects it.
+
+Row cell floorplan
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Height
+     - 2.72 um, with VGND and VPWR rails of met1 (0.48 um) and li1 (0.17 um) centred on the bottom and top edges, and an mcon on every site
+   * - Width
+     - the optimum rounded up to whole 0.46 um sites
+   * - nwell
+     - y = 1.305 to 2.91 um, 0.19 um past each side
+   * - Implants
+     - NSDM up to 1.015 um and PSDM from 1.355 um as mask hints; the tap cell uses the kit's tap pattern and an HVTP band
+   * - NPC
+     - y = 0.975 to 1.345 um as a mask hint; every poly contact is held so that Magic's NPC around it stays inside the band
+   * - Diffusion
+     - n diffusion at most 0.89 um and p diffusion from 1.485 um; every layer keeps half its spacing from the cell sides
+
+Constraint graphs
+-----------------
+
+All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other, one decision for each rule between them. A pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped.
+
+Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, or when one of them does not stick out of a wire that carries both.
+
+Branch and bound
+----------------
+
+The search starts from a guess that sets every pair to the side with more slack in the solution without dual arcs. A node's lower bound is the width with only its fixed pairs, and a node whose G_y has a positive cycle is pruned. Among the pairs that the lower-bound solution breaks, the search branches on the first whose x arc would lie on the critical path, trying the y arc first. When no broken pair lies on the critical path, taking all their x arcs is tried first, and if that keeps the bound the node needs no branch. Each decision adds one arc, and the longest paths are updated from that arc and restored when the decision is taken back. The search stops when the tree is exhausted or at the node limit, which is a count.
+
+Output
+------
+
+compact/NAME.json holds the instance (both graphs with every arc, and the dual pairs), the initial guess, the optimum, the choice of every pair, the nodes until the optimum was found and until it was proven, the status (proven or not proven), the seconds, and every placed shape with its object, layer, net and rectangle. check/cpsat_check.py solves the same instance with CP-SAT, and check/optimality.py holds branch and bound, CP-SAT and enumeration to one optimum for every cell and case.

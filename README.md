@@ -4,14 +4,14 @@ anstick compacts stick diagrams into SKY130 layout by the method of Kedem and Wa
 
 ## Commands
 
-Both commands install what is missing (Debian packages through apt-get) before they run.
+Both commands install what is missing before they run: Debian packages through apt-get, and a Python virtual environment in .venv with the packages of requirements.txt (OR-Tools and pytest).
 
 | Command | Does |
 |---|---|
 | `make` | builds anstick, compacts every cell in cells/ and streams its GDS and LEF to build/ |
-| `make check` | builds, runs the unit tests, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
+| `make check` | builds, runs the unit tests and the optimality checks, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
 
-`make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
+`make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md. `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
 
 ## Tools
 
@@ -28,7 +28,9 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
 | lef/, verilog/ | committed abstracts and functional models |
 | benches/ | ngspice studies |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | reference documents and the design review table |
+| check/ | the CP-SAT cross-check, the optimality check and the benchmark |
+| doc/ | the reference manual (anstick.rst), studies and the design review table |
+| reports/ | short reports, among them the compactor benchmark |
 | tests/ | unit tests, hand-written cases in tests/cases/ |
 
 ## Running the compactor
