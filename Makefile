@@ -21,7 +21,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality bench check sizing clean
+.PHONY: all deps tool cells views unit optimality tap-original bench check sizing clean
 
 all: cells
 
@@ -67,6 +67,13 @@ optimality: cells
 	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
 		--cells $(CELLS) --cases $(CASES)
 
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+# signoff's original check compares no cell without devices, so this stands in for the tap
+tap-original: cells
+	$(PYTHON) check/same_as_kit.py --gds $(BUILD)/gds/ans_tap_1.gds --cell ans_tap_1 \
+		--kit-gds $(KIT_GDS) --kit-cell sky130_fd_sc_hd__tapvpwrvgnd_1
+
 bench: cells
 	$(PYTHON) check/bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --cells $(CELLS) --cases $(CASES) \
 		--out reports/compactor_bench.md
@@ -80,6 +87,7 @@ check:
 	$(TIMED) build $(MAKE) --no-print-directory cells
 	$(TIMED) unit-tests $(MAKE) --no-print-directory unit
 	$(TIMED) optimality $(MAKE) --no-print-directory optimality
+	$(TIMED) tap-original $(MAKE) --no-print-directory tap-original
 	@$(TIMED) signoff-anstick signoff run signoff/anstick.toml; echo $$? > build/signoff.status
 	@echo "--- signoff/pending"
 	@cat signoff/pending

@@ -77,3 +77,29 @@ The table holds the faults found in the first plan of the converter and what the
      - Characterising about 1,400 table points a corner with one ngspice start a point takes about 41 minutes.
      - Models are loaded once per process, and each process measures many points. Setup and hold tables are 3 x 3.
      - Not built yet. The characteriser brings it, and CI prints its minutes.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised the cases below. Each held for the plan as it stands. None of the parts they concern (the array, its tiler and its bench) is built yet, so the rule each part must follow is written here, and each case is a row of signoff/pending until its part brings the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - Status
+   * - C1
+     - With taps at the stage outputs, sampler 1 sees STOP two LSB ahead, plus the sampler's own setup offset. With an offset of 60 ps (4 LSB at 15 ps) the first threshold lies near 6 LSB, so a full-scale interval of 16 LSB returns code 11 and codes 12 to 16 cannot occur in the stated range. lsb_ps, dnl_lsb and inl_lsb all subtract t_1, so none of them sees it.
+     - STOP is delayed ahead of slice 0 by a matched replica of the sampler offset and of the extra line steps, so that t_1 lies between 0 and 1 LSB. missing_codes counts only intervals from 0 to 16 LSB, and the bench also reports t_1 in LSB.
+     - not built yet (ans_tdc16 and benches/tdc_linearity.py); pending row plan:case:sampler_offset
+   * - C2
+     - The 18 slices carry 9 VPWR and 10 VGND rails of met1 and no vertical strap. Magic joins rails of one label name, so LVS and the bench pass while a user who feeds one rail powers two slices only.
+     - The tiler adds vertical VPWR and VGND straps on met2 with a via to every rail, within its column plan, and fails unless each supply is one physically connected shape. The array's sign-off lists no supply as joined.
+     - not built yet (flow/magic/tile_tdc.tcl); pending row plan:case:supply_straps
+   * - C4
+     - Outputs hold their last code, so latency shows only on outputs that change. From all samplers low at mid-scale the last edge is Q8, while from all samplers high (after power-up or an over-range conversion) code 15 waits for sampler 17 after 18 fast stages, about 6 ns at ss against the 5 ns promised.
+     - At each corner the bench measures latency for code 15 starting with all 18 samplers high and for code 16 starting with all low, reports the greater, and fails if Q16 does not change.
+     - not built yet (benches/tdc_linearity.py); pending row plan:case:latency_start
