@@ -80,8 +80,7 @@ struct Candidate {
     int gap;
 };
 
-Arc facing(const Object& low, const Object& high, const std::vector<LayerPair>& pairs, bool low_is_a, Axis axis,
-           const std::string& name) {
+Arc facing(const Object& low, const Object& high, const std::vector<LayerPair>& pairs, bool low_is_a, Axis axis) {
     Arc arc;
     arc.from = axis == Axis::X ? low.right : low.top;
     arc.to = axis == Axis::X ? high.left : high.bottom;
@@ -96,7 +95,6 @@ Arc facing(const Object& low, const Object& high, const std::vector<LayerPair>& 
         }
     }
     arc.kind = "simple";
-    (void)name;
     return arc;
 }
 
@@ -163,11 +161,11 @@ Instance build_instance(const Model& model) {
             Arc x_arc, y_arc;
             int x_gap = 0, y_gap = 0;
             if (x_apart) {
-                x_arc = a_left ? facing(a, b, pairs, true, Axis::X, name) : facing(b, a, pairs, false, Axis::X, name);
+                x_arc = a_left ? facing(a, b, pairs, true, Axis::X) : facing(b, a, pairs, false, Axis::X);
                 x_gap = a_left ? b.gx1 - a.gx2 : a.gx1 - b.gx2;
             }
             if (y_apart) {
-                y_arc = a_below ? facing(a, b, pairs, true, Axis::Y, name) : facing(b, a, pairs, false, Axis::Y, name);
+                y_arc = a_below ? facing(a, b, pairs, true, Axis::Y) : facing(b, a, pairs, false, Axis::Y);
                 y_gap = a_below ? b.gy1 - a.gy2 : a.gy1 - b.gy2;
             }
             if (x_apart && y_apart) {
@@ -176,10 +174,10 @@ Instance build_instance(const Model& model) {
                 for (const auto& p : pairs) by_rule[p.rule].push_back(p);
                 for (const auto& group : by_rule) {
                     DualPair pair;
-                    pair.x = a_left ? facing(a, b, group.second, true, Axis::X, name)
-                                    : facing(b, a, group.second, false, Axis::X, name);
-                    pair.y = a_below ? facing(a, b, group.second, true, Axis::Y, name)
-                                     : facing(b, a, group.second, false, Axis::Y, name);
+                    pair.x = a_left ? facing(a, b, group.second, true, Axis::X)
+                                    : facing(b, a, group.second, false, Axis::X);
+                    pair.y = a_below ? facing(a, b, group.second, true, Axis::Y)
+                                     : facing(b, a, group.second, false, Axis::Y);
                     pair.x.kind = pair.y.kind = "dual";
                     pair.a = int(i);
                     pair.b = int(j);

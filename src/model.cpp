@@ -212,17 +212,11 @@ void Model::build_symbols() {
                 // a pad along the band lets li1 pass under it
                 o.shapes.push_back({Layer::PolyLicon, -half, half, -half_stack, half_stack, ""});
                 Coord wide = rules_.get("licon.8a"), narrow = rules_.get("licon.8");
-                if (c.horizontal_pad) {
+                if (c.horizontal_pad)
                     o.shapes.push_back({Layer::Poly, -half - wide, half + wide, -half - narrow, half + narrow, ""});
-                    o.shapes.push_back({Layer::Li, -li_half, li_half, -half, half, ""});
-                } else {
+                else
                     o.shapes.push_back({Layer::Poly, -half - narrow, half + narrow, -half - wide, half + wide, ""});
-                    o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, ""});
-                }
-                for (auto& shape : o.shapes) shape.net = c.net;
-                place(o, c.at, c.line);
-                objects_.push_back(o);
-                continue;
+                break;
             }
             case ContactKind::Mcon: {
                 Coord mcon = rules_.get("ct.1_a") / 2;
@@ -236,7 +230,10 @@ void Model::build_symbols() {
                 break;
             }
         }
-        o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, ""});
+        if (c.horizontal_pad)
+            o.shapes.push_back({Layer::Li, -li_half, li_half, -half, half, ""});
+        else
+            o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, ""});
         for (auto& shape : o.shapes) shape.net = c.net;
         place(o, c.at, c.line);
         objects_.push_back(o);

@@ -1,5 +1,5 @@
 * ans_delay_1: fast-line stage, ans_trimdelay_1 with every starving branch on
-* sizes from the delay sizing study (doc/delay_sizing.rst)
+* sizes from the study Delay stage sizing
 .subckt ans_delay_1 A VGND VNB VPB VPWR Y
 XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XMN1 n1 A x VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
