@@ -40,10 +40,22 @@ bool protrudes(const Model& model, int object, int wire) {
     return false;
 }
 
+// which side of a wire an object lies on, across the wire: -1, 1, or 0 for both or on it
+int side_of(const Object& o, const Object& wire) {
+    int low = wire.vertical ? o.gx1 : o.gy1, high = wire.vertical ? o.gx2 : o.gy2;
+    int line = wire.vertical ? wire.gx1 : wire.gy1;
+    if (high <= line && low < line) return -1;
+    if (low >= line && high > line) return 1;
+    return 0;
+}
+
 bool notch_free(const Model& model, int a, int b) {
     for (int wire : model.attached_to(a)) {
-        if (model.objects()[wire].kind != ObjectKind::Wire) continue;
+        const Object& w = model.objects()[wire];
+        if (w.kind != ObjectKind::Wire) continue;
         if (!model.attached(wire, b)) continue;
+        int side_a = side_of(model.objects()[a], w), side_b = side_of(model.objects()[b], w);
+        if (side_a != 0 && side_b != 0 && side_a != side_b) return true;
         // a notch beside the wire needs both shapes to stick out of it
         if (!protrudes(model, a, wire) || !protrudes(model, b, wire)) return true;
     }
