@@ -22,6 +22,12 @@ BINDING = ("tt_025C_1v80", "ss_100C_1v60")
 TARGET = 15.0
 TOLERANCE = 0.25
 MINIMUM_SPAN = 10.0
+MAXIMUM_RISE = 150.0
+
+# mn1 and the branches lie in one diffusion strip, so they must share a width
+STRIP = ("mn1", "mb", "mt0", "mt1", "mt2")
+WIDTHS = {"nfet": (0.42, 0.65), "pfet": (0.42, 1.00)}
+LENGTHS = (0.15, 1.00)
 
 
 def corner_deck(text, section, supply, temperature):
@@ -35,6 +41,22 @@ def corner_deck(text, section, supply, temperature):
         if count != 1:
             sys.exit(f"delay_sizing: '{pattern}' not found once in {DECK}")
     return text
+
+
+def layout_errors(text):
+    sizes = {name: float(value) for name, value in re.findall(r"\b([wl]_m\w+)=([0-9.]+)", text)}
+    devices = sorted({name[2:] for name in sizes})
+    errors = []
+    if len({sizes["w_" + name] for name in STRIP}) != 1:
+        errors.append("mn1, mb, mt0, mt1 and mt2 differ in width")
+    for name in devices:
+        width, length = sizes["w_" + name], sizes["l_" + name]
+        low, high = WIDTHS["pfet" if name.startswith("mp") else "nfet"]
+        if not low <= width <= high:
+            errors.append(f"{name} w={width} outside {low} to {high}")
+        if not LENGTHS[0] <= length <= LENGTHS[1] or abs(length * 100 - round(length * 100)) > 1e-6:
+            errors.append(f"{name} l={length} outside {LENGTHS[0]} to {LENGTHS[1]} in 0.01 steps")
+    return errors
 
 
 def parse(log):
@@ -91,6 +113,9 @@ def main():
     print()
 
     failures = 0
+    for error in layout_errors(text):
+        print(f"layout: {error}")
+        failures += 1
     low, high = TARGET * (1 - TOLERANCE), TARGET * (1 + TOLERANCE)
     for name in names:
         codes, fast, hand = results[name]
@@ -98,11 +123,12 @@ def main():
         lsb = codes[best]["lsb"]
         span = codes[0]["lsb"] - codes[7]["lsb"]
         window = low <= lsb <= high
+        slow = fast["t_rise"] > MAXIMUM_RISE
         if name in BINDING:
-            failures += (not window) + (span < MINIMUM_SPAN)
+            failures += (not window) + (span < MINIMUM_SPAN) + slow
         print(f"{name}: nearest code {best} at {lsb:.2f} ps ({'inside' if window else 'outside'} {low:.2f} to {high:.2f} ps), "
               f"span {span:.2f} ps ({'ok' if span >= MINIMUM_SPAN else 'below'} {MINIMUM_SPAN:.0f} ps)")
-        print(f"  ans_delay_1 t_rise {fast['t_rise']:.1f} ps, t_fall {fast['t_fall']:.1f} ps, "
+        print(f"  ans_delay_1 t_rise {fast['t_rise']:.1f} ps ({'above' if slow else 'within'} {MAXIMUM_RISE:.0f} ps), t_fall {fast['t_fall']:.1f} ps, "
               f"second inverter {fast['second_rise']:.1f} ps, n1 fall 80-20 {fast['n1_fall']:.1f} ps, Y rise 20-80 {fast['y_rise']:.1f} ps")
         print(f"  hand C {hand['c_load_ff']:.2f} fF, I {hand['isat_ua']:.1f} uA, CV/2I {hand['t_hand']:.1f} ps, "
               f"simulated/hand {fast['second_rise'] / hand['t_hand']:.2f}, mean pull-up current {hand['i_mean_ua']:.1f} uA")

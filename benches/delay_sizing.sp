@@ -6,13 +6,13 @@ delay sizing study for ans_delay_1 and ans_trimdelay_1
 .csparam vdd={vdd}
 
 * sizes in um, the library sets .option scale=1u
-.param w_mp1=0.65 l_mp1=0.15
-.param w_mn1=0.52 l_mn1=0.15
-.param w_mb=0.52  l_mb=0.60
-.param w_mt0=0.52 l_mt0=1.00
-.param w_mt1=0.52 l_mt1=0.40
-.param w_mt2=0.52 l_mt2=0.16
-.param w_mp2=0.80 l_mp2=0.15
+.param w_mp1=0.42 l_mp1=0.15
+.param w_mn1=0.65 l_mn1=0.35
+.param w_mb=0.65  l_mb=0.70
+.param w_mt0=0.65 l_mt0=1.00
+.param w_mt1=0.65 l_mt1=0.52
+.param w_mt2=0.65 l_mt2=0.15
+.param w_mp2=1.00 l_mp2=0.15
 .param w_mn2=0.42 l_mn2=0.15
 
 * junction area and perimeter of a single finger with 0.26 um of diffusion each side

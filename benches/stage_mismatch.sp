@@ -4,30 +4,27 @@ threshold mismatch of the vernier step, ans_trimdelay_1 against ans_delay_1
 .param vdd=1.80
 .temp 25
 .param code=1
-.param widen=1
 .csparam vdd={vdd}
 
 * sizes in um, the library sets .option scale=1u
-.param w_mp1=0.65 l_mp1=0.15
-.param w_mn1=0.52 l_mn1=0.15
-.param w_mb=0.52  l_mb=0.60
-.param w_mt0=0.52 l_mt0=1.00
-.param w_mt1=0.52 l_mt1=0.40
-.param w_mt2=0.52 l_mt2=0.16
-.param w_mp2=0.80 l_mp2=0.15
+.param w_mp1=0.42 l_mp1=0.15
+.param w_mn1=0.65 l_mn1=0.35
+.param w_mb=0.65  l_mb=0.70
+.param w_mt0=0.65 l_mt0=1.00
+.param w_mt1=0.65 l_mt1=0.52
+.param w_mt2=0.65 l_mt2=0.15
+.param w_mp2=1.00 l_mp2=0.15
 .param w_mn2=0.42 l_mn2=0.15
 .param diffusion=0.26
 
 .subckt nfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__nfet_01v8 w={width*widen} l={length}
-+ ad={width*widen*diffusion} as={width*widen*diffusion}
-+ pd={2*(width*widen+diffusion)} ps={2*(width*widen+diffusion)}
+xm d g s b sky130_fd_pr__nfet_01v8 w={width} l={length}
++ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
 .ends
 
 .subckt pfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__pfet_01v8 w={width*widen} l={length}
-+ ad={width*widen*diffusion} as={width*widen*diffusion}
-+ pd={2*(width*widen+diffusion)} ps={2*(width*widen+diffusion)}
+xm d g s b sky130_fd_pr__pfet_01v8 w={width} l={length}
++ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
 .ends
 
 .subckt ans_trimdelay_1 A T0 T1 T2 VGND VNB VPB VPWR Y
@@ -76,7 +73,7 @@ cz_slow z_slow 0 3f
 
 .control
 set num_threads=1
-set samples = 20
+set samples = 200
 set first_seed = 1
 set shift = 0.010
 set stages = ( xfast_driver xfast xfast_load xslow_driver xslow xslow_load )
@@ -107,7 +104,8 @@ repeat $samples
     end
     foreach stage xfast xslow
       foreach device $devices
-        echo vth sample $sample $stage.$device $&@m.$stage.$device.xm.msky130_fd_pr__{$type}_01v8[delvto]
+        let value = @m.{$stage}.{$device}.xm.msky130_fd_pr__{$type}_01v8[delvto]
+        echo vth sample $sample {$stage}.{$device} $&value
       end
     end
   end
@@ -136,12 +134,14 @@ foreach type nfet pfet
   end
   foreach stage $stages
     foreach device $devices
-      set path = @m.$stage.$device.xm.msky130_fd_pr__{$type}_01v8[delvto]
+      set path = @m.{$stage}.{$device}.xm.msky130_fd_pr__{$type}_01v8[delvto]
       let original = $path
       set original = "$&original"
       foreach sign 1 -1
         destroy all
-        let moved = $original + $sign*$shift
+        let delta = $sign*$shift
+        set delta = "$&delta"
+        let moved = $original + $delta
         alter $path = $&moved
         tran 0.5p 1n 0 0.5p
         let half = vdd/2
@@ -149,12 +149,13 @@ foreach type nfet pfet
         meas tran rise_slow trig v(a_slow) val=$&half rise=1 targ v(y_slow) val=$&half rise=1
         let fast = rise_fast*1e12
         let slow = rise_slow*1e12
-        echo result shift $stage.$device $sign fast $&fast slow $&slow
+        echo result shift {$stage}.{$device} $delta fast $&fast slow $&slow
       end
       alter $path = $original
     end
   end
 end
+rusage
 .endc
 
 .end

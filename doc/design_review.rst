@@ -31,7 +31,7 @@ The table holds the faults found in the first plan of the converter and what the
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
      - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
-     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds their li1 pads 35 nm apart in x and 5 nm in y, against 170 nm for li.3.
+     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2 5 nm above the wire, against 170 nm for li.3, with their x extents overlapping by 80 nm. The gap therefore lies between zero and the rule on the y axis only. No dual pair of the 13-site cell gives a gap on both axes, so that part of the test is a listed miss (plan:miss:dual_arc_gap_x).
    * - R5
      - high
      - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
@@ -81,7 +81,7 @@ The table holds the faults found in the first plan of the converter and what the
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised the cases below. Each held for the plan as it stands. None of the parts they concern (the array, its tiler and its bench) is built yet, so the rule each part must follow is written here, and each case is a row of signoff/pending until its part brings the test.
+A second reading of the plan raised the cases below. Each held for the plan as it stands. The array, its tiler and its bench are not built yet, so the rule each part must follow is written here, and each case is a row of signoff/pending until its part brings the test. Case C3 could be simulated on the stage cells alone and was.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +99,10 @@ A second reading of the plan raised the cases below. Each held for the plan as i
      - The 18 slices carry 9 VPWR and 10 VGND rails of met1 and no vertical strap. Magic joins rails of one label name, so LVS and the bench pass while a user who feeds one rail powers two slices only.
      - The tiler adds vertical VPWR and VGND straps on met2 with a via to every rail, within its column plan, and fails unless each supply is one physically connected shape. The array's sign-off lists no supply as joined.
      - not built yet (flow/magic/tile_tdc.tcl); pending row plan:case:supply_straps
+   * - C3
+     - All 18 slices are the same cells and the corners are plain tt and ss, so dnl_lsb and inl_lsb see wiring only. Threshold mismatch of small devices gives each Vernier step a spread that typically puts the largest of 15 steps above 0.5 LSB.
+     - Shown by the study Stage mismatch (200 fixed-seed samples of one slow and one fast stage at each corner, kit mismatch models). The first sizes gave 0.34 LSB of step sigma at tt and 0.55 LSB at ss, so 99.9 % of 15-step lines exceeded 0.5 LSB of DNL at ss. The stages were resized (mn1 0.65 / 0.35 um, the starving strip at 0.65 um, mp2 at 1.00 um), which brings tt within the limits and ss to 0.19 LSB of sigma, with 7.6 % of lines above 0.5 LSB. The array's DNL and INL rows must include mismatch samples, with the sampler's own mismatch.
+     - still open at ss, listed as plan:case:mismatch_dnl
    * - C4
      - Outputs hold their last code, so latency shows only on outputs that change. From all samplers low at mid-scale the last edge is Q8, while from all samplers high (after power-up or an over-range conversion) code 15 waits for sampler 17 after 18 fast stages, about 6 ns at ss against the 5 ns promised.
      - At each corner the bench measures latency for code 15 starting with all 18 samplers high and for code 16 starting with all low, reports the greater, and fails if Q16 does not change.

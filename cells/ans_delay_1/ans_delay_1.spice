@@ -1,12 +1,12 @@
 * ans_delay_1: fast-line stage, ans_trimdelay_1 with every starving branch on
 * sizes from the study Delay stage sizing
 .subckt ans_delay_1 A VGND VNB VPB VPWR Y
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMN1 n1 A x VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XMB x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.60
-XMT0 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=1.00
-XMT1 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.40
-XMT2 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.16
-XMP2 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN1 n1 A x VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.35
+XMB x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.70
+XMT0 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.00
+XMT1 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.52
+XMT2 x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP2 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 XMN2 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
