@@ -94,7 +94,7 @@ Constraint graphs
 
 All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other, one decision for each rule between them. A pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped.
 
-Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, or when one of them does not stick out of a wire that carries both.
+Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, when they lie on opposite sides of a wire that joins them, or when one of them does not stick out of that wire. A wire exactly as wide as the symbol it leaves (a gate stub as wide as the gate) counts as part of that symbol.
 
 Branch and bound
 ----------------
