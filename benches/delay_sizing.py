@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "delay_sizing.sp"
@@ -21,6 +23,7 @@ BINDING = ("tt_025C_1v80", "ss_100C_1v60")
 
 TARGET = 15.0
 TOLERANCE = 0.25
+WINDOW = (TARGET * (1 - TOLERANCE), TARGET * (1 + TOLERANCE))
 MINIMUM_SPAN = 10.0
 MAXIMUM_RISE = 150.0
 
@@ -74,7 +77,39 @@ def parse(log):
             hand = {k: float(v) for k, v in zip(fields[2::2], fields[3::2])}
     if len(codes) != 8 or fast is None or hand is None:
         return None
+    # a failed measure prints nan, which no limit comparison would catch
+    values = [v for table in list(codes.values()) + [fast, hand] for v in table.values()]
+    if not all(math.isfinite(v) for v in values):
+        return None
     return codes, fast, hand
+
+
+def corner_results(corner, returncode, log):
+    parsed = parse(log)
+    if returncode != 0 or parsed is None:
+        sys.exit(f"delay_sizing: ngspice failed at {corner}, see build/delay_sizing/{corner}.log")
+    return parsed
+
+
+class Verdict(NamedTuple):
+    best: int
+    lsb: float
+    span: float
+    window: bool
+    narrow: bool
+    slow: bool
+
+    @property
+    def failures(self):
+        return (not self.window) + self.narrow + self.slow
+
+
+def judge(codes, fast):
+    best = min(range(8), key=lambda code: abs(codes[code]["lsb"] - TARGET))
+    lsb = codes[best]["lsb"]
+    span = codes[0]["lsb"] - codes[7]["lsb"]
+    low, high = WINDOW
+    return Verdict(best, lsb, span, low <= lsb <= high, span < MINIMUM_SPAN, fast["t_rise"] > MAXIMUM_RISE)
 
 
 def main():
@@ -99,10 +134,7 @@ def main():
     for corner, (process, log) in runs.items():
         process.wait()
         log.close()
-        parsed = parse((BUILD / f"{corner}.log").read_text())
-        if process.returncode != 0 or parsed is None:
-            sys.exit(f"delay_sizing: ngspice failed at {corner}, see build/delay_sizing/{corner}.log")
-        results[corner] = parsed
+        results[corner] = corner_results(corner, process.returncode, (BUILD / f"{corner}.log").read_text())
 
     names = list(CORNERS)
     print(f"{started}, {version}, logs in build/delay_sizing/")
@@ -116,16 +148,13 @@ def main():
     for error in layout_errors(text):
         print(f"layout: {error}")
         failures += 1
-    low, high = TARGET * (1 - TOLERANCE), TARGET * (1 + TOLERANCE)
+    low, high = WINDOW
     for name in names:
         codes, fast, hand = results[name]
-        best = min(range(8), key=lambda code: abs(codes[code]["lsb"] - TARGET))
-        lsb = codes[best]["lsb"]
-        span = codes[0]["lsb"] - codes[7]["lsb"]
-        window = low <= lsb <= high
-        slow = fast["t_rise"] > MAXIMUM_RISE
+        verdict = judge(codes, fast)
+        best, lsb, span, window, _, slow = verdict
         if name in BINDING:
-            failures += (not window) + (span < MINIMUM_SPAN) + slow
+            failures += verdict.failures
         print(f"{name}: nearest code {best} at {lsb:.2f} ps ({'inside' if window else 'outside'} {low:.2f} to {high:.2f} ps), "
               f"span {span:.2f} ps ({'ok' if span >= MINIMUM_SPAN else 'below'} {MINIMUM_SPAN:.0f} ps)")
         print(f"  ans_delay_1 t_rise {fast['t_rise']:.1f} ps ({'above' if slow else 'within'} {MAXIMUM_RISE:.0f} ps), t_fall {fast['t_fall']:.1f} ps, "

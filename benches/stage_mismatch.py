@@ -71,6 +71,13 @@ def parse(log):
     return samples, thresholds, nominal, shifts, elapsed
 
 
+def complete(parsed, samples):
+    return (parsed is not None and len(parsed[0]) == samples and parsed[2] is not None
+            and len(parsed[3]) == 48 and all(len(moved) == 2 for moved in parsed[3].values())
+            and len(parsed[1]) == 16 and parsed[4] is not None
+            and all(len(values) == samples for values in parsed[1].values()))
+
+
 def sizes(path):
     return {name: float(value) for name, value in re.findall(r"\b([wl]_m\w+)=([0-9.]+)", path.read_text())}
 
@@ -182,6 +189,14 @@ def analyse(name, parsed, constants, table):
     }
 
 
+def goal_checks(result):
+    return [
+        (WINDOW[0] <= result["nominal"] <= WINDOW[1], f"nominal step {result['nominal']:.2f} ps, window {WINDOW[0]} to {WINDOW[1]} ps"),
+        (result["dnl"][2] <= EXCEED_LIMIT, f"DNL > {DNL_LIMIT} LSB in {result['dnl'][2]:.1%} of lines, limit {EXCEED_LIMIT:.0%}"),
+        (result["fitted"][2] <= EXCEED_LIMIT, f"endpoint INL > {INL_LIMIT} LSB in {result['fitted'][2]:.1%} of lines, limit {EXCEED_LIMIT:.0%}"),
+    ]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -215,11 +230,7 @@ def main():
     results = []
     for name, (process, _) in runs.items():
         parsed = parse((BUILD / f"{name}.log").read_text())
-        complete = (parsed is not None and len(parsed[0]) == arguments.samples and parsed[2] is not None
-                    and len(parsed[3]) == 48 and all(len(moved) == 2 for moved in parsed[3].values())
-                    and len(parsed[1]) == 16 and parsed[4] is not None
-                    and all(len(values) == arguments.samples for values in parsed[1].values()))
-        if process.returncode != 0 or not complete:
+        if process.returncode != 0 or not complete(parsed, arguments.samples):
             sys.exit(f"stage_mismatch: ngspice failed or left results out for {name}, see build/stage_mismatch/{name}.log")
         results.append(analyse(name, parsed, constants, table))
 
@@ -264,12 +275,7 @@ def main():
 
     failures = 0
     for result in results:
-        checks = [
-            (WINDOW[0] <= result["nominal"] <= WINDOW[1], f"nominal step {result['nominal']:.2f} ps, window {WINDOW[0]} to {WINDOW[1]} ps"),
-            (result["dnl"][2] <= EXCEED_LIMIT, f"DNL > {DNL_LIMIT} LSB in {result['dnl'][2]:.1%} of lines, limit {EXCEED_LIMIT:.0%}"),
-            (result["fitted"][2] <= EXCEED_LIMIT, f"endpoint INL > {INL_LIMIT} LSB in {result['fitted'][2]:.1%} of lines, limit {EXCEED_LIMIT:.0%}"),
-        ]
-        for passed, message in checks:
+        for passed, message in goal_checks(result):
             print(f"{result['name']}: {'pass' if passed else 'FAIL'}, {message}")
             failures += not passed
     return 1 if failures else 0

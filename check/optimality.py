@@ -13,16 +13,20 @@ import cpsat_check  # noqa: E402
 ENUMERATED = re.compile(r": (\d+) dual pairs, (\d+) choices, (\d+) feasible, least width (\d+|infeasible), ")
 
 
+def read_enumeration(output):
+    match = ENUMERATED.search(output)
+    if not match:
+        raise RuntimeError(f"unreadable enumeration output: {output.strip()!r}")
+    least = match.group(4)
+    return None if least == "infeasible" else int(least)
+
+
 def enumerate_least(anstick, target, rules):
     command = [anstick, "enumerate", str(target)] + (rules or [])
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise RuntimeError(f"enumeration failed: {run.stderr.strip()}")
-    match = ENUMERATED.search(run.stdout)
-    if not match:
-        raise RuntimeError(f"unreadable enumeration output: {run.stdout.strip()!r}")
-    least = match.group(4)
-    return None if least == "infeasible" else int(least)
+    return read_enumeration(run.stdout)
 
 
 def check_one(name, result_json, anstick, enumerate_target, rules, conflicts, seed):
