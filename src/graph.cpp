@@ -49,10 +49,11 @@ int side_of(const Object& o, const Object& wire) {
     return 0;
 }
 
-bool notch_free(const Model& model, int a, int b) {
+// a wire on another layer joins nothing on this one
+bool notch_free(const Model& model, int a, int b, Layer layer) {
     for (int wire : model.attached_to(a)) {
         const Object& w = model.objects()[wire];
-        if (w.kind != ObjectKind::Wire) continue;
+        if (w.kind != ObjectKind::Wire || wire_shape_layer(w.wire_layer) != layer) continue;
         if (!model.attached(wire, b)) continue;
         int side_a = side_of(model.objects()[a], w), side_b = side_of(model.objects()[b], w);
         if (side_a != 0 && side_b != 0 && side_a != side_b) return true;
@@ -82,7 +83,7 @@ std::vector<int> continued(const Model& model, int object, Layer layer) {
 bool merge_cleanly(const Model& model, int a, int b, Layer layer) {
     for (int x : continued(model, a, layer))
         for (int y : continued(model, b, layer))
-            if (x == y || model.attached(x, y) || model.share_symbol(x, y) || notch_free(model, x, y)) return true;
+            if (x == y || model.attached(x, y) || model.share_symbol(x, y) || notch_free(model, x, y, layer)) return true;
     return false;
 }
 

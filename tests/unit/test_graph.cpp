@@ -84,3 +84,15 @@ TEST(Sites, CompactedPadTakesOneSite) {
     EXPECT_EQ(search.optimum, 68);
     EXPECT_EQ(round_up_to_sites(search.optimum, 92), 92);
 }
+
+TEST(Spacing, ContactsJoinedOnAnotherLayerKeepTheirSpacing) {
+    Model* model = nullptr;
+    Search search = compact("tests/cases/poly_contacts.stk", &model);
+    ASSERT_TRUE(search.proven);
+    RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
+    // a pad along the band is the cut with li.5 on both ends
+    Coord pad = rules.get("licon.3") + 2 * rules.get("li.5");
+    Coord centres = x_of(*model, search, "p2") - x_of(*model, search, "p1");
+    EXPECT_EQ(centres - pad, rules.get("li.3"));
+    delete model;
+}
