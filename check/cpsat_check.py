@@ -58,8 +58,13 @@ def read_instance(path):
     for position, pair in enumerate(duals):
         if not isinstance(pair, dict):
             raise InstanceError(f"dual {position} is not an object")
-        pairs.append((_arc(pair.get("x"), f"dual {position} x", graphs["x"][0]),
-                      _arc(pair.get("y"), f"dual {position} y", graphs["y"][0])))
+        sides = []
+        for axis in ("x", "y"):
+            arcs = pair.get(axis)
+            if not isinstance(arcs, list) or not arcs:
+                raise InstanceError(f"dual {position} has no {axis} arc list")
+            sides.append([_arc(arc, f"dual {position} {axis} arc {k}", graphs[axis][0]) for k, arc in enumerate(arcs)])
+        pairs.append(tuple(sides))
     optimum = data.get("optimum")
     if optimum is not None and (not isinstance(optimum, int) or isinstance(optimum, bool)):
         raise InstanceError(f"{path} has an optimum that is no integer")
@@ -69,7 +74,7 @@ def read_instance(path):
 def solve(graphs, pairs, conflicts, seed):
     model = cp_model.CpModel()
     weights = [abs(w) for _, arcs in graphs.values() for _, _, w in arcs]
-    weights += [abs(arc[2]) for pair in pairs for arc in pair]
+    weights += [abs(arc[2]) for pair in pairs for side in pair for arc in side]
     bound = sum(weights) + 1
     position = {}
     for axis, (count, arcs) in graphs.items():
@@ -77,10 +82,12 @@ def solve(graphs, pairs, conflicts, seed):
         model.Add(position[axis][0] == 0)
         for tail, head, weight in arcs:
             model.Add(position[axis][head] - position[axis][tail] >= weight)
-    for index, (x_arc, y_arc) in enumerate(pairs):
+    for index, (x_arcs, y_arcs) in enumerate(pairs):
         keep_x = model.NewBoolVar(f"d{index}")
-        model.Add(position["x"][x_arc[1]] - position["x"][x_arc[0]] >= x_arc[2]).OnlyEnforceIf(keep_x)
-        model.Add(position["y"][y_arc[1]] - position["y"][y_arc[0]] >= y_arc[2]).OnlyEnforceIf(keep_x.Not())
+        for tail, head, weight in x_arcs:
+            model.Add(position["x"][head] - position["x"][tail] >= weight).OnlyEnforceIf(keep_x)
+        for tail, head, weight in y_arcs:
+            model.Add(position["y"][head] - position["y"][tail] >= weight).OnlyEnforceIf(keep_x.Not())
     model.Minimize(position["x"][1] - position["x"][0])
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1

@@ -65,11 +65,12 @@ def main(argv=None):
     parser.add_argument("--build", required=True, help="the build folder holding compact/NAME.json")
     parser.add_argument("--relaxed", action="store_true")
     parser.add_argument("--cells", nargs="*", default=[])
-    parser.add_argument("--cases", nargs="*", default=[])
+    parser.add_argument("--cases", nargs="*", default=[], help="instance files")
+    parser.add_argument("--sticks", nargs="*", default=[], help="stick files of cases that compact")
     parser.add_argument("--conflicts", type=int, default=100000)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
-    if not args.cells and not args.cases:
+    if not args.cells and not args.cases and not args.sticks:
         print("optimality: nothing to check", file=sys.stderr)
         return 2
     problems, rows = [], []
@@ -81,6 +82,16 @@ def main(argv=None):
         rows.append(row)
     case_dir = Path(args.build) / "cases"
     case_dir.mkdir(parents=True, exist_ok=True)
+    for stick in args.sticks:
+        name = Path(stick).stem
+        out = case_dir / f"{name}.json"
+        run = subprocess.run([args.anstick, "compact", stick, "--json", str(out)] + rules, capture_output=True, text=True)
+        if run.returncode != 0:
+            problems.append(f"{name}: anstick compact failed: {run.stderr.strip()}")
+            continue
+        found, row = check_one(name, out, args.anstick, stick, rules, args.conflicts, args.seed)
+        problems += found
+        rows.append(row)
     for case in args.cases:
         name = Path(case).stem
         out = case_dir / f"{name}.json"

@@ -27,4 +27,10 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// a result that anstick itself got wrong, such as an inverted shape
+class InternalError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
 }  // namespace anstick

@@ -1,8 +1,12 @@
 #include "graph.h"
 
 #include <algorithm>
-#include <map>
 #include <limits>
+#include <map>
+#include <tuple>
+
+#include <lemon/bellman_ford.h>
+#include <lemon/list_graph.h>
 
 #include "error.h"
 #include "solve.h"
@@ -19,8 +23,23 @@ bool gate(Layer l) { return l == Layer::NGate || l == Layer::PGate; }
 struct LayerPair {
     const Shape* a;
     const Shape* b;
-    std::string rule;
+    const std::string* rule;
     Coord space;
+};
+
+constexpr int kLayers = int(Layer::M1) + 1;
+
+// the spacing rule of every pair of layers, looked up once for a build
+class SpacingTable {
+public:
+    explicit SpacingTable(const RuleTable& rules) {
+        for (int a = 0; a < kLayers; ++a)
+            for (int b = 0; b < kLayers; ++b) table_[a][b] = spacing_rule(rules, Layer(a), Layer(b));
+    }
+    const std::pair<std::string, Coord>& operator()(Layer a, Layer b) const { return table_[int(a)][int(b)]; }
+
+private:
+    std::pair<std::string, Coord> table_[kLayers][kLayers];
 };
 
 // whether a symbol or wire sticks out across the wire it hangs on
@@ -104,7 +123,7 @@ Arc facing(const Object& low, const Object& high, const std::vector<LayerPair>& 
         Coord w = axis == Axis::X ? sl->right + p.space - sh->left : sl->top + p.space - sh->bottom;
         if (w > arc.weight) {
             arc.weight = w;
-            arc.rule = p.rule;
+            arc.rule = *p.rule;
         }
     }
     arc.kind = "simple";
@@ -131,7 +150,120 @@ std::pair<std::string, Coord> spacing_rule(const RuleTable& rules, Layer a, Laye
     return {"", 0};
 }
 
-Instance build_instance(const Model& model) {
+namespace {
+
+// longest paths from the tail of every candidate asked about, over the arcs kept so far
+class Walls {
+public:
+    Walls(int nodes, const std::vector<Arc>& arcs, HeldTest test)
+        : test_(test), out_(nodes), length_(graph_) {
+        for (int i = 0; i < nodes; ++i) node_.push_back(graph_.addNode());
+        for (const auto& arc : arcs) add(arc);
+    }
+
+    Between between(int from, int to, Coord& distance) {
+        if (test_ == HeldTest::BellmanFord) return longest_between(int(out_.size()), arcs_, from, to, distance);
+        Row& row = row_of(from);
+        if (row.cycle) return Between::Cycle;
+        if (row.position[to] == kUnreached) return Between::Unreached;
+        distance = row.position[to];
+        return Between::Reached;
+    }
+
+    void keep(const Arc& arc) {
+        add(arc);
+        if (test_ == HeldTest::Incremental)
+            for (auto& entry : rows_) raise(entry.second, arc);
+    }
+
+private:
+    static constexpr Coord kUnreached = std::numeric_limits<Coord>::min();
+
+    struct Row {
+        bool cycle = false;
+        std::vector<Coord> position;
+    };
+
+    void add(const Arc& arc) {
+        if (test_ == HeldTest::BellmanFord) {
+            arcs_.push_back(arc);
+            return;
+        }
+        out_[arc.from].push_back({arc.to, arc.weight});
+        length_.set(graph_.addArc(node_[arc.from], node_[arc.to]), -arc.weight);
+    }
+
+    // the first question from a node runs LEMON's Bellman-Ford on the graph kept so far
+    Row& row_of(int from) {
+        auto found = rows_.find(from);
+        if (found != rows_.end()) return found->second;
+        Row& row = rows_[from];
+        lemon::BellmanFord<lemon::ListDigraph, lemon::ListDigraph::ArcMap<Coord>> bellman(graph_, length_);
+        bellman.init();
+        bellman.addSource(node_[from]);
+        row.cycle = !bellman.checkedStart();
+        if (row.cycle) return row;
+        row.position.resize(node_.size());
+        for (size_t i = 0; i < node_.size(); ++i)
+            row.position[i] = bellman.reached(node_[i]) ? -bellman.dist(node_[i]) : kUnreached;
+        return row;
+    }
+
+    // before the arc every kept arc held in the row, so a rise that comes back to the tail closes a positive cycle
+    void raise(Row& row, const Arc& arc) {
+        if (row.cycle || row.position[arc.from] == kUnreached) return;
+        Coord reach = row.position[arc.from] + arc.weight;
+        if (row.position[arc.to] != kUnreached && reach <= row.position[arc.to]) return;
+        row.position[arc.to] = reach;
+        std::vector<int> queue = {arc.to};
+        while (!queue.empty()) {
+            int node = queue.back();
+            queue.pop_back();
+            for (const auto& edge : out_[node]) {
+                Coord next = row.position[node] + edge.second;
+                if (row.position[edge.first] != kUnreached && next <= row.position[edge.first]) continue;
+                if (edge.first == arc.from) {
+                    row.cycle = true;
+                    return;
+                }
+                row.position[edge.first] = next;
+                queue.push_back(edge.first);
+            }
+        }
+    }
+
+    HeldTest test_;
+    std::vector<Arc> arcs_;
+    std::vector<std::vector<std::pair<int, Coord>>> out_;
+    lemon::ListDigraph graph_;
+    std::vector<lemon::ListDigraph::Node> node_;
+    lemon::ListDigraph::ArcMap<Coord> length_;
+    std::map<int, Row> rows_;
+};
+
+// the first segment of every wire stands for the whole wire, so that one wire and another object make one pair
+std::vector<int> owners(const Model& model) {
+    std::vector<int> owner(model.objects().size());
+    std::map<int, int> first_segment;
+    for (size_t i = 0; i < owner.size(); ++i) {
+        const Object& o = model.objects()[i];
+        owner[i] = o.kind == ObjectKind::Wire ? first_segment.emplace(o.source_index, int(i)).first->second : int(i);
+    }
+    return owner;
+}
+
+void add_arc_once(std::vector<Arc>& arcs, const Arc& arc) {
+    for (auto& kept : arcs) {
+        if (kept.from != arc.from || kept.to != arc.to) continue;
+        if (arc.weight > kept.weight) kept = arc;
+        return;
+    }
+    arcs.push_back(arc);
+}
+
+}  // namespace
+
+Instance build_instance(const Model& model, HeldTest test) {
     Instance instance;
     instance.cell = model.cell().name;
     const auto& objects = model.objects();
@@ -140,8 +272,15 @@ Instance build_instance(const Model& model) {
         instance.arcs[axis] = model.arcs(Axis(axis));
     }
 
+    const std::vector<int> owner = owners(model);
+    const SpacingTable spacing(model.rules());
+
     std::vector<Candidate> simple;
     std::vector<DualPair> duals;
+    std::vector<std::string> dual_rules;
+    std::vector<LayerPair> pairs;
+    std::vector<std::pair<std::string, std::vector<LayerPair>>> by_rule;
+    std::map<std::tuple<int, int, std::string>, size_t> dual_of;
     for (size_t i = 0; i < objects.size(); ++i) {
         for (size_t j = i + 1; j < objects.size(); ++j) {
             const Object& a = objects[i];
@@ -151,15 +290,15 @@ Instance build_instance(const Model& model) {
             bool same_island = false;
             for (int island : a.islands)
                 for (int other : b.islands) same_island = same_island || island == other;
-            std::vector<LayerPair> pairs;
+            pairs.clear();
             for (const auto& sa : a.shapes) {
                 for (const auto& sb : b.shapes) {
-                    auto rule = spacing_rule(model.rules(), sa.layer, sb.layer);
+                    const auto& rule = spacing(sa.layer, sb.layer);
                     if (rule.first.empty()) continue;
                     if (same_island && (rule.first == "difftap.3" || rule.first == "poly.4")) continue;
                     bool same_net = !sa.net.empty() && sa.net == sb.net && sa.layer == sb.layer;
                     if (same_net && merge_cleanly(model, int(i), int(j), sa.layer)) continue;
-                    pairs.push_back({&sa, &sb, rule.first, rule.second});
+                    pairs.push_back({&sa, &sb, &rule.first, rule.second});
                 }
             }
             if (pairs.empty()) continue;
@@ -170,49 +309,63 @@ Instance build_instance(const Model& model) {
             if (!x_apart && !y_apart)
                 throw InputError(model.cell().file, b.line, "at",
                                  b.name + " overlaps " + a.name + " (line " + std::to_string(a.line) + ") on the grid");
-            std::string name = a.name + " / " + b.name;
-            Arc x_arc, y_arc;
-            int x_gap = 0, y_gap = 0;
-            if (x_apart) {
-                x_arc = a_left ? facing(a, b, pairs, true, Axis::X) : facing(b, a, pairs, false, Axis::X);
-                x_gap = a_left ? b.gx1 - a.gx2 : a.gx1 - b.gx2;
-            }
-            if (y_apart) {
-                y_arc = a_below ? facing(a, b, pairs, true, Axis::Y) : facing(b, a, pairs, false, Axis::Y);
-                y_gap = a_below ? b.gy1 - a.gy2 : a.gy1 - b.gy2;
-            }
             if (x_apart && y_apart) {
-                // one decision for each rule, so that one rule may hold in x while another holds in y
-                std::map<std::string, std::vector<LayerPair>> by_rule;
-                for (const auto& p : pairs) by_rule[p.rule].push_back(p);
+                // one decision for each rule between the two objects, so that one rule may hold in x while
+                // another holds in y, and one only however many segments of a wire face the other object
+                by_rule.clear();
+                for (const auto& p : pairs) {
+                    auto group = std::find_if(by_rule.begin(), by_rule.end(),
+                                              [&](const auto& g) { return g.first == *p.rule; });
+                    if (group == by_rule.end()) by_rule.push_back({*p.rule, {p}});
+                    else group->second.push_back(p);
+                }
+                // rules in name order, so that the pairs come in a fixed order
+                std::sort(by_rule.begin(), by_rule.end(),
+                          [](const auto& g, const auto& h) { return g.first < h.first; });
                 for (const auto& group : by_rule) {
-                    DualPair pair;
-                    pair.x = a_left ? facing(a, b, group.second, true, Axis::X)
-                                    : facing(b, a, group.second, false, Axis::X);
-                    pair.y = a_below ? facing(a, b, group.second, true, Axis::Y)
-                                     : facing(b, a, group.second, false, Axis::Y);
-                    pair.x.kind = pair.y.kind = "dual";
-                    pair.a = int(i);
-                    pair.b = int(j);
-                    pair.name = name + " " + group.first;
-                    duals.push_back(pair);
+                    Arc x_arc = a_left ? facing(a, b, group.second, true, Axis::X)
+                                       : facing(b, a, group.second, false, Axis::X);
+                    Arc y_arc = a_below ? facing(a, b, group.second, true, Axis::Y)
+                                        : facing(b, a, group.second, false, Axis::Y);
+                    x_arc.kind = y_arc.kind = "dual";
+                    auto key =
+                        std::make_tuple(std::min(owner[i], owner[j]), std::max(owner[i], owner[j]), group.first);
+                    auto found = dual_of.find(key);
+                    if (found == dual_of.end()) {
+                        found = dual_of.emplace(key, duals.size()).first;
+                        DualPair pair;
+                        pair.a = int(i);
+                        pair.b = int(j);
+                        duals.push_back(std::move(pair));
+                        dual_rules.push_back(group.first);
+                    }
+                    add_arc_once(duals[found->second].x, x_arc);
+                    add_arc_once(duals[found->second].y, y_arc);
                 }
             } else if (x_apart) {
-                simple.push_back({Axis::X, x_arc, x_gap});
+                Arc arc = a_left ? facing(a, b, pairs, true, Axis::X) : facing(b, a, pairs, false, Axis::X);
+                simple.push_back({Axis::X, arc, a_left ? b.gx1 - a.gx2 : a.gx1 - b.gx2});
             } else {
-                simple.push_back({Axis::Y, y_arc, y_gap});
+                Arc arc = a_below ? facing(a, b, pairs, true, Axis::Y) : facing(b, a, pairs, false, Axis::Y);
+                simple.push_back({Axis::Y, arc, a_below ? b.gy1 - a.gy2 : a.gy1 - b.gy2});
             }
         }
     }
 
-    // near pairs first, so that far pairs find the walls between them already in place
-    std::stable_sort(simple.begin(), simple.end(), [](const Candidate& p, const Candidate& q) { return p.gap < q.gap; });
+    // near pairs first, so that far pairs find the walls between them already in place; a pair is held only
+    // through arcs kept before it, never through its own
+    std::vector<size_t> order(simple.size());
+    for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::stable_sort(order.begin(), order.end(), [&](size_t p, size_t q) { return simple[p].gap < simple[q].gap; });
+    Walls walls[2] = {Walls(int(instance.nodes[0].size()), instance.arcs[0], test),
+                      Walls(int(instance.nodes[1].size()), instance.arcs[1], test)};
     bool usable[2] = {true, true};
-    for (const auto& c : simple) {
+    for (size_t index : order) {
+        const Candidate& c = simple[index];
         int axis = int(c.axis);
         if (usable[axis]) {
             Coord held = 0;
-            auto state = longest_between(int(instance.nodes[axis].size()), instance.arcs[axis], c.arc.from, c.arc.to, held);
+            auto state = walls[axis].between(c.arc.from, c.arc.to, held);
             if (state == Between::Cycle) {
                 usable[axis] = false;
             } else if (state == Between::Reached && held >= c.arc.weight) {
@@ -221,20 +374,26 @@ Instance build_instance(const Model& model) {
             }
         }
         instance.arcs[axis].push_back(c.arc);
+        if (usable[axis]) walls[axis].keep(c.arc);
     }
-    for (const auto& pair : duals) {
+    for (size_t k = 0; k < duals.size(); ++k) {
+        DualPair& pair = duals[k];
         bool held = false;
         for (int axis = 0; axis < 2 && !held; ++axis) {
             if (!usable[axis]) continue;
-            const Arc& arc = axis == 0 ? pair.x : pair.y;
-            Coord distance = 0;
-            auto state = longest_between(int(instance.nodes[axis].size()), instance.arcs[axis], arc.from, arc.to, distance);
-            held = state == Between::Reached && distance >= arc.weight;
+            held = true;
+            for (const Arc& arc : axis == 0 ? pair.x : pair.y) {
+                Coord distance = 0;
+                auto state = walls[axis].between(arc.from, arc.to, distance);
+                held = held && state == Between::Reached && distance >= arc.weight;
+            }
         }
         if (held) {
             ++instance.pairs_dropped;
             continue;
         }
+        // named only once kept, because most candidates are held by walls
+        pair.name = objects[pair.a].name + " / " + objects[pair.b].name + " " + dual_rules[k];
         instance.duals.push_back(pair);
     }
     return instance;

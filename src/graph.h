@@ -7,10 +7,10 @@
 
 namespace anstick {
 
-// one decision: d = 1 keeps the x arc, d = 0 the y arc
+// one decision between two objects: d = 1 keeps every x arc, d = 0 every y arc
 struct DualPair {
-    Arc x;
-    Arc y;
+    std::vector<Arc> x;
+    std::vector<Arc> y;
     int a = 0;
     int b = 0;
     std::string name;
@@ -29,6 +29,12 @@ struct Instance {
 // the rule between two layers, or an empty name
 std::pair<std::string, Coord> spacing_rule(const RuleTable& rules, Layer a, Layer b);
 
-Instance build_instance(const Model& model);
+// how a candidate pair is found to be held by the arcs kept before it
+enum class HeldTest {
+    Incremental,  // longest paths kept up to date from each kept arc
+    BellmanFord,  // a fresh Bellman-Ford for every candidate, the reference
+};
+
+Instance build_instance(const Model& model, HeldTest test = HeldTest::Incremental);
 
 }  // namespace anstick

@@ -10,7 +10,7 @@ namespace anstick {
 
 // graph x s t a b        nodes of G_x, source and sink first
 // arc x a b 10 rule      pos(b) - pos(a) >= 10, in grid units
-// dual name x a b 10 y c d 20
+// dual name x a b 10 y c d 20   a side may hold more arcs: x a b 10 x c b 5 y ...
 // optimum 60             or: optimum infeasible
 InstanceFile read_instance(const std::string& path) {
     std::ifstream in(path);
@@ -57,12 +57,19 @@ InstanceFile read_instance(const std::string& path) {
                     words.size() == 6 ? words[5] : "case", "simple"};
             instance.arcs[axis].push_back(arc);
         } else if (kind == "dual") {
-            if (words.size() != 10 || words[2] != "x" || words[6] != "y")
-                throw InputError(path, line, "dual", "expected: dual NAME x FROM TO WEIGHT y FROM TO WEIGHT");
+            const char* form = "expected: dual NAME x FROM TO WEIGHT [x FROM TO WEIGHT ...] y FROM TO WEIGHT [...]";
+            if (words.size() < 10 || (words.size() - 2) % 4 != 0) throw InputError(path, line, "dual", form);
             DualPair pair;
             pair.name = words[1];
-            pair.x = Arc{node(0, words[3], "x.from"), node(0, words[4], "x.to"), weight(words[5], "x.weight"), pair.name, "dual"};
-            pair.y = Arc{node(1, words[7], "y.from"), node(1, words[8], "y.to"), weight(words[9], "y.weight"), pair.name, "dual"};
+            for (size_t at = 2; at < words.size(); at += 4) {
+                int axis = axis_of(words[at], "dual");
+                if (axis == 0 && !pair.y.empty()) throw InputError(path, line, "dual", form);
+                std::string side = axis ? "y" : "x";
+                Arc arc{node(axis, words[at + 1], side + ".from"), node(axis, words[at + 2], side + ".to"),
+                        weight(words[at + 3], side + ".weight"), pair.name, "dual"};
+                (axis ? pair.y : pair.x).push_back(arc);
+            }
+            if (pair.x.empty() || pair.y.empty()) throw InputError(path, line, "dual", form);
             instance.duals.push_back(pair);
         } else if (kind == "optimum") {
             if (words.size() != 2) throw InputError(path, line, "optimum", "expected: optimum N");

@@ -54,10 +54,15 @@ std::string write_result_json(const std::string& name, const JsonFields& head, c
     out << ",\n    \"duals\": [\n";
     for (size_t i = 0; i < instance.duals.size(); ++i) {
         const DualPair& pair = instance.duals[i];
-        out << "      {\"name\": " << json_string(pair.name) << ", \"x\": ";
-        write_arc(out, pair.x);
-        out << ", \"y\": ";
-        write_arc(out, pair.y);
+        out << "      {\"name\": " << json_string(pair.name);
+        for (const auto& side : {std::make_pair("x", &pair.x), std::make_pair("y", &pair.y)}) {
+            out << ", \"" << side.first << "\": [";
+            for (size_t k = 0; k < side.second->size(); ++k) {
+                out << (k ? ", " : "");
+                write_arc(out, (*side.second)[k]);
+            }
+            out << "]";
+        }
         out << "}" << (i + 1 < instance.duals.size() ? ",\n" : "\n");
     }
     out << "    ]\n  },\n";

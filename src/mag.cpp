@@ -5,6 +5,7 @@
 #include <set>
 #include <sstream>
 
+#include "error.h"
 #include "json.h"
 
 namespace anstick {
@@ -89,6 +90,12 @@ std::string rect_text(const Rect& r) {
     return out.str();
 }
 
+// an inverted wire would vanish from the layout and leave its pin open
+void refuse_empty(const Rect& r, const std::string& what) {
+    if (r.x1 < r.x2 && r.y1 < r.y2) return;
+    throw InternalError(what + " is placed as the empty or inverted rectangle [" + rect_text(r) + "]");
+}
+
 }  // namespace
 
 std::vector<PlacedShape> place_shapes(const Model& model, const Placement& placement) {
@@ -115,6 +122,7 @@ std::string shapes_json(const Model& model, const Placement& placement) {
     for (size_t i = 0; i < placed.size(); ++i) {
         const auto& p = placed[i];
         const Object& o = model.objects()[p.object];
+        refuse_empty(p.rect, o.name + " " + layer_label(p.shape->layer));
         out << "    {\"object\": " << json_string(o.name) << ", \"line\": " << o.line
             << ", \"layer\": " << json_string(layer_label(p.shape->layer)) << ", \"net\": " << json_string(p.shape->net)
             << ", \"rect\": [" << p.rect.x1 << ", " << p.rect.y1 << ", " << p.rect.x2 << ", " << p.rect.y2 << "]}"
@@ -149,6 +157,8 @@ std::vector<Paint> paint_layout(const Model& model, const Placement& placement) 
 
     paint.push_back({"nwell", {-plan.nwell_overhang, plan.nwell_bottom, placement.width + plan.nwell_overhang, plan.nwell_top}});
     paint.push_back({"pwell", {0, -model.floorplan().rail_li_half, placement.width, plan.npc_bottom - 18}});
+
+    for (const auto& p : paint) refuse_empty(p.rect, p.type);
 
     // each type cut by the types ranked above it on a shared plane
     std::vector<Paint> resolved;
@@ -218,6 +228,7 @@ std::string write_mag(const Model& model, const Placement& placement) {
     out << "<< labels >>\n";
     for (size_t i = 0; i < ports.size(); ++i) {
         const Port& p = ports[i];
+        refuse_empty(p.rect, "port " + p.name);
         out << "flabel " << p.layer << " s " << rect_text(p.rect) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
         out << "port " << i + 1 << " nsew " << p.use << " " << p.direction << "\n";
     }

@@ -1,3 +1,4 @@
+#include <chrono>
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
@@ -117,6 +118,7 @@ int report_search(const std::string& name, const Search& search, long node_limit
 
 int compact(const Options& options) {
     if (options.rules.empty()) usage("compact needs --rules");
+    auto start = std::chrono::steady_clock::now();
     RuleTable rules = RuleTable::read(options.rules, options.relaxed);
     StickCell cell = read_sticks(options.input);
     Model model(cell, rules);
@@ -135,10 +137,8 @@ int compact(const Options& options) {
     std::cout << cell.name << ": width " << search.optimum * 5 << " nm, " << placement.width / site
               << " sites, optimum at node " << search.nodes_to_optimum << ", proven after " << search.nodes
               << " nodes\n";
-    if (!options.mag.empty() && !write_file(options.mag, write_mag(model, placement))) {
-        std::cerr << "anstick: cannot write " << options.mag << "\n";
-        return 1;
-    }
+    // both texts are made before either file is written, so that a refused shape leaves neither behind
+    std::string mag = options.mag.empty() ? "" : write_mag(model, placement);
     JsonFields head = {{"rules", json_string(rules.relaxed() ? "relaxed" : "default")},
                        {"pitch_mode", "true"},
                        {"height", std::to_string(model.floorplan().height)},
@@ -147,9 +147,16 @@ int compact(const Options& options) {
                        {"width_um", number(placement.width / 200.0, 3)},
                        {"optimum_um", number(search.optimum / 200.0, 3)},
                        {"shapes", shapes_json(model, placement)}};
-    if (!options.json.empty() &&
-        !write_file(options.json, write_result_json(cell.name, head, instance, search, options.node_limit, tail))) {
-        std::cerr << "anstick: cannot write " << options.json << "\n";
+    // reading, graphs, search and the layout, without the process start, the JSON text and the file writes
+    double run = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    tail.insert(tail.begin() + 3, {"run_seconds", number(run, 6)});
+    std::string json =
+        options.json.empty() ? "" : write_result_json(cell.name, head, instance, search, options.node_limit, tail);
+    for (const auto& output : {std::make_pair(options.mag, &mag), std::make_pair(options.json, &json)}) {
+        if (output.first.empty() || write_file(output.first, *output.second)) continue;
+        std::cerr << "anstick: cannot write " << output.first << "\n";
+        for (const auto& path : {options.mag, options.json})
+            if (!path.empty()) std::remove(path.c_str());
         return 1;
     }
     return 0;
@@ -228,5 +235,10 @@ int main(int argc, char** argv) {
     } catch (const InfeasibleError& error) {
         std::cerr << "anstick: infeasible\n" << error.what() << "\n";
         return 2;
+    } catch (const InternalError& error) {
+        for (const auto& path : {options.mag, options.json})
+            if (!path.empty()) std::remove(path.c_str());
+        std::cerr << "anstick: internal error: " << error.what() << "\n";
+        return 5;
     }
 }

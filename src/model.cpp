@@ -451,6 +451,13 @@ void Model::attach_wires() {
                 add_arc(along, o_node, high_ref, 0, rule, "order");
             }
         }
+
+        // each end stays on its drawn side of the other, and the segment keeps a length
+        const Shape& body = w.shapes[0];
+        Coord low_offset = w.vertical ? body.bottom : body.left;
+        Coord high_offset = w.vertical ? body.top : body.right;
+        add_arc(along, low_ref, high_ref, std::max<Coord>(0, 1 + low_offset - high_offset),
+                std::string(layer_name(w.wire_layer)) + " drawn order", "order");
     }
 }
 

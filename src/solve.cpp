@@ -61,16 +61,32 @@ std::string describe_cycle(const std::vector<std::string>& names, const std::vec
     return out.str();
 }
 
-bool solve_choice(const Instance& instance, const std::vector<int>& choice, Paths& x, Paths& y) {
-    std::vector<Arc> arcs[2] = {instance.arcs[0], instance.arcs[1]};
+void choice_arcs(const Instance& instance, const std::vector<int>& choice, std::vector<Arc> arcs[2]) {
+    arcs[0] = instance.arcs[0];
+    arcs[1] = instance.arcs[1];
     for (size_t i = 0; i < instance.duals.size(); ++i) {
-        if (choice[i] == 1) arcs[0].push_back(instance.duals[i].x);
-        if (choice[i] == 0) arcs[1].push_back(instance.duals[i].y);
+        if (choice[i] == 1) arcs[0].insert(arcs[0].end(), instance.duals[i].x.begin(), instance.duals[i].x.end());
+        if (choice[i] == 0) arcs[1].insert(arcs[1].end(), instance.duals[i].y.begin(), instance.duals[i].y.end());
     }
+}
+
+bool solve_choice(const Instance& instance, const std::vector<int>& choice, Paths& x, Paths& y) {
+    std::vector<Arc> arcs[2];
+    choice_arcs(instance, choice, arcs);
     y = longest_paths(int(instance.nodes[1].size()), arcs[1], 0);
     if (!y.feasible) return false;
     x = longest_paths(int(instance.nodes[0].size()), arcs[0], 0);
     return x.feasible;
+}
+
+std::string explain_choice(const Instance& instance, const std::vector<int>& choice) {
+    std::vector<Arc> arcs[2];
+    choice_arcs(instance, choice, arcs);
+    for (int axis : {1, 0}) {
+        Paths paths = longest_paths(int(instance.nodes[axis].size()), arcs[axis], 0);
+        if (!paths.feasible) return describe_cycle(instance.nodes[axis], arcs[axis], paths.cycle, axis ? "y" : "x");
+    }
+    return "";
 }
 
 namespace {
@@ -79,7 +95,28 @@ Coord slack(const Arc& arc, const std::vector<Coord>& position) {
     return position[arc.to] - position[arc.from] - arc.weight;
 }
 
-bool held(const Arc& arc, const std::vector<Coord>& position) { return slack(arc, position) >= 0; }
+// the least slack of a side of a pair
+Coord slack(const std::vector<Arc>& arcs, const std::vector<Coord>& position) {
+    Coord least = std::numeric_limits<Coord>::max();
+    for (const auto& arc : arcs) least = std::min(least, slack(arc, position));
+    return least;
+}
+
+bool held(const std::vector<Arc>& arcs, const std::vector<Coord>& position) { return slack(arcs, position) >= 0; }
+
+// every arc of one side, or none of them when one closes a positive cycle
+bool add_side(IncrementalPaths& paths, const std::vector<Arc>& arcs) {
+    for (size_t i = 0; i < arcs.size(); ++i) {
+        if (paths.add(arcs[i])) continue;
+        for (size_t j = 0; j < i; ++j) paths.undo();
+        return false;
+    }
+    return true;
+}
+
+void undo_side(IncrementalPaths& paths, const std::vector<Arc>& arcs) {
+    for (size_t i = 0; i < arcs.size(); ++i) paths.undo();
+}
 
 }  // namespace
 
@@ -191,6 +228,7 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
     IncrementalPaths y(int(instance.nodes[1].size()), instance.arcs[1], root_y.position);
     bool stopped = false;
     std::vector<int> choice(pairs, -1);
+    std::vector<int> last_infeasible;
     std::function<void()> visit = [&]() {
         if (search.nodes >= node_limit) {
             stopped = true;
@@ -209,7 +247,8 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
             const DualPair& pair = instance.duals[i];
             if (held(pair.x, x.position()) || held(pair.y, y.position())) continue;
             if (tail.empty()) tail = tails(int(instance.nodes[0].size()), x.out(), 1);
-            bool on_path = x.position()[pair.x.from] + pair.x.weight + tail[pair.x.to] > bound;
+            bool on_path = false;
+            for (const auto& arc : pair.x) on_path = on_path || x.position()[arc.from] + arc.weight + tail[arc.to] > bound;
             if (branch < 0 || (on_path && !critical)) {
                 branch = int(i);
                 critical = on_path;
@@ -232,7 +271,7 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
                 if (choice[i] >= 0) continue;
                 const DualPair& pair = instance.duals[i];
                 if (held(pair.x, x.position()) || held(pair.y, y.position())) continue;
-                if (x.add(pair.x)) taken.push_back(int(i));
+                if (add_side(x, pair.x)) taken.push_back(int(i));
                 else cycle = true;
             }
             bool all_held = !cycle && x.position()[1] == bound;
@@ -245,23 +284,35 @@ Search branch_and_bound(const Instance& instance, long node_limit) {
                     if (complete[i] < 0) complete[i] = held(instance.duals[i].x, x.position()) ? 1 : 0;
                 record(complete, x.position(), y.position(), bound);
             }
-            for (size_t i = 0; i < taken.size(); ++i) x.undo();
+            for (auto i = taken.rbegin(); i != taken.rend(); ++i) undo_side(x, instance.duals[*i].x);
             if (all_held) return;
         }
         const DualPair& pair = instance.duals[branch];
         int order[2] = {critical ? 0 : 1, critical ? 1 : 0};
         for (int side : order) {
             IncrementalPaths& paths = side == 1 ? x : y;
-            if (!paths.add(side == 1 ? pair.x : pair.y)) continue;
+            const std::vector<Arc>& arcs = side == 1 ? pair.x : pair.y;
             choice[branch] = side;
+            if (!add_side(paths, arcs)) {
+                last_infeasible = choice;
+                choice[branch] = -1;
+                continue;
+            }
             visit();
             choice[branch] = -1;
-            paths.undo();
+            undo_side(paths, arcs);
             if (stopped) return;
         }
     };
     visit();
     search.proven = !stopped;
+    if (search.proven && !search.found) {
+        // every choice is infeasible: the cycle of the choice met last tells the author which objects cannot fit
+        std::string message = "no choice of corners is feasible";
+        std::string cycle = last_infeasible.empty() ? "" : explain_choice(instance, last_infeasible);
+        if (!cycle.empty()) message += "; the last choice tried closes a " + cycle;
+        throw InfeasibleError(message);
+    }
     search.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return search;
 }

@@ -63,12 +63,17 @@ struct Enumeration {
 // every one of the 2^n choices, each solved from scratch
 Enumeration enumerate(const Instance& instance);
 
+// throws InfeasibleError when no choice is feasible
 Search branch_and_bound(const Instance& instance, long node_limit);
 
 // a row cell takes whole sites
 Coord round_up_to_sites(Coord width, Coord site);
 
 // both graphs for one set of choices; -1 leaves a pair out
+void choice_arcs(const Instance& instance, const std::vector<int>& choice, std::vector<Arc> arcs[2]);
 bool solve_choice(const Instance& instance, const std::vector<int>& choice, Paths& x, Paths& y);
+
+// the positive cycle that one set of choices closes, with its rules, or an empty text
+std::string explain_choice(const Instance& instance, const std::vector<int>& choice);
 
 }  // namespace anstick

@@ -45,7 +45,15 @@ def test_missing_instance_fails(tmp_path):
     ('{"instance": {"x": {"nodes": ["s", "t"], "arcs": [{"from": 0, "to": 1, "weight": true}]},'
      ' "y": {"nodes": ["s", "t"], "arcs": []}, "duals": []}}', "no integer weight"),
     ('{"instance": {"x": {"nodes": ["s", "t"], "arcs": []}, "y": {"nodes": ["s", "t"], "arcs": []},'
-     ' "duals": [{"x": {"from": 0, "to": 1, "weight": 1}}]}}', "dual 0 y is not an object"),
+     ' "duals": [{"x": [{"from": 0, "to": 1, "weight": 1}]}]}}', "dual 0 has no y arc list"),
+    ('{"instance": {"x": {"nodes": ["s", "t"], "arcs": []}, "y": {"nodes": ["s", "t"], "arcs": []},'
+     ' "duals": [{"x": [{"from": 0, "to": 1, "weight": 1}], "y": []}]}}', "dual 0 has no y arc list"),
+    ('{"instance": {"x": {"nodes": ["s", "t"], "arcs": []}, "y": {"nodes": ["s", "t"], "arcs": []},'
+     ' "duals": [{"x": {"from": 0, "to": 1, "weight": 1}, "y": [{"from": 0, "to": 1, "weight": 1}]}]}}',
+     "dual 0 has no x arc list"),
+    ('{"instance": {"x": {"nodes": ["s", "t"], "arcs": []}, "y": {"nodes": ["s", "t"], "arcs": []},'
+     ' "duals": [{"x": [{"from": 0, "to": 1, "weight": 1}], "y": [{"from": 0, "to": 9, "weight": 1}]}]}}',
+     "outside the graph"),
 ])
 def test_garbled_instance_fails(tmp_path, text, message):
     path = tmp_path / "garbled.json"

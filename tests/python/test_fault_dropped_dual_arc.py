@@ -88,3 +88,11 @@ def test_dropped_pair_leaves_a_gap_under_the_rule_on_both_axes(patched_anstick, 
     space = li_space()
     assert 0 < dx < space, dx
     assert 0 < dy < space, dy
+
+
+def test_patch_drops_exactly_one_pair(patched_anstick, tmp_path):
+    clean = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")["instance"]["duals"]
+    patched = compact(patched_anstick, tmp_path / "patched.json")["instance"]["duals"]
+    dropped = {pair["name"] for pair in clean} - {pair["name"] for pair in patched}
+    assert dropped == {"cp2 / li1 n1 (line 44) li.3"}
+    assert len(patched) == len(clean) - 1

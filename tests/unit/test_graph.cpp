@@ -1,7 +1,13 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <filesystem>
+#include <memory>
+#include <set>
+
 #include "error.h"
 #include "graph.h"
+#include "mag.h"
 #include "model.h"
 #include "solve.h"
 
@@ -94,5 +100,149 @@ TEST(Spacing, ContactsJoinedOnAnotherLayerKeepTheirSpacing) {
     Coord pad = rules.get("licon.3") + 2 * rules.get("li.5");
     Coord centres = x_of(*model, search, "p2") - x_of(*model, search, "p1");
     EXPECT_EQ(centres - pad, rules.get("li.3"));
+    delete model;
+}
+
+namespace {
+
+// every stick file of the cells and cases that the reader accepts
+std::vector<std::string> stick_files() {
+    std::vector<std::string> files;
+    for (const char* folder : {"cells", "tests/cases"})
+        for (const auto& entry : std::filesystem::recursive_directory_iterator(source(folder)))
+            if (entry.path().extension() == ".stk") files.push_back(entry.path().string());
+    std::sort(files.begin(), files.end());
+    return files;
+}
+
+void expect_same_arcs(const std::vector<Arc>& fast, const std::vector<Arc>& fresh, const std::string& where) {
+    ASSERT_EQ(fast.size(), fresh.size()) << where;
+    for (size_t i = 0; i < fast.size(); ++i) {
+        EXPECT_EQ(fast[i].from, fresh[i].from) << where << " arc " << i;
+        EXPECT_EQ(fast[i].to, fresh[i].to) << where << " arc " << i;
+        EXPECT_EQ(fast[i].weight, fresh[i].weight) << where << " arc " << i;
+        EXPECT_EQ(fast[i].rule, fresh[i].rule) << where << " arc " << i;
+    }
+}
+
+}  // namespace
+
+TEST(HeldTest, IncrementalKeepsExactlyTheArcsOfAFreshBellmanFord) {
+    RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
+    int compared = 0;
+    for (const auto& file : stick_files()) {
+        std::unique_ptr<Model> model;
+        try {
+            model = std::make_unique<Model>(read_sticks(file), rules);
+        } catch (const InputError&) {
+            continue;
+        }
+        Instance fast = build_instance(*model, HeldTest::Incremental);
+        Instance fresh = build_instance(*model, HeldTest::BellmanFord);
+        for (int axis = 0; axis < 2; ++axis) expect_same_arcs(fast.arcs[axis], fresh.arcs[axis], file);
+        ASSERT_EQ(fast.duals.size(), fresh.duals.size()) << file;
+        for (size_t i = 0; i < fast.duals.size(); ++i) EXPECT_EQ(fast.duals[i].name, fresh.duals[i].name) << file;
+        EXPECT_EQ(fast.pairs_dropped, fresh.pairs_dropped) << file;
+        ++compared;
+    }
+    EXPECT_GE(compared, 8);
+}
+
+TEST(HeldTest, FixedPinDoesNotHoldItsOwnPair) {
+    // the pin's arcs to the source and back form a cycle of weight 0, which must not carry the pair to B
+    RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
+    Model model(read_sticks(source("tests/cases/fixed_pin_pair.stk")), rules);
+    for (HeldTest test : {HeldTest::Incremental, HeldTest::BellmanFord}) {
+        Instance instance = build_instance(model, test);
+        int a = -1, b = -1;
+        for (size_t i = 0; i < instance.nodes[1].size(); ++i) {
+            if (instance.nodes[1][i] == "y(A)") a = int(i);
+            if (instance.nodes[1][i] == "y(B)") b = int(i);
+        }
+        bool kept = false;
+        for (const auto& arc : instance.arcs[1]) kept = kept || (arc.from == a && arc.to == b && arc.rule == "li.3");
+        EXPECT_TRUE(kept);
+    }
+}
+
+TEST(WireOrder, PinDrawnAboveItsContactIsInfeasible) {
+    try {
+        compact("tests/cases/wire_order_above.stk");
+        FAIL() << "the wire was turned over";
+    } catch (const InfeasibleError& error) {
+        std::string text = error.what();
+        for (const char* rule : {"li1 drawn order", "pin height", "NPC band"})
+            EXPECT_NE(text.find(rule), std::string::npos) << text;
+    }
+}
+
+TEST(WireOrder, PinDrawnBelowItsContactStaysJoined) {
+    Model* model = nullptr;
+    Search search = compact("tests/cases/wire_order_below.stk", &model);
+    ASSERT_TRUE(search.proven);
+    Coord pin = 0, contact = 0;
+    for (const auto& o : model->objects()) {
+        if (o.name == "A") pin = search.y[o.y_node];
+        if (o.name == "p1") contact = search.y[o.y_node];
+    }
+    EXPECT_LT(pin, contact);
+    delete model;
+}
+
+TEST(Infeasible, EveryChoiceInfeasibleNamesACycle) {
+    try {
+        compact("tests/cases/fingers4.stk");
+        FAIL() << "fingers4 was compacted";
+    } catch (const InfeasibleError& error) {
+        std::string text = error.what();
+        EXPECT_NE(text.find("no choice of corners is feasible"), std::string::npos) << text;
+        EXPECT_NE(text.find("positive cycle in G_"), std::string::npos) << text;
+        EXPECT_NE(text.find("  dual  "), std::string::npos) << text;
+    }
+}
+
+TEST(DualPairs, OneForEachRuleHoweverManySegmentsFaceTheObject) {
+    RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
+    Model model(read_sticks(source("cells/ans_delay_1/ans_delay_1.stk")), rules);
+    Instance instance = build_instance(model);
+    std::set<std::string> names;
+    for (const auto& pair : instance.duals) EXPECT_TRUE(names.insert(pair.name).second) << pair.name;
+    EXPECT_TRUE(names.count("cp2 / li1 n1 (line 44) li.3"));
+}
+
+TEST(Writers, RefuseAnInvertedRectangle) {
+    Model* model = nullptr;
+    Search search = compact("tests/cases/wire_order_below.stk", &model);
+    ASSERT_TRUE(search.proven);
+    Placement placement;
+    placement.x = search.x;
+    placement.y = search.y;
+    placement.width = round_up_to_sites(search.optimum, model->floorplan().site);
+    EXPECT_NO_THROW(write_mag(*model, placement));
+    EXPECT_NO_THROW(shapes_json(*model, placement));
+
+    // the pin lifted over its contact turns the wire between them over
+    for (const auto& o : model->objects())
+        if (o.name == "A") placement.y[o.y_node] = 400;
+    EXPECT_THROW(write_mag(*model, placement), InternalError);
+    EXPECT_THROW(shapes_json(*model, placement), InternalError);
+    delete model;
+}
+
+TEST(Writers, RefuseAnEmptyRectangle) {
+    Model* model = nullptr;
+    Search search = compact("tests/cases/wire_order_below.stk", &model);
+    ASSERT_TRUE(search.proven);
+    Placement placement;
+    placement.x = search.x;
+    placement.y = search.y;
+    placement.width = round_up_to_sites(search.optimum, model->floorplan().site);
+    Coord contact = 0;
+    for (const auto& o : model->objects())
+        if (o.name == "p1") contact = search.y[o.y_node];
+    for (const auto& o : model->objects())
+        if (o.name == "A") placement.y[o.y_node] = contact;
+    EXPECT_THROW(write_mag(*model, placement), InternalError);
+    EXPECT_THROW(shapes_json(*model, placement), InternalError);
     delete model;
 }

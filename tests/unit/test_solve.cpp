@@ -18,8 +18,8 @@ Instance two_alternatives(Coord first_x, Coord second_x, bool swapped) {
     instance.nodes[1] = {"s", "t", "u"};
     instance.arcs[0] = {arc(0, 2, 0), arc(0, 3, 0), arc(2, 1, 0), arc(3, 1, 0)};
     instance.arcs[1] = {arc(0, 1, 50, "pitch"), arc(1, 0, -50, "pitch"), arc(0, 2, 0), arc(2, 1, 0)};
-    DualPair first{arc(2, 1, first_x, "first", "dual"), arc(0, 2, 30, "first", "dual"), 0, 0, "first"};
-    DualPair second{arc(3, 1, second_x, "second", "dual"), arc(2, 1, 30, "second", "dual"), 0, 0, "second"};
+    DualPair first{{arc(2, 1, first_x, "first", "dual")}, {arc(0, 2, 30, "first", "dual")}, 0, 0, "first"};
+    DualPair second{{arc(3, 1, second_x, "second", "dual")}, {arc(2, 1, 30, "second", "dual")}, 0, 0, "second"};
     instance.duals = swapped ? std::vector<DualPair>{second, first} : std::vector<DualPair>{first, second};
     return instance;
 }
