@@ -21,7 +21,10 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench check sizing clean
+.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing clean
+
+# a recipe that fails part way leaves no target that a later run would take as made
+.DELETE_ON_ERROR:
 
 all: cells
 
@@ -57,6 +60,9 @@ views: cells
 
 PYTHON := .venv/bin/python
 CASES := $(wildcard tests/cases/*.inst)
+REFUSED := $(shell grep -v '^\#' tests/cases/refused.tsv | cut -f1)
+CHAINS := $(foreach count,1 2 4 8 16 32,tests/cases/chain_$(count).stk)
+STICK_CASES := $(filter-out $(REFUSED:%=tests/cases/%.stk),$(wildcard tests/cases/*.stk))
 
 unit: tool
 	cmake --build build/cmake -j $(JOBS) --target unit_tests
@@ -65,7 +71,7 @@ unit: tool
 
 optimality: cells
 	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
-		--cells $(CELLS) --cases $(CASES)
+		--cells $(CELLS) --cases $(CASES) --sticks $(STICK_CASES)
 
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
@@ -76,7 +82,11 @@ tap-original: cells
 
 bench: cells
 	$(PYTHON) check/bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --cells $(CELLS) --cases $(CASES) \
-		--out reports/compactor_bench.md
+		--sticks $(CHAINS) --out reports/compactor_bench.md
+
+# rewrites the generated inverter chains of tests/cases
+chains:
+	python3 check/chain_cells.py
 
 sizing:
 	python3 benches/delay_sizing.py

@@ -21,17 +21,28 @@ def git_commit():
     return run.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
-def measure(name, anstick_args, out, conflicts, seed):
-    started = time.perf_counter()
-    run = subprocess.run(anstick_args + ["--json", str(out)], capture_output=True, text=True)
-    wall = time.perf_counter() - started
-    if run.returncode != 0:
-        raise RuntimeError(f"{name}: anstick failed: {run.stderr.strip()}")
+def median(values):
+    ordered = sorted(values)
+    return ordered[len(ordered) // 2]
+
+
+def ratio(row):
+    own = row["process_seconds"] if row["run_seconds"] is None else row["run_seconds"]
+    return own / row["cpsat_seconds"] if row["cpsat_seconds"] > 0 else float("inf")
+
+
+def measure(name, anstick_args, out, conflicts, seed, repeats):
+    walls = []
+    for _ in range(repeats):
+        started = time.perf_counter()
+        run = subprocess.run(anstick_args + ["--json", str(out)], capture_output=True, text=True)
+        walls.append(time.perf_counter() - started)
+        if run.returncode != 0:
+            raise RuntimeError(f"{name}: anstick failed: {run.stderr.strip()}")
     data = json.loads(out.read_text())
     _, graphs, pairs, optimum = cpsat_check.read_instance(out)
-    started = time.perf_counter()
-    cpsat = cpsat_check.solve(graphs, pairs, conflicts, seed)
-    cpsat_wall = time.perf_counter() - started
+    solves = [cpsat_check.solve(graphs, pairs, conflicts, seed) for _ in range(repeats)]
+    cpsat = solves[0]
     if cpsat["status"] != "OPTIMAL" or cpsat["optimum"] != optimum:
         raise RuntimeError(f"{name}: CP-SAT gives {cpsat['status']} {cpsat['optimum']}, branch and bound {optimum}")
     return {
@@ -42,9 +53,9 @@ def measure(name, anstick_args, out, conflicts, seed):
         "to_optimum": data["nodes_to_optimum"],
         "to_proof": data["nodes_to_proof"],
         "bnb_seconds": data["seconds"],
-        "bnb_wall": wall,
-        "cpsat_seconds": cpsat["seconds"],
-        "cpsat_wall": cpsat_wall,
+        "run_seconds": data.get("run_seconds"),
+        "process_seconds": median(walls),
+        "cpsat_seconds": median(solve["seconds"] for solve in solves),
         "conflicts": cpsat["conflicts"],
     }
 
@@ -54,11 +65,13 @@ def main(argv=None):
     parser.add_argument("--anstick", required=True)
     parser.add_argument("--rules", required=True)
     parser.add_argument("--cells", nargs="*", default=[])
-    parser.add_argument("--cases", nargs="*", default=[])
+    parser.add_argument("--cases", nargs="*", default=[], help="instance files")
+    parser.add_argument("--sticks", nargs="*", default=[], help="stick files of cases and generated chains")
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default="build/bench")
     parser.add_argument("--conflicts", type=int, default=100000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--repeats", type=int, default=3, help="runs of each solver, of which the median is shown")
     args = parser.parse_args(argv)
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
@@ -66,10 +79,15 @@ def main(argv=None):
     try:
         for cell in args.cells:
             rows.append(measure(cell, [args.anstick, "compact", f"cells/{cell}/{cell}.stk", "--rules", args.rules],
-                                work / f"{cell}.json", args.conflicts, args.seed))
+                                work / f"{cell}.json", args.conflicts, args.seed, args.repeats))
+        for stick in args.sticks:
+            name = Path(stick).stem
+            rows.append(measure(name, [args.anstick, "compact", stick, "--rules", args.rules], work / f"{name}.json",
+                                args.conflicts, args.seed, args.repeats))
         for case in args.cases:
             name = Path(case).stem
-            rows.append(measure(name, [args.anstick, "solve", case], work / f"{name}.json", args.conflicts, args.seed))
+            rows.append(measure(name, [args.anstick, "solve", case], work / f"{name}.json", args.conflicts, args.seed,
+                                args.repeats))
     except (RuntimeError, cpsat_check.InstanceError, KeyError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
@@ -79,14 +97,18 @@ def main(argv=None):
         "# Compactor benchmark",
         "",
         f"Made by `make bench` (check/bench.py) on {stamp}, commit {git_commit()}, on a machine with "
-        f"{os.cpu_count()} cores. Branch and bound is anstick's own search; CP-SAT is OR-Tools with one worker, "
-        f"seed {args.seed} and a limit of {args.conflicts} conflicts. Both solve the same instance, written by anstick, "
-        "in the same run. Seconds are the solvers' own; the ratio is branch and bound over CP-SAT. "
-        "Widths are in 5 nm grid units. The figures are one run's and are not a timed test.",
+        f"{os.cpu_count()} cores. Branch and bound is anstick's own search. The anstick run is what anstick "
+        "reports of a whole compaction (reading the sticks, building the graphs, the search and the layout), and the "
+        "process time adds the start of the process and the writing of its files, as the caller sees it. CP-SAT is OR-Tools "
+        f"with one worker, seed {args.seed} and a limit of {args.conflicts} conflicts, solving the instance that "
+        "anstick wrote, and its time is the solver's own. Each time is the median of "
+        f"{args.repeats} runs in this one run of the benchmark, and the ratio is the anstick run (the process time "
+        "for an instance file, which anstick solves without a run time of its own) over CP-SAT. "
+        "Widths are in 5 nm grid units. The figures are not a timed test.",
         "",
         "| instance | dual pairs | optimum | initial guess | guess over optimum | nodes to optimum | nodes to proof "
-        "| branch and bound s | CP-SAT s | CP-SAT conflicts | time ratio |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| search s | anstick run s | process s | CP-SAT s | CP-SAT conflicts | run over CP-SAT |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         guess = row["guess"]
@@ -95,10 +117,17 @@ def main(argv=None):
         else:
             guess_text = str(guess)
             distance = f"{guess - row['optimum']} ({100.0 * (guess - row['optimum']) / row['optimum']:.1f} %)"
-        ratio = row["bnb_seconds"] / row["cpsat_seconds"] if row["cpsat_seconds"] > 0 else float("inf")
+        run = "-" if row["run_seconds"] is None else f"{row['run_seconds']:.4f}"
         lines.append(f"| {row['name']} | {row['pairs']} | {row['optimum']} | {guess_text} | {distance} | "
-                     f"{row['to_optimum']} | {row['to_proof']} | {row['bnb_seconds']:.6f} | {row['cpsat_seconds']:.4f} | "
-                     f"{row['conflicts']} | {ratio:.3f} |")
+                     f"{row['to_optimum']} | {row['to_proof']} | {row['bnb_seconds']:.6f} | {run} | "
+                     f"{row['process_seconds']:.4f} | {row['cpsat_seconds']:.4f} | {row['conflicts']} | "
+                     f"{ratio(row):.3f} |")
+    chains = [row for row in rows if row["name"].startswith("chain_")]
+    if chains:
+        faster = sum(1 for row in chains if ratio(row) < 1)
+        with_start = sum(1 for row in chains if row["process_seconds"] < row["cpsat_seconds"])
+        lines += ["", f"The anstick run is faster than CP-SAT's solve on {faster} of {len(chains)} inverter chains, and "
+                      f"the whole process, with its start, on {with_start} of {len(chains)}."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
