@@ -3,6 +3,24 @@ proc fail {message} {
     exit 1
 }
 
+# magic prints its messages through puts, so its warnings can be watched here
+rename puts ::magic_puts
+set ::magic_errors {}
+proc puts {args} {
+    if {[llength $args] >= 2 && [lindex $args end-1] eq "stderr"} {
+        lappend ::magic_errors [string trim [lindex $args end]]
+    }
+    uplevel 1 [linsert $args 0 ::magic_puts]
+}
+
+proc refuse_mask_hint_warnings {} {
+    foreach message $::magic_errors {
+        if {[string match "Mask-hint*" $message]} {
+            fail "magic warned: $message"
+        }
+    }
+}
+
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "environment variable $name is not set"
@@ -87,6 +105,49 @@ proc check_output {path} {
     }
 }
 
+# magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" once for every
+# complete group of four that it reads from a .mag, the kit's own tapvpwrvgnd_1.mag included, so the
+# hints are taken out of the copy that is loaded and set again with the property command
+proc load_without_hints {mag_file cell} {
+    set channel [open $mag_file r]
+    set lines [split [read -nonewline $channel] "\n"]
+    close $channel
+
+    set kept {}
+    set hints {}
+    foreach line $lines {
+        if {[regexp {^string (MASKHINTS_\S+) (.*)$} $line -> key values]} {
+            if {[llength $values] == 0 || [llength $values] % 4 != 0} {
+                fail "$mag_file: $key holds [llength $values] values, not groups of four"
+            }
+            lappend hints $key $values
+        } else {
+            lappend kept $line
+        }
+    }
+
+    set folder [file join [file dirname $mag_file] .stream]
+    file mkdir $folder
+    set copy [file join $folder $cell.mag]
+    set channel [open $copy w]
+    puts $channel [join $kept "\n"]
+    close $channel
+    load [file join $folder $cell]
+    file delete -force $folder
+
+    # values in internal units, as the .mag gives them
+    foreach {key values} $hints {
+        set internal {}
+        foreach value $values {
+            if {![string is integer -strict $value]} {
+                fail "$mag_file: $key holds the value $value, which is no integer"
+            }
+            lappend internal ${value}i
+        }
+        property $key $internal
+    }
+}
+
 proc stream {} {
     set cell [setting CELL]
     set mag_dir [file normalize [setting MAG_DIR]]
@@ -101,7 +162,8 @@ proc stream {} {
     check_mag $mag_file
 
     # load by full path so that no cell of the same name on the kit's search path is taken
-    load [file join $mag_dir $cell]
+    load_without_hints $mag_file $cell
+    refuse_mask_hint_warnings
     if {[cellname list self] ne $cell} {
         fail "$cell did not load from $mag_file"
     }
@@ -143,6 +205,7 @@ proc stream {} {
         fail "$lef_file holds no macro $cell with pins"
     }
 
+    refuse_mask_hint_warnings
     puts "stream.tcl: wrote $gds_file and $lef_file"
 }
 

@@ -1,0 +1,56 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "flow" / "magic" / "stream.tcl"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+TAP = ROOT / "build" / "mag" / "ans_tap_1.mag"
+
+
+def stream(cell, folder):
+    env = dict(os.environ, CELL=cell, MAG_DIR=str(folder), GDS_DIR=str(folder / "gds"), LEF_DIR=str(folder / "lef"))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(SCRIPT)],
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env, cwd=folder)
+
+
+@pytest.fixture
+def tap(tmp_path):
+    assert TAP.is_file(), "make cells first"
+    shutil.copy(TAP, tmp_path / "ans_tap_1.mag")
+    return tmp_path
+
+
+def test_tap_streams_without_a_mask_hint_warning(tap):
+    run = stream("ans_tap_1", tap)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "Mask-hint" not in run.stdout + run.stderr
+    assert (tap / "gds" / "ans_tap_1.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("values", ["0 38 92", "0 38 92 195 0"])
+def test_hints_not_in_groups_of_four_fail(tap, values):
+    mag = tap / "ans_tap_1.mag"
+    text = mag.read_text()
+    assert "string MASKHINTS_HVTP " in text
+    lines = [f"string MASKHINTS_HVTP {values}" if line.startswith("string MASKHINTS_HVTP ") else line
+             for line in text.splitlines()]
+    mag.write_text("\n".join(lines) + "\n")
+    run = stream("ans_tap_1", tap)
+    assert run.returncode == 1
+    assert "not groups of four" in run.stderr
+
+
+def test_magic_warning_on_a_loaded_subcell_fails(tap):
+    # the subcell is read by magic itself, hints and all, so magic warns and the stream must stop
+    (tap / "parent.mag").write_text(
+        "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+        "use ans_tap_1 ans_tap_1_0\ntimestamp 0\ntransform 1 0 0 0 1 0\nbox 0 0 92 544\n"
+        "<< labels >>\nflabel metal1 s 0 -48 92 48 0 FreeSans 200 0 0 0 VGND\nport 1 nsew ground bidirectional\n"
+        "<< properties >>\nstring FIXED_BBOX 0 0 92 544\n<< end >>\n")
+    run = stream("parent", tap)
+    assert run.returncode == 1
+    assert "magic warned: Mask-hint" in run.stderr
