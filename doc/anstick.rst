@@ -33,8 +33,10 @@ Commands
      - the search stopped at the node limit before the optimum was proven
    * - 4
      - ``solve`` found an optimum other than the one the case states
+   * - 5
+     - internal error; a writer was given an empty or inverted rectangle, which is a fault of anstick and not of the input
 
-No output file is written unless the run succeeds, and a stale one is removed first.
+No output file is written unless the run succeeds, and a stale one is removed first. Both texts are made before either file is written, so a refused shape leaves neither behind.
 
 Stick format
 ------------
@@ -58,6 +60,8 @@ A stick file is a list of elements, one a line, on an integer grid. Grid coordin
      - ``pin NAME input|output|inout li1 at X Y [y=Y]``
    * - align
      - ``align x(A) - x(B) >= 0.5``, ``align y(P) = 1.16`` or ``align y(A) + y(Y) = pitch``
+
+Every wire segment keeps the direction in which it was drawn. Each end, with the symbol or pin that stands there, stays on its own side of the other end, and the segment keeps a length of at least one grid unit, so a wire is never turned over. Where the floorplan cannot hold the drawn order the cell is infeasible, and the cycle names the rule ``li1 drawn order`` (or that of the wire's layer). tests/cases/wire_order_above.stk is such a cell: its pin is fixed at 0.85 um but drawn above a poly contact, which must stand in the band above it.
 
 Row 0 carries the VGND rail and the row above the highest symbol carries the VPWR rail. No symbol may stand on a rail row. A wire end must meet a symbol with the wire's layer, a perpendicular wire of the same layer, or a rail. A device needs a diffusion contact of its own type in the grid columns on both sides. Devices that share a contact must have the same width. The orientation is taken from the nets of the neighbouring contacts unless ``orient`` fixes it. A poly contact's pads lie across the band by default (``pad=v``). ``pad=h`` lays them along the band, which lets li1 pass under the contact. A sum of two terms in ``align`` is no difference constraint and is only checked after the solve.
 
@@ -92,16 +96,25 @@ Row cell floorplan
 Constraint graphs
 -----------------
 
-All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other, one decision for each rule between them. A pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped.
+All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other. All segments of one wire count as one object, so two objects give one decision for each rule between them, however many segments of a wire face the other object. Where several segments face it, each side of the decision holds the arcs of all of them. One decision for each rule, rather than one for the two objects, lets one rule hold in x while another holds in y. With the rules of two objects merged into one decision, ans_delay_1 has no feasible choice (the last choice tried closes a cycle through the x arc of poly.4 between mt1 and the A poly wire), while with one decision a rule it compacts to 13 sites.
+
+A candidate pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped. Candidates are taken in order of their gap on the grid, and a pair counts as held only through arcs kept before it, never through its own arc, so a pin fixed by its ``y`` field, whose arcs to the source form a cycle of weight 0, cannot hold its own pair. The first question about a node runs LEMON's Bellman-Ford from it on the arcs kept so far, and each arc kept afterwards updates every such row of longest paths from that arc alone. A unit test builds every cell and case with this test and with a fresh Bellman-Ford for every candidate, and compares the arcs kept.
 
 Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, when they lie on opposite sides of a wire that joins them, or when one of them does not stick out of that wire. A wire exactly as wide as the symbol it leaves (a gate stub as wide as the gate) counts as part of that symbol.
 
 Branch and bound
 ----------------
 
-The search starts from a guess that sets every pair to the side with more slack in the solution without dual arcs. A node's lower bound is the width with only its fixed pairs, and a node whose G_y has a positive cycle is pruned. Among the pairs that the lower-bound solution breaks, the search branches on the first whose x arc would lie on the critical path, trying the y arc first. When no broken pair lies on the critical path, taking all their x arcs is tried first, and if that keeps the bound the node needs no branch. Each decision adds one arc, and the longest paths are updated from that arc and restored when the decision is taken back. The search stops when the tree is exhausted or at the node limit, which is a count.
+The search starts from a guess that sets every pair to the side with more slack in the solution without dual arcs. A node's lower bound is the width with only its fixed pairs, and a node whose G_y has a positive cycle is pruned. Among the pairs that the lower-bound solution breaks, the search branches on the first whose x arc would lie on the critical path, trying the y arc first. When no broken pair lies on the critical path, taking all their x arcs is tried first, and if that keeps the bound the node needs no branch. Each decision adds one arc, and the longest paths are updated from that arc and restored when the decision is taken back. The search stops when the tree is exhausted or at the node limit, which is a count. When the tree is exhausted with no feasible choice, anstick prints the positive cycle of the last choice that the search tried, with the rule of every arc, so that the author sees which objects cannot fit (tests/cases/fingers4.stk).
 
 Output
 ------
 
-compact/NAME.json holds the instance (both graphs with every arc, and the dual pairs), the initial guess, the optimum, the choice of every pair, the nodes until the optimum was found and until it was proven, the status (proven or not proven), the seconds, and every placed shape with its object, layer, net and rectangle. check/cpsat_check.py solves the same instance with CP-SAT, and check/optimality.py holds branch and bound, CP-SAT and enumeration to one optimum for every cell and case.
+compact/NAME.json holds the instance (both graphs with every arc, and the dual pairs), the initial guess, the optimum, the choice of every pair, the nodes until the optimum was found and until it was proven, the status (proven or not proven), the seconds of the search, the seconds of the whole compaction (``run_seconds``, reading the sticks through to the layout), and every placed shape with its object, layer, net and rectangle. The .mag and JSON writers refuse an empty or inverted rectangle (exit status 5).
+
+``make bench`` writes reports/compactor_bench.md. Besides the cells and the instance cases it compacts the inverter chains of 1 to 32 stages in tests/cases/chain_N.stk, which check/chain_cells.py generates (``make chains``), and compares the whole anstick run with CP-SAT's solve of the same instance.
+
+Stream out
+----------
+
+flow/magic/stream.tcl loads the .mag, sets the LEF properties and writes GDS and LEF. Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four. Truncated." once for every complete group of four values that it reads from a ``string MASKHINTS_*`` line of a .mag, and it does so for the kit's own sky130_fd_sc_hd__tapvpwrvgnd_1.mag too. The values that anstick writes are whole groups of four. stream.tcl therefore loads a copy of the .mag without those lines and sets each hint again with the ``property`` command, in internal units. The GDS and LEF of both cells are byte for byte the same as those streamed from the .mag directly. stream.tcl fails on a hint line that is not in groups of four, and on any mask-hint message that Magic prints, for example when a subcell with hints is read. check/cpsat_check.py solves the same instance with CP-SAT, and check/optimality.py holds branch and bound, CP-SAT and enumeration to one optimum for every cell and case.

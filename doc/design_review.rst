@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the first plan of the converter and what the project does about each. A row whose part is not built yet names the part that will bring its test.
+The table holds the faults found in the plan of the converter and in the compactor, and what the project does about each. A row whose part is not built yet names the part that will bring its test.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table holds the faults found in the first plan of the converter and what the
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
      - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
-     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2 5 nm above the wire, against 170 nm for li.3, with their x extents overlapping by 80 nm. The gap therefore lies between zero and the rule on the y axis only. No dual pair of the 13-site cell gives a gap on both axes, so that part of the test is a listed miss (plan:miss:dual_arc_gap_x).
+     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the li.3 pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. test_patch_drops_exactly_one_pair checks that the patched builder loses that one pair and no other. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2 5 nm above the wire, against 170 nm for li.3, with their x extents overlapping by 80 nm. The gap therefore lies between zero and the rule on the y axis only. Leaving out each of the 20 dual pairs of the 13-site cell in turn, on a copy of the builder, moved a shape only for this pair, so no pair gives a gap on both axes and that part of the test is a listed miss (plan:miss:dual_arc_gap_x).
    * - R5
      - high
      - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
@@ -77,6 +77,17 @@ The table holds the faults found in the first plan of the converter and what the
      - Characterising about 1,400 table points a corner with one ngspice start a point takes about 41 minutes.
      - Models are loaded once per process, and each process measures many points. Setup and hold tables are 3 x 3.
      - Not built yet. The characteriser brings it, and CI prints its minutes.
+
+   * - R14
+     - high
+     - A redundant-pair test made as one longest-path pass over a graph that already holds the candidate arcs lets a pin fixed at 0.85 um, whose arcs to the source and back form a cycle of weight 0, hold its own li.3 pair with a free li1 shape through the walk pin, source, pin, shape. The pair is dropped and the shape can come within li.3 of the pin.
+     - Candidates are taken in order of their gap, a pair is held only through arcs kept before it and never through its own, and the longest paths are updated from each kept arc rather than recomputed for each candidate.
+     - Unit test HeldTest.IncrementalKeepsExactlyTheArcsOfAFreshBellmanFord builds every cell and stick case with both tests and compares the arcs kept. HeldTest.FixedPinDoesNotHoldItsOwnPair checks that tests/cases/fixed_pin_pair.stk keeps its li.3 arc between the fixed pin A and the free pin B.
+   * - S1
+     - high
+     - Found in use, on a cell written apart from the project's own: a pin fixed at 0.85 um drawn above the poly contact it joins (tests/cases/wire_order_above.stk). The contact must stand in the NPC band above the pin, so the compactor turned the li1 wire between them over. It returned a proven optimum with exit status 0, and the .mag writer dropped the inverted wire, so in a larger cell the pin was left open and the cell failed LVS while DRC passed.
+     - Every wire segment keeps its drawn direction: an order arc holds each end on its side of the other with a length of at least one grid unit. Such a cell is infeasible, and the cycle is printed with its rules. The .mag and JSON writers refuse an empty or inverted rectangle as an internal error (exit status 5).
+     - tests/cli_errors.sh expects exit status 2 and the rules li1 drawn order, pin height and NPC band for wire_order_above.stk. Its twin wire_order_below.stk compacts with the pin joined (WireOrder tests, tests/python/test_shapes.py). Writers.RefuseAnInvertedRectangle and Writers.RefuseAnEmptyRectangle feed the writers such a shape. tests/python/test_shapes.py compacts every cell and stick case and finds no empty or inverted shape and no net in two pieces.
 
 Cases from the second review
 ----------------------------

@@ -11,7 +11,7 @@ Both commands install what is missing before they run: Debian packages through a
 | `make` | builds anstick, compacts every cell in cells/ and streams its GDS and LEF to build/ |
 | `make check` | builds, runs the unit tests and the optimality checks, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
 
-`make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md. `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
+`make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md, with the generated inverter chains of tests/cases/ (`make chains` writes them again from check/chain_cells.py). `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
 
 ## Tools
 
@@ -38,4 +38,13 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
     build/cmake/anstick compact cells/ans_delay_1/ans_delay_1.stk --rules rules/sky130.rules \
         --mag build/mag/ans_delay_1.mag --json build/compact/ans_delay_1.json [--relaxed] [--node-limit N]
 
-The exit status is 0 on success, 1 for an input error (the message names the file, the line and the field), 2 for an infeasible cell (the message lists the arcs of the positive cycle with their rules) and 3 when the search stops at the node limit before the optimum is proven. No output is written unless the run succeeds.
+| Exit status | Meaning |
+|---|---|
+| 0 | success |
+| 1 | input error; the message names the file, the line and the field |
+| 2 | infeasible cell; the message lists the arcs of a positive cycle with their rules, for a cell with no feasible corner choice the cycle of the last choice tried |
+| 3 | the search stopped at the node limit before the optimum was proven |
+| 4 | `anstick solve` found an optimum other than the one the case states |
+| 5 | internal error: a writer was given an empty or inverted rectangle |
+
+No output is written unless the run succeeds.
