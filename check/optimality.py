@@ -82,26 +82,19 @@ def main(argv=None):
         rows.append(row)
     case_dir = Path(args.build) / "cases"
     case_dir.mkdir(parents=True, exist_ok=True)
-    for stick in args.sticks:
-        name = Path(stick).stem
-        out = case_dir / f"{name}.json"
-        run = subprocess.run([args.anstick, "compact", stick, "--json", str(out)] + rules, capture_output=True, text=True)
-        if run.returncode != 0:
-            problems.append(f"{name}: anstick compact failed: {run.stderr.strip()}")
-            continue
-        found, row = check_one(name, out, args.anstick, stick, rules, args.conflicts, args.seed)
-        problems += found
-        rows.append(row)
-    for case in args.cases:
-        name = Path(case).stem
-        out = case_dir / f"{name}.json"
-        run = subprocess.run([args.anstick, "solve", case, "--json", str(out)], capture_output=True, text=True)
-        if run.returncode != 0:
-            problems.append(f"{name}: anstick solve failed: {run.stderr.strip()}")
-            continue
-        found, row = check_one(name, out, args.anstick, case, None, args.conflicts, args.seed)
-        problems += found
-        rows.append(row)
+    for command, targets in (("compact", args.sticks), ("solve", args.cases)):
+        for target in targets:
+            name = Path(target).stem
+            out = case_dir / f"{name}.json"
+            extra = rules if command == "compact" else []
+            run = subprocess.run([args.anstick, command, target, "--json", str(out)] + extra, capture_output=True,
+                                 text=True)
+            if run.returncode != 0:
+                problems.append(f"{name}: anstick {command} failed: {run.stderr.strip()}")
+                continue
+            found, row = check_one(name, out, args.anstick, target, extra or None, args.conflicts, args.seed)
+            problems += found
+            rows.append(row)
     print(f"{'instance':24} {'pairs':>5} {'branch and bound':>17} {'CP-SAT':>8} {'enumerated':>11}")
     for row in rows:
         if row:

@@ -210,7 +210,10 @@ TEST(DualPairs, OneForEachRuleHoweverManySegmentsFaceTheObject) {
     EXPECT_TRUE(names.count("cp2 / li1 n1 (line 44) li.3"));
 }
 
-TEST(Writers, RefuseAnInvertedRectangle) {
+namespace {
+
+// the twin case compacted, then its pin moved to the given height before the writers see it
+void expect_writers_refuse(bool onto_the_contact) {
     Model* model = nullptr;
     Search search = compact("tests/cases/wire_order_below.stk", &model);
     ASSERT_TRUE(search.proven);
@@ -221,28 +224,23 @@ TEST(Writers, RefuseAnInvertedRectangle) {
     EXPECT_NO_THROW(write_mag(*model, placement));
     EXPECT_NO_THROW(shapes_json(*model, placement));
 
-    // the pin lifted over its contact turns the wire between them over
+    Coord contact = 0;
     for (const auto& o : model->objects())
-        if (o.name == "A") placement.y[o.y_node] = 400;
+        if (o.name == "p1") contact = search.y[o.y_node];
+    for (const auto& o : model->objects())
+        if (o.name == "A") placement.y[o.y_node] = onto_the_contact ? contact : contact + 200;
     EXPECT_THROW(write_mag(*model, placement), InternalError);
     EXPECT_THROW(shapes_json(*model, placement), InternalError);
     delete model;
 }
 
+}  // namespace
+
+TEST(Writers, RefuseAnInvertedRectangle) {
+    // the pin lifted over its contact turns the wire between them over
+    expect_writers_refuse(false);
+}
+
 TEST(Writers, RefuseAnEmptyRectangle) {
-    Model* model = nullptr;
-    Search search = compact("tests/cases/wire_order_below.stk", &model);
-    ASSERT_TRUE(search.proven);
-    Placement placement;
-    placement.x = search.x;
-    placement.y = search.y;
-    placement.width = round_up_to_sites(search.optimum, model->floorplan().site);
-    Coord contact = 0;
-    for (const auto& o : model->objects())
-        if (o.name == "p1") contact = search.y[o.y_node];
-    for (const auto& o : model->objects())
-        if (o.name == "A") placement.y[o.y_node] = contact;
-    EXPECT_THROW(write_mag(*model, placement), InternalError);
-    EXPECT_THROW(shapes_json(*model, placement), InternalError);
-    delete model;
+    expect_writers_refuse(true);
 }
