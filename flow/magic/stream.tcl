@@ -126,7 +126,8 @@ proc load_without_hints {mag_file cell} {
         }
     }
 
-    set folder [file join [file dirname $mag_file] .stream]
+    # a folder of its own, because cells of one build folder may stream side by side
+    set folder [file join [file dirname $mag_file] .stream-$cell-[pid]]
     file mkdir $folder
     set copy [file join $folder $cell.mag]
     set channel [open $copy w]

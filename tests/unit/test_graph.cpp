@@ -45,6 +45,17 @@ Coord x_of(const Model& model, const Search& search, const std::string& name) {
     return -1;
 }
 
+// the cell must not compact, and the message must name every piece of its cycle
+void expect_infeasible(const std::string& file, const std::vector<std::string>& pieces) {
+    try {
+        compact(file);
+        FAIL() << file << " was compacted";
+    } catch (const InfeasibleError& error) {
+        std::string text = error.what();
+        for (const auto& piece : pieces) EXPECT_NE(text.find(piece), std::string::npos) << text;
+    }
+}
+
 }  // namespace
 
 TEST(Spacing, PadsEndExactlyAtTheRule) {
@@ -58,14 +69,7 @@ TEST(Spacing, PadsEndExactlyAtTheRule) {
 }
 
 TEST(Spacing, OneGridStepUnderTheRuleIsInfeasible) {
-    try {
-        compact("tests/cases/li_spacing_under.stk");
-        FAIL() << "a spacing under li.3 was accepted";
-    } catch (const InfeasibleError& error) {
-        std::string text = error.what();
-        EXPECT_NE(text.find("li.3"), std::string::npos) << text;
-        EXPECT_NE(text.find("sum 5 nm"), std::string::npos) << text;
-    }
+    expect_infeasible("tests/cases/li_spacing_under.stk", {"li.3", "sum 5 nm"});
 }
 
 TEST(Spacing, RuleTableSetsEveryLayerPair) {
@@ -166,14 +170,7 @@ TEST(HeldTest, FixedPinDoesNotHoldItsOwnPair) {
 }
 
 TEST(WireOrder, PinDrawnAboveItsContactIsInfeasible) {
-    try {
-        compact("tests/cases/wire_order_above.stk");
-        FAIL() << "the wire was turned over";
-    } catch (const InfeasibleError& error) {
-        std::string text = error.what();
-        for (const char* rule : {"li1 drawn order", "pin height", "NPC band"})
-            EXPECT_NE(text.find(rule), std::string::npos) << text;
-    }
+    expect_infeasible("tests/cases/wire_order_above.stk", {"li1 drawn order", "pin height", "NPC band"});
 }
 
 TEST(WireOrder, PinDrawnBelowItsContactStaysJoined) {
@@ -190,15 +187,8 @@ TEST(WireOrder, PinDrawnBelowItsContactStaysJoined) {
 }
 
 TEST(Infeasible, EveryChoiceInfeasibleNamesACycle) {
-    try {
-        compact("tests/cases/fingers4.stk");
-        FAIL() << "fingers4 was compacted";
-    } catch (const InfeasibleError& error) {
-        std::string text = error.what();
-        EXPECT_NE(text.find("no choice of corners is feasible"), std::string::npos) << text;
-        EXPECT_NE(text.find("positive cycle in G_"), std::string::npos) << text;
-        EXPECT_NE(text.find("  dual  "), std::string::npos) << text;
-    }
+    expect_infeasible("tests/cases/fingers4.stk",
+                      {"no choice of corners is feasible", "positive cycle in G_", "  dual  "});
 }
 
 TEST(DualPairs, OneForEachRuleHoweverManySegmentsFaceTheObject) {
