@@ -21,7 +21,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing clean
+.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -90,6 +90,13 @@ chains:
 
 sizing:
 	python3 benches/delay_sizing.py
+
+# the study Mismatch budget: 200 samples of the chosen sampler and the line stages at each corner, then the lines
+SAMPLER ?= tgff:3
+mismatch:
+	$(PYTHON) benches/mismatch_budget.py run --sampler $(SAMPLER)
+	$(PYTHON) benches/mismatch_lines.py reports/mismatch_budget_tt_025C_1v80.csv reports/mismatch_budget_ss_100C_1v60.csv \
+		--json reports/mismatch_lines.json
 
 check:
 	@rm -f build/minutes.tsv

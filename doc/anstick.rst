@@ -92,11 +92,87 @@ Row cell floorplan
      - y = 0.975 to 1.345 um as a mask hint; every poly contact is held so that Magic's NPC around it stays inside the band
    * - Diffusion
      - n diffusion at most 0.89 um and p diffusion from 1.485 um; every layer keeps half its spacing from the cell sides
+   * - met1
+     - the rails, and any other met1 only between the jog rows, from 1.15 to 1.57 um; anstick does not enforce this, so the sticks hold each mcon there with ``align`` lines
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Area (um2)
+     - Devices
+   * - ans_tap_1
+     - 1 site (0.46 um)
+     - 1.2512
+     - none
+   * - ans_delay_1
+     - 16 sites (7.36 um)
+     - 20.0192
+     - 11
+
+ans_delay_1 is two inverters in series (Y = A). The pull-down of the first inverter reaches VGND through node x and the four starving branches, whose gates are tied to VPWR. Fingers are separate devices in parallel.
+
+.. list-table:: ans_delay_1 devices (w and l in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Fingers
+     - w
+     - l
+   * - mp1
+     - pfet_01v8
+     - 2
+     - 0.42
+     - 0.15
+   * - mn1
+     - nfet_01v8
+     - 2
+     - 0.65
+     - 0.35
+   * - mb
+     - nfet_01v8
+     - 1
+     - 0.65
+     - 0.50
+   * - mt0
+     - nfet_01v8
+     - 1
+     - 0.65
+     - 1.00
+   * - mt1
+     - nfet_01v8
+     - 1
+     - 0.65
+     - 0.52
+   * - mt2
+     - nfet_01v8
+     - 1
+     - 0.65
+     - 0.15
+   * - mp2
+     - pfet_01v8
+     - 2
+     - 1.00
+     - 0.15
+   * - mn2
+     - nfet_01v8
+     - 1
+     - 0.42
+     - 0.15
+
+From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the two fingers of mp2 around their Y drain and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 7.02 um.
+
+A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. The 16-site cell passes the same rows.
 
 Constraint graphs
 -----------------
 
-All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other. All segments of one wire count as one object, so two objects give one decision for each rule between them, however many segments of a wire face the other object. Where several segments face it, each side of the decision holds the arcs of all of them. One decision for each rule, rather than one for the two objects, lets one rule hold in x while another holds in y. With the rules of two objects merged into one decision, ans_delay_1 has no feasible choice (the last choice tried closes a cycle through the x arc of poly.4 between mt1 and the A poly wire), while with one decision a rule it compacts to 13 sites.
+All positions are in 5 nm units. G_x holds the x centre of every symbol and vertical wire, G_y the y centre of every symbol and horizontal wire. An arc from i to j of weight w states pos(j) - pos(i) >= w and carries the name of the rule that set w. Arcs come in four kinds: simple arcs between objects that face each other along one axis, connectivity arcs that hold a wire on the pad it ends on or a contact beside its transistor, boundary and pitch arcs that hold the floorplan, and dual pairs between objects that lie diagonally to each other. All segments of one wire count as one object, so two objects give one decision for each rule between them, however many segments of a wire face the other object. Where several segments face it, each side of the decision holds the arcs of all of them. One decision for each rule, rather than one for the two objects, lets one rule hold in x while another holds in y. With the rules of two objects merged into one decision, ans_delay_1 compacts to 17 sites, while with one decision a rule it compacts to 16 sites.
 
 A candidate pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped. Candidates are taken in order of their gap on the grid, and a pair counts as held only through arcs kept before it, never through its own arc, so a pin fixed by its ``y`` field, whose arcs to the source form a cycle of weight 0, cannot hold its own pair. The first question about a node runs LEMON's Bellman-Ford from it on the arcs kept so far, and each arc kept afterwards updates every such row of longest paths from that arc alone. A unit test builds every cell and case with this test and with a fresh Bellman-Ford for every candidate, and compares the arcs kept.
 

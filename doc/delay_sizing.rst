@@ -8,7 +8,7 @@ The Vernier LSB at trim code c (T2 T1 T0 read as a binary number) is the rising 
 Sizes
 -----
 
-Both cells use the sizes below. Every device is a single finger.
+Both cells use the sizes below. Every device is a single finger. These are the sizes of this study. The study Mismatch budget has since given mp1, mn1 and mp2 a second finger and shortened mb to 0.50 um, and the drawn cells follow it.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - Jogs on met3 at the pin heights 0.85 and 1.87 um lie off the met3 track grid, so a via2 pad at 0.85 um breaks m3.2 against the track at 0.34 um.
      - Jogs are met1 at the pin heights, and cells keep met1 out of those rows. Met3 is used only for runs inside a slice.
-     - The cells drawn so far carry met1 only in their rails (the .mag writer draws no other met1 unless a stick names it). DRC of ans_tdc16 covers the jogs once the tiler exists.
+     - The .mag writer draws no met1 besides the rails unless a stick names it. ans_tap_1 carries none, and ans_delay_1 carries one jumper for node x whose mcons its sticks hold at 1.30 to 1.42 um, so that its met1 lies between 1.15 and 1.57 um. DRC of ans_tdc16 covers the jogs once the tiler exists.
    * - R3
      - high
      - Removing the T0 gate contact from the sticks makes the reader report an open and write no cell, so a fault planted there either crashes its build or leaves the clean layout in place.
@@ -31,7 +31,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
      - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
-     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the li.3 pair between contact cp2 and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. test_patch_drops_exactly_one_pair checks that the patched builder loses that one pair and no other. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2 5 nm above the wire, against 170 nm for li.3, with their x extents overlapping by 80 nm. The gap therefore lies between zero and the rule on the y axis only. Leaving out each of the 20 dual pairs of the 13-site cell in turn, on a copy of the builder, moved a shape only for this pair, so no pair gives a gap on both axes and that part of the test is a listed miss (plan:miss:dual_arc_gap_x).
+     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the li.3 pair between contact cp2b and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. test_patch_drops_exactly_one_pair checks that the patched builder loses that one pair and no other. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2b 35 nm beside the wire and 5 nm above it, against 170 nm for li.3, so the gap lies between zero and the rule on both axes. Leaving out each of the 14 dual pairs of the 16-site cell in turn, on a copy of the builder, moved a shape only for this pair.
    * - R5
      - high
      - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
@@ -46,7 +46,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - With buf_1 as its fast stage the kit-cell converter misses lsb_ps at every code, and its three einvp_1 drivers give only four delays.
      - The kit-cell rows are recorded, not binding. Its trim drivers are einvp_1, einvp_2 and einvp_4, and its fast stage has every enable tied on. ans_delay_1 is likewise ans_trimdelay_1's circuit with every branch on.
-     - ans_delay_1's schematic and its LVS (8 devices, all three trim branches with the gate on VPWR). The kit-cell side comes with tdc16_hd.
+     - ans_delay_1's schematic and its LVS (11 devices, mp1, mn1 and mp2 in two fingers, all three trim branches with the gate on VPWR). The kit-cell side comes with tdc16_hd.
    * - R8
      - high
      - A configuration of kind analog with only tt and ss is refused by the sign-off command, so every landing would fail.
@@ -83,6 +83,16 @@ The table holds the faults found in the plan of the converter and in the compact
      - A redundant-pair test made as one longest-path pass over a graph that already holds the candidate arcs lets a pin fixed at 0.85 um, whose arcs to the source and back form a cycle of weight 0, hold its own li.3 pair with a free li1 shape through the walk pin, source, pin, shape. The pair is dropped and the shape can come within li.3 of the pin.
      - Candidates are taken in order of their gap, a pair is held only through arcs kept before it and never through its own, and the longest paths are updated from each kept arc rather than recomputed for each candidate.
      - Unit test HeldTest.IncrementalKeepsExactlyTheArcsOfAFreshBellmanFord builds every cell and stick case with both tests and compares the arcs kept. HeldTest.FixedPinDoesNotHoldItsOwnPair checks that tests/cases/fixed_pin_pair.stk keeps its li.3 arc between the fixed pin A and the free pin B.
+   * - R15
+     - high
+     - A sampler offset sigma of 1.5 ps at ss gives a 95th-percentile DNL of 0.49 LSB, no margin against 0.5, and the best trial sampler (2.68 ps) gives 0.73 LSB.
+     - The sampler's target is 1.0 ps at ss and 1.3 ps at tt. Where no sampler reaches it, the DNL row at ss stays pending with its value.
+     - The study Mismatch budget compared four circuits at two sizes and chose the transmission-gate flip-flop at scale 3 (2.58 ps at ss, 1.57 ps at tt, 200 samples). Its lines give 0.75 LSB of DNL at ss, listed as plan:case:mismatch_dnl, and the missed target is plan:miss:sampler_sigma.
+   * - R16
+     - high
+     - Sixteen offsets a line drawn in a fixed order from 200 samples repeat every 25 lines, so 200 lines are 25 distinct ones, and the percentile moves by about 0.06 LSB with the seed.
+     - 2,000 lines, every slice drawing its step error and its offset independently with replacement by a fixed-seed generator, and the spread of the percentile over 20 resampled pools is reported.
+     - benches/mismatch_lines.py, with tests/python/test_mismatch_lines.py (percentiles just past and just under each limit, the worst of unequal values in both orders, and a missing column, a garbled number or an empty file, which fail). The converter's bench will use the same rule.
    * - S1
      - high
      - Found in use, on a cell written apart from the project's own: a pin fixed at 0.85 um drawn above the poly contact it joins (tests/cases/wire_order_above.stk). The contact must stand in the NPC band above the pin, so the compactor turned the li1 wire between them over. It returned a proven optimum with exit status 0, and the .mag writer dropped the inverted wire, so in a larger cell the pin was left open and the cell failed LVS while DRC passed.
@@ -113,7 +123,7 @@ A second reading of the plan raised the cases below. Each held for the plan as i
    * - C3
      - All 18 slices are the same cells and the corners are plain tt and ss, so dnl_lsb and inl_lsb see wiring only. Threshold mismatch of small devices gives each Vernier step a spread that typically puts the largest of 15 steps above 0.5 LSB.
      - Shown by the study Stage mismatch (200 fixed-seed samples of one slow and one fast stage at each corner, kit mismatch models). The first sizes gave 0.34 LSB of step sigma at tt and 0.55 LSB at ss, so 99.9 % of 15-step lines exceeded 0.5 LSB of DNL at ss. The stages were resized (mn1 0.65 / 0.35 um, the starving strip at 0.65 um, mp2 at 1.00 um), which brings tt within the limits and ss to 0.19 LSB of sigma, with 7.6 % of lines above 0.5 LSB. The array's DNL and INL rows must include mismatch samples, with the sampler's own mismatch.
-     - still open at ss, listed as plan:case:mismatch_dnl
+     - still open at ss, listed as plan:case:mismatch_dnl. The study Mismatch budget gave mp1, mn1 and mp2 a second finger and shortened mb, and adds the sampler's mismatch.
    * - C4
      - Outputs hold their last code, so latency shows only on outputs that change. From all samplers low at mid-scale the last edge is Q8, while from all samplers high (after power-up or an over-range conversion) code 15 waits for sampler 17 after 18 fast stages, about 6 ns at ss against the 5 ns promised.
      - At each corner the bench measures latency for code 15 starting with all 18 samplers high and for code 16 starting with all low, reports the greater, and fails if Q16 does not change.

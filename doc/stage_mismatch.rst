@@ -1,7 +1,7 @@
 Stage mismatch
 ==============
 
-The Vernier step of a slice is the rising delay of its ans_trimdelay_1 at the selected trim code minus the rising delay of its ans_delay_1, each from A at 50 % to Y at 50 % (see Delay stage sizing). The two stages are separate devices, so their threshold mismatch is independent and does not cancel in the difference. The step is a small part of the stage delay (14.5 of 90.4 ps at tt_025C_1v80, 17.8 of 133.4 ps at ss_100C_1v60), which turns a small random spread in each stage into a large part of an LSB. This page gives the spread of the step that the kit's mismatch models predict for the sizes of Delay stage sizing.
+The Vernier step of a slice is the rising delay of its ans_trimdelay_1 at the selected trim code minus the rising delay of its ans_delay_1, each from A at 50 % to Y at 50 % (see Delay stage sizing). The two stages are separate devices, so their threshold mismatch is independent and does not cancel in the difference. The step is a small part of the stage delay (14.5 of 90.4 ps at tt_025C_1v80, 17.8 of 133.4 ps at ss_100C_1v60), which turns a small random spread in each stage into a large part of an LSB. This page gives the spread of the step that the kit's mismatch models predict for the sizes of Delay stage sizing. The study Mismatch budget has since changed those sizes and adds the sampler.
 
 The TDC limits are 0.5 LSB of DNL, taken as the largest abs(step/LSB - 1) over the 15 steps of a line, and 1.0 LSB of INL against the straight line through the first and last threshold. At tt_025C_1v80 and at ss_100C_1v60 no more than 5 % of lines may exceed either limit, where the LSB is the mean sampled step at the selected code.
 

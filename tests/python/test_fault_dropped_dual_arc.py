@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[2]
 PATCH = ROOT / "tests" / "faults" / "drop_dual_arc.patch"
 CELL = ROOT / "cells" / "ans_delay_1" / "ans_delay_1.stk"
 RULES = ROOT / "rules" / "sky130.rules"
-# the n1 li1 wire that the planted fault separates from contact cp2
-WIRE_LINE = 44
+# the n1 li1 wire that the planted fault separates from contact cp2b
+CONTACT = "cp2b"
+WIRE_LINE = 36
 
 
 def li_space():
@@ -67,24 +68,21 @@ def patched_anstick(tmp_path_factory):
 
 def test_clean_build_keeps_the_pair_apart(tmp_path):
     data = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")
-    dx, dy = gap(data["shapes"], "cp2", WIRE_LINE, "li1")
+    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
     assert max(dx, dy) >= li_space()
 
 
 def test_dropped_pair_breaks_li3_without_merging(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], "cp2", WIRE_LINE, "li1")
+    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
     space = li_space()
     assert max(dx, dy) > 0, "the pads merge, which only LVS would see"
     assert max(dx, 0) ** 2 + max(dy, 0) ** 2 < space * space
 
 
-# listed miss: in the 13-site ans_delay_1 the only dual pair whose removal moves a shape leaves the pads
-# 5 nm apart in y with their x extents overlapping, so the gap lies under the rule on one axis only
-@pytest.mark.xfail(strict=True, reason="listed miss plan:miss:dual_arc_gap_x in signoff/pending")
 def test_dropped_pair_leaves_a_gap_under_the_rule_on_both_axes(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], "cp2", WIRE_LINE, "li1")
+    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
     space = li_space()
     assert 0 < dx < space, dx
     assert 0 < dy < space, dy
@@ -94,5 +92,5 @@ def test_patch_drops_exactly_one_pair(patched_anstick, tmp_path):
     clean = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")["instance"]["duals"]
     patched = compact(patched_anstick, tmp_path / "patched.json")["instance"]["duals"]
     dropped = {pair["name"] for pair in clean} - {pair["name"] for pair in patched}
-    assert dropped == {"cp2 / li1 n1 (line 44) li.3"}
+    assert dropped == {"cp2b / li1 n1 (line 36) li.3"}
     assert len(patched) == len(clean) - 1

@@ -1,0 +1,429 @@
+Mismatch budget
+===============
+
+The DNL of the converter is set by device mismatch. Every threshold t_k moves by the sampler offset of slice k, and every step between thresholds adds the step error of one stage pair, so the sampler's offset counts twice in each step. This study chooses the sampler's circuit and the final sizes of both line stages, at schematic level, with the kit's mismatch models. Its samples are the input of the linearity figures until the array and its bench exist.
+
+Bench
+-----
+
+benches/mismatch_budget.py builds one slice in ngspice from the size table of the line stages and one sampler file of benches/samplers/. The slow line is four ans_trimdelay_1 stages and the fast line four ans_delay_1 stages, which give each tap the slope and load of a slice. The second stage of each line drives the tap under test (D on the slow line, CLK on the fast line). The third stage and the sampler load that tap, and a second sampler loads the tap before it. Each tap carries 2 fF of wire (the strap to the next slice and the run to the sampler).
+
+.. list-table:: Load on each tap
+   :header-rows: 1
+
+   * - Part
+     - Load (fF)
+   * - input of the next stage (ans_delay_1 or ans_trimdelay_1)
+     - 4.5
+   * - wire
+     - 2.0
+   * - sampler input, budget
+     - at most 4.5
+
+The input loads are measured in every run as the charge that each input draws from its tap over the rising edge, divided by the supply.
+
+The models are loaded once per ngspice process. Python drives ngspice in pipe mode, so one process runs the bisection of many samples. Each sample sets its seed (1 + sample number) with ``setseed`` and then ``reset``, which draws new threshold shifts for every device. The bisection then changes only the STOP source with ``alter``, so every run of a sample sees the same draw. Both corners use the same seeds.
+
+STOP pulses once while START is low, so that the sampler holds a 0 when the edges under test arrive. START rises at 0.9 ns and STOP at 0.9 ns plus the skew. Q is read 10 ps before the end of a 2.0 ns transient with a step of at most 2 ps.
+
+For each sample the skew is bisected until the window is 0.05 ps wide. The window is 60 ps wide around the nominal threshold and moves towards the threshold up to three times if it does not hold it. The sampler offset of the sample is the interval t(D) - t(CLK) between the 50 % crossings at the sampler's pins at which Q turns from 0 to 1. A negative offset means that D must arrive before CLK (a setup time). The step error of the sample is its slow-stage delay minus its fast-stage delay (A at 50 % to Y at 50 % of the tap stages) minus the nominal LSB, taken in the last run that gives Q = 1.
+
+The trim code of each corner is the one whose nominal LSB lies nearest 15 ps. The nominal figures come from the same bench with the mismatch factor set to 0.
+
+Samplers
+--------
+
+Every candidate is a positive-edge flip-flop: Q takes D at the rising edge of CLK and holds it until the next rising edge, whatever D does in between. Each was run at two sizes (``scale`` multiplies the widths of the devices that make the decision).
+
+.. list-table:: Candidates
+   :header-rows: 1
+
+   * - File
+     - Circuit
+     - Devices
+   * - tgff.sp
+     - transmission-gate master-slave flip-flop of the kit's dfxtp kind: two clock inverters, an input inverter, master and slave latches with clocked feedback, output inverter
+     - 24
+   * - saff.sp
+     - sense-amplifier flip-flop: an inverter makes the complement of D, a StrongARM latch compares D with it at the rising CLK edge, and a NAND set-reset latch holds the decision
+     - 22
+   * - arbiter.sp
+     - NAND arbiter between the rising edges of D and CLK (0.65/0.30 and 0.84/0.30 um at scale 1), with a hold stage
+     - 28
+   * - arbinv.sp
+     - matched input buffers (first inverter 0.65/0.30 and 1.00/0.30 um at scale 1) into a NAND arbiter, with a hold stage
+     - 36
+
+The arbiters alone are not flip-flops, because a falling D while CLK is high flips the arbiter. Their hold stage (hold.sp) is a latch that is open only during a pulse of about three slow inverter delays after the rising CLK edge, so Q keeps the arbiter's decision until the next rising edge.
+
+Ranking
+-------
+
+The candidates were ranked on 40 samples a corner, with the stage sizes of the table in Line stages below except mb, which was still 0.65/0.70 um. Their runs were made with ``mismatch_budget.py rank`` on 2026-12-20 between 03:04 and 04:01 UTC, before this study was committed and before the bisection window learnt to move (it widened in place then). The circuits of benches/samplers/ are those of the runs. D / CLK gives the input load that the sampler puts on each tap.
+
+.. list-table:: Sampler offset and Vernier step, 40 samples
+   :header-rows: 1
+
+   * - Sampler
+     - scale
+     - corner
+     - code
+     - LSB (ps)
+     - D / CLK (fF)
+     - mean offset (ps)
+     - offset sigma (ps)
+     - step sigma (ps)
+   * - tgff
+     - 1
+     - tt / ss
+     - 2 / 3
+     - 17.23 / 17.48
+     - 1.4 / 1.3
+     - -44.0 / -80.0
+     - 5.43 / 10.98
+     - 0.96 / 1.58
+   * - tgff
+     - 2
+     - tt / ss
+     - 2 / 3
+     - 17.95 / 18.31
+     - 2.7 / 2.7
+     - -36.7 / -60.5
+     - 2.13 / 3.64
+     - 1.03 / 1.69
+   * - tgff
+     - 3
+     - tt / ss
+     - 2 / 3
+     - 18.59 / 19.07
+     - 4.1 / 4.0
+     - -34.5 / -55.9
+     - 1.48 / 2.40
+     - 1.11 / 1.79
+   * - tgff
+     - 4
+     - tt / ss
+     - 3 / 3
+     - 11.62 / 19.80
+     - 5.4 / 5.3
+     - -33.6 / -53.9
+     - 1.22 / 1.92
+     - 1.15 / 1.90
+   * - saff
+     - 1
+     - tt / ss
+     - 4 / 6
+     - 14.76 / 15.23
+     - 5.9 / 3.3
+     - 21.4 / 35.1
+     - 2.32 / 3.83
+     - 1.16 / 1.88
+   * - saff
+     - 2
+     - tt / ss
+     - 7 / 7
+     - 27.34 / 37.82
+     - 11.7 / 3.3
+     - 19.0 / 30.0
+     - 2.14 / 3.55
+     - 1.05 / 1.71
+   * - arbiter
+     - 1
+     - tt / ss
+     - 1 / 2
+     - 10.91 / 13.46
+     - 2.3 / 5.6
+     - -14.9 / -26.6
+     - 2.16 / 3.52
+     - 1.10 / 1.93
+   * - arbiter
+     - 2
+     - tt / ss
+     - 1 / 2
+     - 13.27 / 18.93
+     - 4.6 / 8.1
+     - -6.6 / -19.6
+     - 1.30 / 5.84
+     - 1.23 / 2.45
+   * - arbinv
+     - 1
+     - tt / ss
+     - 2 / 3
+     - 18.18 / 18.91
+     - 3.3 / 3.3
+     - 18.6 / 21.6
+     - 2.45 / 4.03
+     - 1.01 / 1.68
+   * - arbinv
+     - 2
+     - tt / ss
+     - 3 / 4
+     - 11.90 / 11.71
+     - 6.7 / 6.7
+     - 18.6 / 13.2
+     - 2.26 / 13.86
+     - 1.16 / 2.31
+
+The loads in the table are the larger of the two corners. No candidate reaches the target of 1.0 ps at ss_100C_1v60. The transmission-gate flip-flop gains most from size, because its offset is a race between two inverter delays whose threshold spread falls with area, and it keeps equal loads on both taps. The sense-amplifier flip-flop loads D with its input pair and the inverter that makes the complement of D, so the slow line carries more than the fast line and at scale 2 no trim code brings the LSB near 15 ps. The arbiters load CLK with their hold stage (arbiter) or reach 3.3 fF a tap at scale 1 (arbinv) without beating tgff at equal load. The ss figures of arbiter and arbinv at scale 2 (5.84 and 13.86 ps against 1.30 and 2.26 ps at tt) were not examined further. A spread that grows that much between corners points to samples in which the hold pulse closes before the arbiter resolves.
+
+Two more runs at ss tried to lower the offset of tgff at scale 3 within the load budget. A third finger on mp2, which steepens both taps, gave 2.23 ps against 2.41 ps but moved the LSB to 10.7 ps at code 4 with a step sigma of 0.21 LSB. Long-channel (0.30 um) clock, input and master inverters at scale 1.5 gave 5.28 ps, because the slower inverters turn each millivolt of threshold into more time.
+
+tgff at scale 3 is chosen. It is the best candidate within the budget of 4.5 fF a tap (4.1 fF at D and CLK), it is a plain master-slave flip-flop that Liberty describes with clocked_on CLK and next_state D, and it has the kit's dfxtp_1 as its counterpart. Scale 4 lowers the offset by a further fifth but loads each tap with 5.4 fF.
+
+Line stages
+-----------
+
+The output inverter and the sampler share the tap, so both were sized against the same load. mp2 carries the rising edge of the tap. Two fingers of 1.00/0.15 um make the edge of the drawn stage, and a third gave no useful gain (Ranking). mp1, mn1 and mp2 have two fingers, as a trial at the review proposed. With the sampler's 4 fF on each tap the trim codes around 15 ps were too far apart: code 2 gave 18.6 ps at tt and code 3 gave 19.1 ps at ss, outside 11.25 to 18.75 ps. ``mismatch_budget.py trim`` gave the nominal LSB of every code for shorter base branches and weaker mt2.
+
+.. list-table:: Nominal LSB per trim code (ps), tgff at scale 3, run of 2026-12-20 04:04 UTC
+   :header-rows: 1
+
+   * - Stage
+     - corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - mb 0.70 um
+     - tt / ss
+     - 51.8 / 84.8
+     - 26.1 / 43.1
+     - 18.6 / 31.6
+     - 11.2 / 19.1
+     - 5.7 / 9.5
+     - 3.0 / 5.0
+     - 1.7 / 2.8
+     - 0 / 0
+   * - mb 0.60 um
+     - tt / ss
+     - 45.8 / 75.7
+     - 24.1 / 40.0
+     - 17.3 / 29.6
+     - 10.6 / 18.1
+     - 5.4 / 9.1
+     - 2.9 / 4.8
+     - 1.6 / 2.7
+     - 0 / 0
+   * - mb 0.50 um
+     - tt / ss
+     - 39.3 / 65.8
+     - 21.6 / 36.3
+     - 15.8 / 27.2
+     - 9.8 / 16.9
+     - 5.0 / 8.5
+     - 2.7 / 4.5
+     - 1.5 / 2.5
+     - 0 / 0
+   * - mt2 0.25 um
+     - tt / ss
+     - 50.0 / 81.6
+     - 24.3 / 39.9
+     - 16.8 / 28.4
+     - 9.4 / 15.9
+     - 8.3 / 13.7
+     - 4.2 / 6.9
+     - 2.3 / 3.9
+     - 0 / 0
+
+mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9 ps (ss), and keeps the codes in order at both corners. A weaker mt2 (0.25 um) also centres both corners and would have kept more area in mb, which carries part of the step's spread. It was not run with mismatch, and it brings codes 3 and 4 within 1.1 ps of each other at tt. The drawn ans_delay_1 follows these sizes, and ans_trimdelay_1 will use them with its branch gates on T0 to T2.
+
+.. list-table:: Sizes of both line stages (w and l in um)
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - w
+     - l
+   * - mp1
+     - 2
+     - 0.42
+     - 0.15
+   * - mn1
+     - 2
+     - 0.65
+     - 0.35
+   * - mb
+     - 1
+     - 0.65
+     - 0.50
+   * - mt0
+     - 1
+     - 0.65
+     - 1.00
+   * - mt1
+     - 1
+     - 0.65
+     - 0.52
+   * - mt2
+     - 1
+     - 0.65
+     - 0.15
+   * - mp2
+     - 2
+     - 1.00
+     - 0.15
+   * - mn2
+     - 1
+     - 0.42
+     - 0.15
+
+Results
+-------
+
+The chosen design ran with 200 samples a corner (``make mismatch``, run of 2026-12-20 04:10 UTC on the working tree of this change, 20.3 minutes on 8 cores). The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead, in files that record the SHA-256 of each netlist.
+
+.. list-table:: tgff at scale 3 with the line stages above, 200 samples
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - trim code
+     - 2
+     - 3
+   * - nominal LSB (ps)
+     - 15.77
+     - 16.89
+   * - trim span, code 0 less code 7 (ps)
+     - 39.2
+     - 65.7
+   * - ans_delay_1 delay at the tap (ps)
+     - 89.2
+     - 132.3
+   * - ans_trimdelay_1 delay at the tap (ps)
+     - 105.0
+     - 149.2
+   * - input load of the sampler, D / CLK (fF)
+     - 4.09 / 4.09
+     - 3.98 / 3.96
+   * - input load of the next stage (fF)
+     - 4.48
+     - 4.30
+   * - mean sampler offset (ps)
+     - -34.3
+     - -55.7
+   * - sampler offset sigma (ps)
+     - 1.57
+     - 2.58
+   * - design target (ps)
+     - 1.3
+     - 1.0
+   * - step sigma (ps)
+     - 1.38
+     - 2.28
+   * - step sigma (LSB)
+     - 0.088
+     - 0.135
+
+The sampler misses its target at both corners, by 21 % at tt and by a factor of 2.6 at ss. The step sigma grew from the 1.11 and 1.79 ps of the ranking, because the shorter mb has less area and carries more of the spread.
+
+Lines
+-----
+
+benches/mismatch_lines.py builds the lines as the converter's bench will. Each of 2,000 lines has 16 slices, and every slice draws its step error and its sampler offset independently, with replacement, from the 200 samples of a corner (Python ``random.Random(1)``). Threshold k is t_k = (k - 1) LSB plus the step errors of slices 2 to k plus the offset of slice k. Each line takes its own LSB, (t_16 - t_1) / 15. Its DNL is the largest abs((t_k+1 - t_k) / LSB - 1) and its INL the largest abs((t_k - t_1) / LSB - (k - 1)). dnl_lsb and inl_lsb are the 95th percentiles (nearest rank) of the lines' values. The spread comes from 20 pools of 200 samples, each drawn with replacement from the 200, and 2,000 lines from each pool.
+
+.. list-table:: DNL and INL of 2,000 lines, in LSB (make mismatch on the committed samples)
+   :header-rows: 1
+
+   * - Corner
+     - dnl_lsb
+     - worst line
+     - pools, lowest to highest
+     - inl_lsb
+     - worst line
+     - pools, lowest to highest
+   * - tt_025C_1v80
+     - 0.484
+     - 0.681
+     - 0.432 to 0.526
+     - 0.560
+     - 0.779
+     - 0.522 to 0.604
+   * - ss_100C_1v60
+     - 0.751
+     - 1.089
+     - 0.665 to 0.820
+     - 0.860
+     - 1.180
+     - 0.799 to 0.935
+
+The DNL limit of 0.5 LSB is met at tt, with pools reaching 0.526, and missed at ss. INL meets 1.0 LSB at both corners. The ss miss stands in signoff/pending as plan:case:mismatch_dnl, and the missed sampler target as plan:miss:sampler_sigma.
+
+A hand estimate agrees. Each step moves by its own step error and by the offsets of its two samplers, so its spread is sqrt(2.28² + 2 x 2.58²) = 4.30 ps at ss, or 0.255 LSB. For 15 independent normal steps the 95th percentile of the largest deviation lies at z = 2.93, where (2 Phi(z) - 1)^15 = 0.95, which gives 0.747 LSB against 0.751 from the lines. At tt the same estimate gives 2.61 ps, 0.166 LSB and 0.486 LSB, against 0.484. To bring ss to 0.5 LSB at the present step spread, the sampler sigma would have to fall to 1.25 ps.
+
+Dominant devices
+----------------
+
+``mismatch_budget.py groups`` switches the mismatch on in one group of devices at a time and holds every other device at its nominal threshold (``alter`` of delvto after each ``reset``). The groups are the comment blocks of the sampler file, the tap stages, the other line stages and the sampler of the tap before. The run of 2026-12-20 04:44 UTC took 40 samples a group at ss_100C_1v60.
+
+.. list-table:: Offset sigma of tgff at scale 3 by group, ss_100C_1v60
+   :header-rows: 1
+
+   * - Group
+     - devices
+     - sigma (ps)
+     - share of the variance
+   * - input inverter
+     - 2
+     - 2.08
+     - 66 %
+   * - clock inverters
+     - 4
+     - 1.13
+     - 19 %
+   * - master latch
+     - 8
+     - 0.94
+     - 14 %
+   * - slow-line tap stage
+     - 11
+     - 0.24
+     - 1 %
+   * - fast-line tap stage
+     - 11
+     - 0.16
+     - 0 %
+   * - every other group
+     - 78
+     - under 0.05 each
+     - 0 %
+
+The groups add in quadrature to 2.56 ps, against 2.58 ps with all devices at once. The input inverter dominates, and within it the nfet (1.26/0.15 um), whose threshold spread is 16.5 mV because the kit multiplies the nfet mismatch of short, narrow devices by its length and width factor. The rising D edge is carried through that nfet, and the pfet adds almost nothing. A longer input nfet lowers its spread but slows the inverter by more (tgffl in Ranking), so the next step is a wider input nfet within the load budget, or a sampler whose D input is the master's transmission gate alone.
+
+Second check
+------------
+
+``mismatch_budget.py check`` (run of 2026-12-20 05:00 UTC) checks the measurement by a different method. It moves the threshold of each device of the largest group by +10 mV and -10 mV with mismatch off, bisects the offset each time, and multiplies each slope by the device's threshold sigma from the kit's expression (the matching constant over sqrt(w l), with the nfet length and width factor). The sum in quadrature must lie within 0.7 to 1.4 times the sampled sigma of that group. The same run delays START by 10 ps. The threshold skew must move by +10 ps and the offset at the pins by 0, each within 0.1 ps, which catches a swapped sign or a doubled interval.
+
+.. list-table:: Second check at ss_100C_1v60
+   :header-rows: 1
+
+   * - Quantity
+     - expected
+     - result
+   * - d offset / d Vt of the input nfet
+     -
+     - -0.120 ps/mV x 16.45 mV
+   * - d offset / d Vt of the input pfet
+     -
+     - -0.004 ps/mV x 10.91 mV
+   * - offset sigma of the input inverter, by hand
+     - 0.7 to 1.4 times 2.08 ps
+     - 1.97 ps (0.95)
+   * - threshold skew moved by START 10 ps later
+     - +10 +- 0.1 ps
+     - +9.99 ps
+   * - offset at the pins moved
+     - 0 +- 0.1 ps
+     - 0.00 ps
+
+tests/python/test_mismatch_budget.py tests the bisection against a stand-in for ngspice whose threshold is known, the bands of the check just inside and just past each end, and the failures on a garbled, missing or unbracketed result.
+
+Open items
+----------
+
+The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at ss (plan:case:mismatch_dnl). The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.

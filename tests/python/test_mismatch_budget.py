@@ -1,0 +1,176 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+spec = importlib.util.spec_from_file_location("mismatch_budget", ROOT / "benches" / "mismatch_budget.py")
+budget = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(budget)
+
+
+class Spice:
+    """Stands in for ngspice: Q turns to 1 where the skew passes edge, and the pins see constant - skew."""
+
+    def __init__(self, edge, constant=40.0, lines=None):
+        self.edge, self.constant, self.lines = edge, constant, lines
+        self.vdd, self.state, self.runs = 1.8, None, 0
+        self.log = type("log", (), {"name": "stand-in.log"})
+
+    def run(self, commands):
+        self.runs += 1
+        if self.lines is not None:
+            return self.lines
+        wave = next(command for command in commands if command.startswith("alter @vstop[pwl]"))
+        skew = float(re.findall(r"([-0-9.]+)p", wave)[-2]) - budget.START * 1000
+        q = 1.8 if skew > self.edge else 0.0
+        t_clk = 1e-9 + skew * 1e-12
+        t_d = t_clk + (self.constant - skew) * 1e-12
+        return [f"result {t_d} {t_clk} 1.1e-10 1.0e-10 {q} 0.9 1e-15 2e-15 3e-15 4e-15\n"]
+
+
+# bisection
+
+@pytest.mark.parametrize("edge", [25.3, -12.71])
+def test_threshold_by_hand(edge):
+    point = budget.threshold(Spice(edge), 1, 0.0)
+    assert abs(point["skew"] - edge) <= budget.RESOLUTION
+    assert abs(point["offset"] - (40.0 - edge)) <= budget.RESOLUTION
+    assert point["slow"] - point["fast"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("edge", [budget.BRACKET * 2.5, -budget.BRACKET * 6.5])
+def test_threshold_moves_its_window(edge):
+    point = budget.threshold(Spice(edge), 1, 0.0)
+    assert abs(point["skew"] - edge) <= budget.RESOLUTION
+
+
+@pytest.mark.parametrize("edge", [budget.BRACKET * 7.5, -budget.BRACKET * 7.5])
+def test_threshold_beyond_every_window_fails(edge):
+    with pytest.raises(RuntimeError, match="does not turn"):
+        budget.threshold(Spice(edge), 1, 0.0)
+
+
+def test_threshold_just_inside_the_last_window():
+    point = budget.threshold(Spice(budget.BRACKET * 7 - 0.5), 1, 0.0)
+    assert abs(point["skew"] - (budget.BRACKET * 7 - 0.5)) <= budget.RESOLUTION
+
+
+def test_inverted_sampler_fails():
+    spice = Spice(0.0)
+    run = spice.run
+    spice.run = lambda commands: [line.replace(" 1.8 0.9", " 9.9 0.9").replace(" 0.0 0.9", " 1.8 0.9")
+                                  .replace(" 9.9 0.9", " 0.0 0.9") for line in run(commands)]
+    with pytest.raises(RuntimeError, match="Q is 1 at"):
+        budget.threshold(spice, 1, 0.0)
+
+
+def test_bisection_stops_at_the_resolution():
+    spice = Spice(3.0)
+    budget.threshold(spice, 1, 0.0)
+    # two ends, then halvings of the 60 ps bracket down to the resolution
+    halvings = 0
+    width = 2 * budget.BRACKET
+    while width > budget.RESOLUTION:
+        width /= 2
+        halvings += 1
+    assert spice.runs == 2 + halvings
+
+
+# measurement results
+
+@pytest.mark.parametrize("line", [
+    "result 1e-9 nan 1e-10 1e-10 0 0.9 1 1 1 1\n",
+    "result 1e-9 1e-9 1e-10\n",
+    "Error: &t_clk: no such variable.\n",
+])
+def test_garbled_result_fails(line):
+    with pytest.raises(RuntimeError, match="no result"):
+        budget.transient(Spice(0.0, lines=[line]), 1, 0.0)
+
+
+def test_missing_result_fails():
+    with pytest.raises(RuntimeError, match="no result"):
+        budget.transient(Spice(0.0, lines=[]), 1, 0.0)
+
+
+def test_input_charge_in_femtofarads():
+    point = budget.transient(Spice(0.0), 1, 5.0)
+    assert point["loads"]["d_pin"] == pytest.approx(1e-15 / 1.8 * 1e15)
+    assert point["loads"]["clk_stage"] == pytest.approx(4e-15 / 1.8 * 1e15)
+    assert point["q"]
+
+
+# decks and groups
+
+def test_stage_fingers_are_separate_devices():
+    text = budget.stage_subckt("ans_delay_1", False)
+    assert len(re.findall(r"^xmp2[ab] Y n1 VPWR VPB pfet width=1.0 length=0.15$", text, re.M)) == 2
+    assert "T0" not in text
+    assert "xmt0 x T0 VGND" in budget.stage_subckt("ans_trimdelay_1", True)
+
+
+def test_groups_cover_every_sampler_device():
+    for sampler in ("tgff", "saff", "arbiter", "arbinv"):
+        groups = budget.device_groups(sampler)
+        own = [path for name, paths in groups.items() if name.startswith("sampler,") for path in paths]
+        assert len(own) == len(groups["sampler of the tap before"])
+        assert len(set(own)) == len(own)
+
+
+def test_device_without_type_fails(tmp_path):
+    path = tmp_path / "broken.sp"
+    path.write_text(".subckt broken CLK D Q VGND VNB VPB VPWR\nxa a D VGND VNB resistor\n.ends\n")
+    with pytest.raises(ValueError, match="no transistor type"):
+        budget.subckt_devices(path, "broken")
+
+
+def test_empty_sampler_fails(tmp_path):
+    path = tmp_path / "empty.sp"
+    path.write_text(".subckt empty CLK D Q VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(ValueError, match="no transistors"):
+        budget.subckt_devices(path, "empty")
+
+
+def test_bench_stage_matches_the_drawn_schematic():
+    bench = sorted(line.split()[1:] for line in budget.stage_subckt("ans_delay_1", False).splitlines()
+                   if line.startswith("x"))
+    drawn = []
+    for line in (ROOT / "cells/ans_delay_1/ans_delay_1.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            kind = "pfet" if "pfet" in fields[5] else "nfet"
+            size = dict(field.split("=") for field in fields[6:])
+            drawn.append([*fields[1:5], kind, f"width={float(size['w'])}", f"length={float(size['l'])}"])
+    assert bench == sorted(drawn)
+
+
+def test_sizes_follow_the_scale():
+    sizes = budget.device_sizes("tgff", 3)
+    assert sizes["m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", pytest.approx(1.26), 0.15)
+    assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15)
+    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8"][1:] == (pytest.approx(1.28), 0.30)
+
+
+# bands of the second check
+
+@pytest.mark.parametrize("predicted, passes", [(0.69, False), (0.71, True), (1.39, True), (1.41, False)])
+def test_sigma_band_just_past_each_end(predicted, passes):
+    assert budget.judge(predicted, 1.0, 10.0, 0.0)[0][0] is passes
+
+
+@pytest.mark.parametrize("moved, passes", [(9.89, False), (9.91, True), (10.09, True), (10.11, False), (-10.0, False)])
+def test_shift_band_just_past_each_end(moved, passes):
+    assert budget.judge(1.0, 1.0, moved, 0.0)[1][0] is passes
+
+
+@pytest.mark.parametrize("moved, passes", [(-0.11, False), (-0.09, True), (0.09, True), (0.11, False), (10.0, False)])
+def test_offset_band_just_past_each_end(moved, passes):
+    assert budget.judge(1.0, 1.0, 10.0, moved)[2][0] is passes
+
+
+def test_check_without_groups_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BUILD", tmp_path)
+    with pytest.raises(SystemExit, match="run groups first"):
+        budget.check("ss_100C_1v60", "tgff", 3)

@@ -1,0 +1,148 @@
+import importlib.util
+import json
+import math
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "benches" / "mismatch_lines.py"
+
+spec = importlib.util.spec_from_file_location("mismatch_lines", SCRIPT)
+lines = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lines)
+
+# test pools on a 15 ps LSB, with steps 0.25 ps over it and offsets near -12.5 ps
+LSB = 15.0
+BASE = 0.25
+OFFSET = -12.5
+STEP = LSB + BASE
+
+
+def write_pool(path, steps, offsets, lsb_ps=LSB):
+    rows = [f"{offset!r},{index},{step!r},{index + 1}" for index, (step, offset) in enumerate(zip(steps, offsets))]
+    text = f"# mismatch budget, corner tt_025C_1v80, test pool\n# lsb_ps {lsb_ps}\noffset_ps,sample,step_error_ps,seed\n"
+    path.write_text(text + "\n".join(rows) + "\n")
+    return path
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(tmp_path, path):
+    out = tmp_path / "figures.json"
+    result = run(path, "--lines", 2000, "--pools", 2, "--json", out)
+    report = json.loads(out.read_text())["files"][0]
+    return result.returncode, report["dnl_lsb"], report["inl_lsb"]
+
+
+# 20 of 2000 steps longer by extra, so about 13 % of lines hold exactly one of them, with a DNL of
+# 14 * extra / (15 * STEP + extra). Lines with more of them lie lower. One offset 10 ps late puts
+# about 1 % of lines far above the limit, too few to move the percentile.
+@pytest.mark.parametrize("extra, status", [(8.55, 1), (8.40, 0)])
+def test_dnl_percentile_at_the_limit(tmp_path, extra, status):
+    steps = [BASE + extra] * 20 + [BASE] * 1980
+    offsets = [OFFSET + 10.0] + [OFFSET] * 1999
+    path = write_pool(tmp_path / "pool.csv", steps, offsets)
+    returncode, dnl, inl = figures(tmp_path, path)
+    expected = 14 * extra / (15 * STEP + extra)
+    assert expected == pytest.approx(0.5044 if status else 0.4959, abs=1e-4)
+    assert dnl["value"] == pytest.approx(expected, rel=1e-9)
+    assert dnl["worst"] > 0.6
+    assert dnl["nominal"] == pytest.approx(0, abs=1e-12)
+    assert dnl["pass"] is not status
+    assert inl["pass"]
+    assert returncode == status
+
+
+# two of 200 offsets later by shift. A line with one of them inside has INL and DNL of shift / STEP
+# exactly, and only the rarer lines with one on the first threshold lie above. No sparse pool gives an
+# INL near 1 with a DNL under 0.5, so the DNL fails in both cases and only the INL row is checked.
+@pytest.mark.parametrize("shift, over", [(15.30, True), (15.20, False)])
+def test_inl_percentile_at_the_limit(tmp_path, shift, over):
+    offsets = [OFFSET + shift] * 2 + [OFFSET] * 198
+    path = write_pool(tmp_path / "pool.csv", [BASE] * 200, offsets)
+    returncode, dnl, inl = figures(tmp_path, path)
+    assert inl["value"] == pytest.approx(shift / STEP, rel=1e-9)
+    assert inl["value"] == pytest.approx(1.0033 if over else 0.9967, abs=1e-4)
+    assert inl["pass"] is not over
+    assert not dnl["pass"]
+    assert returncode == 1
+
+
+@pytest.mark.parametrize("thresholds, dnl, inl", [
+    ([0, 13, 22, 31, 40], 0.3, 0.3),
+    ([0, 9, 18, 27, 40], 0.3, 0.3),
+    ([0, 7, 18, 29, 40], 0.3, 0.3),
+    ([0, 11, 22, 33, 40], 0.3, 0.3),
+])
+def test_worst_error_in_either_order(thresholds, dnl, inl):
+    assert lines.line_errors(thresholds) == pytest.approx((dnl, inl), rel=1e-12)
+
+
+def test_percentile_by_nearest_rank():
+    values = [3.0, 17.0, 5.5, 12.0, 1.0, 9.0, 20.0, 14.0, 7.0, 19.0]
+    for ordered in (sorted(values), sorted(values, reverse=True), values):
+        assert lines.percentile(ordered, 95) == 20.0
+        assert lines.percentile(ordered, 90) == 19.0
+        assert lines.percentile(ordered, 50) == 9.0
+    assert lines.percentile(list(range(2000, 0, -1)), 95) == 1900
+    assert lines.percentile(list(range(1, 2001)), 95) == 1900
+
+
+# thresholds 5, 15, 27, 32, 45 give an LSB of 10 ps, steps of 10, 12, 5 and 13 ps, so step errors of
+# 0, +0.2, -0.5 and +0.3 LSB, and threshold errors of 0, 0, +0.2, -0.3 and 0 LSB
+def test_hand_calculation():
+    assert lines.line_errors([5, 15, 27, 32, 45]) == pytest.approx((0.5, 0.3), rel=1e-12)
+
+    # first two crossed, the LSB still from the end thresholds
+    assert lines.line_errors([5, 3, 25, 35, 45]) == pytest.approx((1.2, 1.2), rel=1e-12)
+    assert lines.line_errors([10, 5, 10]) == (math.inf, math.inf)
+
+    # slice 1 takes its offset only, slice 3 both step errors
+    assert lines.line_thresholds(10.0, [2.0, -5.0], [1.0, 0.0, 3.0]) == pytest.approx([1.0, 12.0, 20.0])
+
+
+def test_lines_take_only_the_drawn_samples():
+    errors = lines.build_lines(LSB, [BASE], [OFFSET], 3, random.Random(1))
+    assert max(max(error) for error in errors) == pytest.approx(0, abs=1e-12)
+
+
+GOOD = "# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,0.1,-12.0\n1,-0.2,-11.5\n"
+
+
+@pytest.mark.parametrize("text, where", [
+    ("# lsb_ps 15\nsample,step_error_ps\n0,0.1\n", ":2:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,1.2.3,-12.0\n", ":3:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,0.1,-12.0\n1,nan,-11.5\n", ":4:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,0.1,inf\n", ":3:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,1e999,-12.0\n", ":3:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,,-12.0\n", ":3:"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n0,0.1,-12.0,4\n", ":3:"),
+    ("# lsb_ps 1.2.3\nsample,step_error_ps,offset_ps\n0,0.1,-12.0\n", ":1:"),
+    ("# lsb_ps 0\nsample,step_error_ps,offset_ps\n0,0.1,-12.0\n", ":1:"),
+    ("# corner tt_025C_1v80\nsample,step_error_ps,offset_ps\n0,0.1,-12.0\n", ": no '# lsb_ps"),
+    ("", ": empty file"),
+    ("# lsb_ps 15\nsample,step_error_ps,offset_ps\n", ": no sample rows"),
+])
+def test_bad_input_fails(tmp_path, text, where):
+    good = tmp_path / "good.csv"
+    good.write_text(GOOD)
+    bad = tmp_path / "bad.csv"
+    bad.write_text(text)
+    result = run(good, bad, "--lines", 10, "--pools", 2)
+    assert result.returncode == 1
+    assert f"{bad}{where}" in result.stderr
+    assert result.stdout == ""
+
+
+def test_limits_come_from_the_signoff_file(tmp_path):
+    assert lines.read_limits() == {"dnl_lsb": 0.5, "inl_lsb": 1.0}
+    partial = tmp_path / "limits.toml"
+    partial.write_text('[[spec]]\nname = "tdc_dnl"\nmax = 0.5\n')
+    with pytest.raises(lines.InputError, match="tdc_inl"):
+        lines.read_limits(partial)

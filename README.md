@@ -11,7 +11,7 @@ Both commands install what is missing before they run: Debian packages through a
 | `make` | builds anstick, compacts every cell in cells/ and streams its GDS and LEF to build/ |
 | `make check` | builds, runs the unit tests and the optimality checks, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
 
-`make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md, with the generated inverter chains of tests/cases/ (`make chains` writes them again from check/chain_cells.py). `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/.
+`make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md, with the generated inverter chains of tests/cases/ (`make chains` writes them again from check/chain_cells.py). `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/. `make mismatch` runs the study Mismatch budget (doc/mismatch_budget.rst): 200 mismatch samples of the chosen sampler and the line stages at each corner, written to reports/, and the DNL and INL of 2,000 lines built from them. It takes about 20 minutes on 8 cores and is not part of `make check`, whose unit tests cover both scripts.
 
 ## Tools
 
