@@ -12,7 +12,7 @@ else
 $(error RULES must be default or relaxed)
 endif
 
-CELLS := ans_tap_1 ans_delay_1
+CELLS := ans_tap_1 ans_delay_1 ans_trimdelay_1
 ANSTICK := build/cmake/anstick
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIMED := scripts/timed.sh
@@ -21,7 +21,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch clean
+.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch lsb-check clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -98,6 +98,24 @@ mismatch:
 	$(PYTHON) benches/mismatch_lines.py reports/mismatch_budget_tt_025C_1v80.csv reports/mismatch_budget_ss_100C_1v60.csv \
 		--json reports/mismatch_lines.json
 
+# the Liberty and Verilog models of the leaf cells from their extracted netlists, into build/char;
+# VIEWS=1 copies them over lib/ and verilog/
+.PHONY: char
+char: cells
+	signoff extract signoff/anstick.toml $(CELLS)
+	$(PYTHON) char/characterise.py --jobs $(JOBS) $(if $(VIEWS),--views)
+
+# the second check of the stage bench's LSB, then a copy with a deliberate factor of 2 that must fail it
+lsb-check:
+	signoff extract signoff/anstick.toml ans_delay_1 ans_trimdelay_1
+	$(PYTHON) benches/lsb_check.py
+	rm -rf build/lsb_planted && mkdir -p build/lsb_planted/benches build/lsb_planted/signoff
+	cp benches/lsb_check.py benches/stage_lsb.sp build/lsb_planted/benches/
+	cp signoff/anstick.limits.toml build/lsb_planted/signoff/
+	cd build/lsb_planted && patch -s -p1 < ../../tests/faults/lsb_check_current.patch
+	! $(PYTHON) build/lsb_planted/benches/lsb_check.py --netlists build/extracted > build/lsb_planted/check.txt
+	grep '^FAIL: codes' build/lsb_planted/check.txt
+
 check:
 	@rm -f build/minutes.tsv
 	$(TIMED) deps bash scripts/deps.sh
@@ -105,6 +123,8 @@ check:
 	$(TIMED) unit-tests $(MAKE) --no-print-directory unit
 	$(TIMED) optimality $(MAKE) --no-print-directory optimality
 	$(TIMED) tap-original $(MAKE) --no-print-directory tap-original
+	$(TIMED) characterise $(MAKE) --no-print-directory char
+	$(TIMED) lsb-check $(MAKE) --no-print-directory lsb-check
 	@$(TIMED) signoff-anstick signoff run signoff/anstick.toml; echo $$? > build/signoff.status
 	@echo "--- signoff/pending"
 	@cat signoff/pending

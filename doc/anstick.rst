@@ -98,25 +98,41 @@ Row cell floorplan
 Cells
 -----
 
+Every cell also has the ports VPWR, VGND, VPB and VNB. The area is the width times the 2.72 um row.
+
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Signal ports
      - Width
      - Area (um2)
      - Devices
+     - Kit counterpart
    * - ans_tap_1
+     - none
      - 1 site (0.46 um)
      - 1.2512
      - none
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
    * - ans_delay_1
+     - A, Y
      - 16 sites (7.36 um)
      - 20.0192
      - 11
+     - sky130_fd_sc_hd__buf_1
+   * - ans_trimdelay_1
+     - A, T0, T1, T2, Y
+     - 16 sites (7.36 um)
+     - 20.0192
+     - 11
+     - no single kit cell; it is compared with the kit-cell trimmed stage (sky130_fd_sc_hd__inv_1 and __einvp_1, __einvp_2 and __einvp_4 on one node, then __inv_1)
 
 ans_delay_1 is two inverters in series (Y = A). The pull-down of the first inverter reaches VGND through node x and the four starving branches, whose gates are tied to VPWR. Fingers are separate devices in parallel.
 
-.. list-table:: ans_delay_1 devices (w and l in um)
+ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of the trim branches mt0, mt1 and mt2 on T0, T1 and T2, while the base branch mb stays on VPWR, so the stage also works with every trim input low. Y = A for every trim code. Only the rising edge at Y is trimmed, because the branches starve the pull-down of the first inverter.
+
+.. list-table:: Line stage devices (w and l in um)
    :header-rows: 1
 
    * - Device
@@ -124,50 +140,162 @@ ans_delay_1 is two inverters in series (Y = A). The pull-down of the first inver
      - Fingers
      - w
      - l
+     - Gate in ans_delay_1
+     - Gate in ans_trimdelay_1
    * - mp1
      - pfet_01v8
      - 2
      - 0.42
      - 0.15
+     - A
+     - A
    * - mn1
      - nfet_01v8
      - 2
      - 0.65
      - 0.35
+     - A
+     - A
    * - mb
      - nfet_01v8
      - 1
      - 0.65
      - 0.50
+     - VPWR
+     - VPWR
    * - mt0
      - nfet_01v8
      - 1
      - 0.65
      - 1.00
+     - VPWR
+     - T0
    * - mt1
      - nfet_01v8
      - 1
      - 0.65
      - 0.52
+     - VPWR
+     - T1
    * - mt2
      - nfet_01v8
      - 1
      - 0.65
      - 0.15
+     - VPWR
+     - T2
    * - mp2
      - pfet_01v8
      - 2
      - 1.00
      - 0.15
+     - n1
+     - n1
    * - mn2
      - nfet_01v8
      - 1
      - 0.42
      - 0.15
+     - n1
+     - n1
 
 From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the two fingers of mp2 around their Y drain and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 7.02 um.
 
-A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. The 16-site cell passes the same rows.
+ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 7.02 um and 16 sites. Its search has 13 dual pairs.
+
+A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. With ans_tap_1 and one of the 16-site line stages, the rows pass. With all three cells the sampled rows place a 16-site stage exactly above a sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap meet at a corner (hvtp.1 and hvtp.2), so the abutment check fails at present. The item stands in signoff/pending, because it follows from the placement rather than from one width, and a placed block can meet it as well.
+
+Line stage bench
+----------------
+
+benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it on the extracted ans_delay_1 and ans_trimdelay_1 at each corner. A fast line of four ans_delay_1 and eight slow lines of four ans_trimdelay_1, one at each trim code, are driven by one input edge. Every tap carries the next stage, 4.1 fF for the sampler's input (the study Mismatch budget) and 2 fF of wire. The LSB of code c is the rising delay (A at 50 % to Y at 50 %) of the second slow stage at code c less that of the second fast stage. Two rows hold it: the code nearest 15 ps lies within 25 % of it (stage_lsb_error), and code 0 less code 7 is at least 10 ps (stage_trim_span).
+
+.. list-table:: LSB per trim code (ps), extracted cells, make lsb-check of 2026-12-20
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - nearest 15 ps
+     - span
+   * - tt_025C_1v80
+     - 42.63
+     - 23.71
+     - 17.16
+     - 10.74
+     - 5.39
+     - 2.90
+     - 1.54
+     - 0
+     - code 2, 14.4 %
+     - 42.6
+   * - ss_100C_1v60
+     - 71.41
+     - 39.89
+     - 29.59
+     - 18.52
+     - 9.10
+     - 4.85
+     - 2.66
+     - 0
+     - code 3, 23.5 %
+     - 71.4
+   * - ff_n40C_1v95
+     - 26.25
+     - 14.44
+     - 10.17
+     - 6.32
+     - 3.36
+     - 1.81
+     - 0.94
+     - 0
+     - code 1, 3.7 %
+     - 26.3
+
+ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The extracted LSB lies 1.4 ps above the schematic figure of the study Mismatch budget at tt (15.8 ps) and 1.6 ps above it at ss (16.9 ps). The two differ in the extraction (the wiring of n1 and the met1 jumper of x) and in the sampler, which this bench replaces by a capacitor. The ss figure leaves 1.5 % of margin to its row.
+
+benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, so the expected ratio is about 0.6. It must lie within 0.45 to 0.85, so a factor of 2 either way falls outside, and ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail. The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
+
+.. list-table:: Second check of the LSB
+   :header-rows: 1
+
+   * - Corner
+     - I at two codes (uA)
+     - C of n1 (fF)
+     - C V / 2 I difference (ps)
+     - transient difference (ps)
+     - ratio
+     - rising / falling trim
+   * - tt_025C_1v80 (codes 2, 3)
+     - 163.4, 186.0
+     - 5.39
+     - 3.62
+     - 6.42
+     - 0.56
+     - 42.6 / 3.2 ps, 13.5
+   * - ss_100C_1v60 (codes 3, 4)
+     - 97.1, 113.4
+     - 5.32
+     - 6.28
+     - 9.42
+     - 0.67
+     - 71.4 / 4.3 ps, 16.7
+   * - ff_n40C_1v95 (codes 1, 2)
+     - 243.4, 280.5
+     - 5.56
+     - 2.95
+     - 4.26
+     - 0.69
+     - 26.3 / 2.4 ps, 11.1
+
+Only the tt run gates CI. The ss and ff rows were run once with ``--corner``.
+
 
 Constraint graphs
 -----------------

@@ -26,7 +26,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - Removing the T0 gate contact from the sticks makes the reader report an open and write no cell, so a fault planted there either crashes its build or leaves the clean layout in place.
      - The trim-gate fault patches the .mag writer to leave that contact out. Removing it from the sticks becomes a unit test that expects the open report.
-     - The open report itself is tested on tests/cases/open_net.stk (unit test Sticks.OpenNetIsReportedWithItsLine and the command-line test cli_errors). The T0 case and the [[fault]] trim_gate_contact come with ans_trimdelay_1.
+     - The [[fault]] trim_gate_contact: tests/faults/trim_gate_contact.patch makes the .mag writer leave out the licon of pt0, the only poly contact of the T0 gate, and lvs of ans_trimdelay_1 fails because port T0 lacks the gate of mt0. The unit test ListedMiss.TrimGateWithoutItsContactIsAnOpen removes that contact from the sticks and expects the open report on the line of the T0 pin. It fails at present and runs as the ctest listed_misses, which must keep failing until the reader changes (signoff/pending plan:miss:trim_gate_open_report). Sticks.TrimGateWithoutItsContactIsRefusedAtItsWire checks what the reader does now. The reader refuses the cell earlier, on the T0 poly wire that ended on the contact ("end 17 4 touches nothing on poly"), and never reaches the net check. The open report itself is tested on tests/cases/open_net.stk (Sticks.OpenNetIsReportedWithItsLine and the command-line test cli_errors).
    * - R4
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.

@@ -15,7 +15,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # the project's virtual environment, for the CP-SAT check and pytest
-if ! .venv/bin/python -c "import ortools, pytest, klayout.db" 2> /dev/null; then
+if ! .venv/bin/python -c "import ortools, pytest, klayout.db, liberty" 2> /dev/null; then
     echo "deps: creating .venv"
     python3 -m venv .venv
     .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt

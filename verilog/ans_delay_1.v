@@ -1,3 +1,4 @@
+// written by char/characterise.py: the functional model of ans_delay_1, with delays from lib/anstick__tt_025C_1v80.lib
 `timescale 1ns / 1ps
 
 module ans_delay_1 (A, VGND, VNB, VPB, VPWR, Y);
@@ -9,4 +10,8 @@ module ans_delay_1 (A, VGND, VNB, VPB, VPWR, Y);
   output Y;
 
   buf (Y, A);
+
+  specify
+    (A => Y) = (0.072, 0.121);
+  endspecify
 endmodule

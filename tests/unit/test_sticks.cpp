@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <fstream>
+#include <sstream>
+
 #include "error.h"
 #include "model.h"
 #include "rules.h"
@@ -59,6 +62,72 @@ TEST(Sticks, OpenNetIsReportedWithItsLine) {
         EXPECT_EQ(error.line(), 10);
         EXPECT_EQ(error.field(), "net");
         EXPECT_NE(std::string(error.what()).find("open: net n1 is drawn in 2 unjoined pieces"), std::string::npos)
+            << error.what();
+    }
+}
+
+namespace {
+
+// the sticks of ans_trimdelay_1 without the poly contact of T0, and the lines of the T0 pin and wire
+struct WithoutTrimContact {
+    std::string file = source("cells/ans_trimdelay_1/ans_trimdelay_1.stk");
+    std::string text;
+    int pin_line = 0;
+    int wire_line = 0;
+    int dropped = 0;
+
+    WithoutTrimContact() {
+        std::ifstream in(file);
+        std::string line;
+        int number = 0;
+        while (std::getline(in, line)) {
+            std::istringstream fields(line);
+            std::string element, name, kind, net;
+            fields >> element >> name >> kind >> net;
+            if (element == "contact" && kind == "poly" && net == "T0") {
+                ++dropped;
+                continue;
+            }
+            ++number;
+            if (element == "pin" && name == "T0") pin_line = number;
+            if (element == "wire" && name == "poly" && kind == "T0") wire_line = number;
+            text += line + "\n";
+        }
+    }
+};
+
+}  // namespace
+
+TEST(Sticks, TrimGateWithoutItsContactIsRefusedAtItsWire) {
+    WithoutTrimContact sticks;
+    ASSERT_EQ(sticks.dropped, 1);
+    ASSERT_GT(sticks.wire_line, 0);
+    try {
+        RuleTable rules = default_rules();
+        Model model(parse_sticks(sticks.text, sticks.file), rules);
+        FAIL() << "the cell was read without the T0 contact";
+    } catch (const InputError& error) {
+        EXPECT_EQ(error.line(), sticks.wire_line);
+        EXPECT_EQ(error.field(), "points");
+        EXPECT_NE(std::string(error.what()).find("touches nothing on poly"), std::string::npos) << error.what();
+    }
+}
+
+// listed miss: the reader stops at the T0 poly wire whose end now touches nothing, so the open report itself
+// is never reached (signoff/pending plan:miss:trim_gate_open_report)
+TEST(ListedMiss, TrimGateWithoutItsContactIsAnOpen) {
+    WithoutTrimContact sticks;
+    ASSERT_EQ(sticks.dropped, 1);
+    ASSERT_GT(sticks.pin_line, 0);
+    RuleTable rules = default_rules();
+    StickCell cell = parse_sticks(sticks.text, sticks.file);
+    try {
+        Model model(cell, rules);
+        FAIL() << "no open reported";
+    } catch (const InputError& error) {
+        EXPECT_EQ(error.line(), sticks.pin_line);
+        EXPECT_EQ(error.field(), "net");
+        EXPECT_NE(std::string(error.what()).find("open: net T0 is drawn in 2 unjoined pieces"), std::string::npos)
             << error.what();
     }
 }
