@@ -203,7 +203,7 @@ From left to right the n row holds mn2, the two fingers of mn1 around their shar
 
 ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 7.02 um and 16 sites. Its search has 13 dual pairs.
 
-A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. With ans_tap_1 and one of the 16-site line stages, the rows pass. With all three cells the sampled rows place a 16-site stage exactly above a sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap meet at a corner (hvtp.1 and hvtp.2), so the abutment check fails at present. The item stands in signoff/pending, because it follows from the placement rather than from one width, and a placed block can meet it as well.
+A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. With ans_tap_1 and one of the 16-site line stages, the rows pass. With all three cells the sampled rows place a 16-site stage exactly above a sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap meet at a corner (hvtp.1 and hvtp.2), so the abutment check fails at present. The item stands in signoff/pending, because it follows from the placement rather than from one width, and a placed block can meet it as well. HVTP strips of 0.38 um at both sides of the leaf cells were tried and moved the corners between the strips of leaf cells in neighbouring rows, which sit at other site offsets. Corners vanish only with HVTP over the whole width, as in the kit's cells, which would make the pfets pfet_01v8_hvt.
 
 Line stage bench
 ----------------
