@@ -535,7 +535,7 @@ def judge(predicted, sampled, skew_moved, offset_moved):
     ratio = predicted / sampled
     return [
         (SIGMA_RATIO[0] <= ratio <= SIGMA_RATIO[1],
-         f"offset sigma by hand {predicted:.3f} ps, sampled {sampled:.3f} ps, ratio {ratio:.2f}, "
+         f"offset sigma from sensitivities {predicted:.3f} ps, sampled {sampled:.3f} ps, ratio {ratio:.2f}, "
          f"band {SIGMA_RATIO[0]} to {SIGMA_RATIO[1]}"),
         (abs(skew_moved - 10.0) <= SHIFT_TOLERANCE,
          f"START 10 ps later moves the threshold skew by {skew_moved:+.3f} ps, expected +10 +- {SHIFT_TOLERANCE}"),
@@ -545,7 +545,7 @@ def judge(predicted, sampled, skew_moved, offset_moved):
 
 
 def check(corner_name, sampler, scale):
-    """The largest group of the last groups run, predicted by hand from sensitivities."""
+    """The largest group of the last groups run, predicted from its devices' sensitivities."""
     path = BUILD / "groups.json"
     if not path.is_file():
         sys.exit(f"mismatch_budget: {path} not found, run groups first")

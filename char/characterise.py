@@ -132,7 +132,7 @@ def write(config, args, chosen, corners, results):
     for cell, _ in chosen:
         existing = ROOT / config["library"]["verilog"].format(cell=cell.name)
         if not existing.is_file():
-            raise CharacterisationError(f"{shown(existing)} is missing: the functional model is written by hand")
+            raise CharacterisationError(f"{shown(existing)} is missing: char/ adds delays to the committed functional model and does not write one")
         text = verilog.model(cell, measured[reference.name][cell.name]["arcs"], existing.read_text(), libraries[reference.name])
         models[cell.name] = args.out / "verilog" / f"{cell.name}.v"
         models[cell.name].parent.mkdir(parents=True, exist_ok=True)

@@ -411,7 +411,7 @@ Second check
    * - d offset / d Vt of the input pfet
      -
      - -0.004 ps/mV x 10.91 mV
-   * - offset sigma of the input inverter, by hand
+   * - offset sigma of the input inverter, from sensitivities
      - 0.7 to 1.4 times 2.08 ps
      - 1.97 ps (0.95)
    * - threshold skew moved by START 10 ps later

@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +12,6 @@ import characterise  # noqa: E402
 import library  # noqa: E402
 from session import Session, SpiceError, parse_values  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 RC_DECK = """* rc
 vin in 0 pwl(0 0 10p 0 30p 1)
@@ -59,7 +57,6 @@ def test_missing_or_garbled_values_fail(line):
         parse_values([line], ["delay", "slew"])
 
 
-@needs_ngspice
 def test_a_measure_that_fails_in_ngspice_fails(tmp_path):
     with Session(RC_DECK, tmp_path) as session:
         found = session.measure(["tran 1p 200p", "meas tran half when v(out)=0.5 rise=1"], ["half"])
@@ -70,7 +67,6 @@ def test_a_measure_that_fails_in_ngspice_fails(tmp_path):
 
 # failures
 
-@needs_ngspice
 def test_a_deck_that_ngspice_refuses_fails(tmp_path):
     with pytest.raises(SpiceError):
         Session(RC_DECK.replace("c1 out 0 10f", "x1 out 0 no_such_cell"), tmp_path)
@@ -84,7 +80,6 @@ def test_a_failing_job_fails_the_run():
         characterise.run_jobs([(("ans_delay_1", "tt", 0), lambda: 1.0, ()), (("ans_delay_1", "tt", 1), broken, ())], 2)
 
 
-@needs_ngspice
 def test_a_broken_netlist_fails_the_characteriser(tmp_path):
     netlist = tmp_path / "ans_delay_1.spice"
     netlist.write_text(".subckt ans_delay_1 A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB no_such_model w=1 l=0.15\n.ends\n")
