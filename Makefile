@@ -98,16 +98,25 @@ mismatch:
 	$(PYTHON) benches/mismatch_lines.py reports/mismatch_budget_tt_025C_1v80.csv reports/mismatch_budget_ss_100C_1v60.csv \
 		--json reports/mismatch_lines.json
 
+# netlists from signoff extract, as the sign-off simulates them, for char/ and the second check of the LSB
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+define extract_rule
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice signoff/anstick.toml
+	signoff extract signoff/anstick.toml $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
+
+extract: cells
+	$(MAKE) --no-print-directory $(EXTRACTED)
+
 # the Liberty and Verilog models of the leaf cells from their extracted netlists, into build/char;
 # VIEWS=1 copies them over lib/ and verilog/
-.PHONY: char
-char: cells
-	signoff extract signoff/anstick.toml $(CELLS)
+.PHONY: char extract
+char: extract
 	$(PYTHON) char/characterise.py --jobs $(JOBS) $(if $(VIEWS),--views)
 
 # the second check of the stage bench's LSB, then a copy with a deliberate factor of 2 that must fail it
-lsb-check:
-	signoff extract signoff/anstick.toml ans_delay_1 ans_trimdelay_1
+lsb-check: extract
 	$(PYTHON) benches/lsb_check.py
 	rm -rf build/lsb_planted && mkdir -p build/lsb_planted/benches build/lsb_planted/signoff
 	cp benches/lsb_check.py benches/stage_lsb.sp build/lsb_planted/benches/

@@ -19,6 +19,9 @@ LIMITS = ROOT / "signoff" / "anstick.limits.toml"
 BUILD = ROOT / "build" / "mismatch_budget"
 REPORTS = ROOT / "reports"
 
+sys.path.insert(0, str(ROOT / "char"))
+from session import Session  # noqa: E402
+
 # sizes in um, each finger a separate device as drawn
 STAGE = [
     # name, type, fingers, w, l, drain, gate, source
@@ -142,48 +145,14 @@ xds cs ds qs 0 0 vpwr vpwr {sampler} scale={scale}
 """
 
 
-class Spice:
-    """One ngspice process in pipe mode, so that the models are loaded once and Python steers the runs."""
+class Spice(Session):
+    """The bench's ngspice session, with the supply of its corner and the draw that its circuit holds."""
 
     def __init__(self, text, folder, vdd):
+        # the committed samples were drawn under ngspice's own parameter rules, so the kit's HSPICE rules stay off
+        super().__init__(text, folder, init=["set num_threads=1"])
         self.vdd = vdd
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "bench.sp").write_text(text)
-        self.log = open(folder / "bench.log", "w")
-        # line buffering, or ngspice holds its answers in a pipe; run inside the folder because
-        # ngspice writes bsim4v5.out to its working directory
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "bench.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marker = 0
         self.state = None
-        for line in self.run(["set num_threads=1"]):
-            if "error" in line.lower():
-                raise RuntimeError(f"ngspice could not load the bench: {line.strip()}, see {self.log.name}")
-
-    def read(self, marker):
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                return lines
-            lines.append(line)
-        raise RuntimeError(f"ngspice ended before {marker}, see {self.log.name}")
-
-    def run(self, commands):
-        self.marker += 1
-        marker = f"@@done{self.marker}"
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        return self.read(marker)
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        self.log.close()
 
 
 def charges(skew_ps):

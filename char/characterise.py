@@ -95,17 +95,6 @@ def gathered(cell, corner, results):
     return {"leakage": static["leakage"], "capacitance": capacitance, "arcs": arcs}
 
 
-def check_config(config_path, out, corners, libraries, models):
-    """The sign-off configuration with these libraries, for a trial of the results."""
-    lines = ["# written by char/characterise.py", f'include = "{config_path}"', ""]
-    for corner in corners:
-        lines += ["[[corner]]", f'name = "{corner.name}"', f'lib = ["{libraries[corner.name]}"]', ""]
-    lines += ["[[rebuilt]]", f'committed = "lib/{library.LIBRARY}__*.lib"', f'built = "{out}/lib/*.lib"', ""]
-    for name in models:
-        lines += ["[[rebuilt]]", f'committed = "verilog/{name}.v"', f'built = "{out}/verilog/{name}.v"', ""]
-    return "\n".join(lines)
-
-
 def typical(corners):
     for corner in corners:
         if corner.process == "tt":
@@ -119,7 +108,7 @@ def shown(path):
 
 
 def write(config, args, chosen, corners, results):
-    """The Liberty file of each corner, the Verilog models from the typical one, and the trial configuration."""
+    """The Liberty file of each corner and the Verilog models from the typical one."""
     libraries, measured = {}, {}
     for corner in corners:
         measured[corner.name] = {cell.name: gathered(cell, corner, results) for cell, _ in chosen}
@@ -137,8 +126,6 @@ def write(config, args, chosen, corners, results):
         models[cell.name] = args.out / "verilog" / f"{cell.name}.v"
         models[cell.name].parent.mkdir(parents=True, exist_ok=True)
         models[cell.name].write_text(text)
-
-    (args.out / "check.toml").write_text(check_config(shown(args.config), shown(args.out), corners, libraries, models))
     return libraries, models
 
 

@@ -59,10 +59,10 @@ def parse_values(lines, names):
 class Session:
     """One ngspice process in pipe mode: the deck and its models are loaded once, then runs are steered from here."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, init=SPICEINIT):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(deck)
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         self.folder = folder
         self.log = open(folder / "deck.log", "w")
         self.marker = 0

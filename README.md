@@ -13,7 +13,7 @@ Both commands install what is missing before they run: Debian packages through a
 
 `make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md, with the generated inverter chains of tests/cases/ (`make chains` writes them again from check/chain_cells.py). `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/. `make lsb-check` checks the LSB of the stage bench (benches/stage_lsb.sp, run by the sign-off) against an estimate from the pull-down current and the capacitance of n1, and runs a copy with a deliberate factor of 2 that must fail; `make check` runs it. `make mismatch` runs the study Mismatch budget (doc/mismatch_budget.rst): 200 mismatch samples of the chosen sampler and the line stages at each corner, written to reports/, and the DNL and INL of 2,000 lines built from them. It takes about 20 minutes on 8 cores and is not part of `make check`, whose unit tests cover both scripts.
 
-`make char` extracts the cells with `signoff extract` and characterises each cell of [library] that has signal pins with char/characterise.py, at both corners of signoff/anstick.limits.toml, into build/char/lib and build/char/verilog. `make char VIEWS=1` also copies the results over lib/ and verilog/. Each ngspice process loads the kit's combined models once and simulates one cell at one corner and one trim code, and the processes share the cores. The Liberty files hold 5 x 5 tables of delay, slew and internal energy over the input slews and loads of the kit's small cells, pin capacitance and the leakage of every input state, with one A-to-Y timing group for each trim code of ans_trimdelay_1. The Verilog models take their specify delays from the middle of the typical tables. The Liberty groups are built and written with the Python package liberty-parser 0.0.29 (requirements.txt). Taps have no Liberty entry, as in the kit's own library. The characteriser also writes build/char/check.toml, which adds the libraries to the corners, so that `signoff run build/char/check.toml --only liberty,arcs,logic,rebuilt` judges them. A run takes about 15 seconds on 8 cores.
+`make char` extracts the cells with `signoff extract` and characterises each cell of [library] that has signal pins with char/characterise.py, at both corners of signoff/anstick.limits.toml, into build/char/lib and build/char/verilog. `make char VIEWS=1` also copies the results over lib/ and verilog/. Each ngspice process loads the kit's combined models once and simulates one cell at one corner and one trim code, and the processes share the cores. The Liberty files hold 5 x 5 tables of delay, slew and internal energy over the input slews and loads of the kit's small cells, pin capacitance and the leakage of every input state, with one A-to-Y timing group for each trim code of ans_trimdelay_1. The Verilog models take their specify delays from the middle of the typical tables. The Liberty groups are built and written with the Python package liberty-parser 0.0.29 (requirements.txt). Taps have no Liberty entry, as in the kit's own library. signoff/anstick.toml names the committed libraries at its corners, and its [[rebuilt]] entries compare them and the Verilog models with those in build/char. A run takes about 15 seconds on 8 cores.
 
 ## Tools
 
