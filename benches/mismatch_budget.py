@@ -22,6 +22,9 @@ REPORTS = ROOT / "reports"
 sys.path.insert(0, str(ROOT / "char"))
 from session import Session  # noqa: E402
 
+# the library's cells carry HVTP over their whole width, as the kit's do, so their pfets are high-Vt
+MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
+
 # sizes in um, each finger a separate device as drawn
 STAGE = [
     # name, type, fingers, w, l, drain, gate, source
@@ -30,7 +33,7 @@ STAGE = [
     ("mb", "nfet", 1, 0.65, 0.50, "x", "VPWR", "VGND"),
     ("mt0", "nfet", 1, 0.65, 1.00, "x", "T0", "VGND"),
     ("mt1", "nfet", 1, 0.65, 0.52, "x", "T1", "VGND"),
-    ("mt2", "nfet", 1, 0.65, 0.15, "x", "T2", "VGND"),
+    ("mt2", "nfet", 1, 0.65, 0.25, "x", "T2", "VGND"),
     ("mp2", "pfet", 2, 1.00, 0.15, "Y", "n1", "VPWR"),
     ("mn2", "nfet", 1, 0.42, 0.15, "Y", "n1", "VGND"),
 ]
@@ -91,12 +94,12 @@ def deck(corner, sampler, scale, code, stage=STAGE, wire=WIRE_FF):
 .param diffusion=0.26
 
 .subckt nfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__nfet_01v8 w={{width}} l={{length}}
+xm d g s b sky130_fd_pr__{MODELS['nfet']} w={{width}} l={{length}}
 + ad={{width*diffusion}} as={{width*diffusion}} pd={{2*(width+diffusion)}} ps={{2*(width+diffusion)}}
 .ends
 
 .subckt pfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__pfet_01v8 w={{width}} l={{length}}
+xm d g s b sky130_fd_pr__{MODELS['pfet']} w={{width}} l={{length}}
 + ad={{width*diffusion}} as={{width*diffusion}} pd={{2*(width+diffusion)}} ps={{2*(width+diffusion)}}
 .ends
 
@@ -321,15 +324,15 @@ def device_groups(sampler, stage=STAGE):
     """Model path of every transistor in the bench, by group."""
     groups = {}
     for instance, kind, group in subckt_devices(SAMPLERS / f"{sampler}.sp", sampler):
-        groups.setdefault(f"sampler, {group}", []).append(f"m.xsampler.{instance}.xm.msky130_fd_pr__{kind}_01v8")
-        groups.setdefault("sampler of the tap before", []).append(f"m.xds.{instance}.xm.msky130_fd_pr__{kind}_01v8")
+        groups.setdefault(f"sampler, {group}", []).append(f"m.xsampler.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
+        groups.setdefault("sampler of the tap before", []).append(f"m.xds.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
     for line, prefix in (("slow", "xs"), ("fast", "xf")):
         for index in range(3):
             for device, kind, fingers, *_ in stage:
                 for finger in range(fingers):
                     label = f"x{device}" + (chr(ord("a") + finger) if fingers > 1 else "")
                     key = f"{line} line, tap stage" if index == 1 else f"{line} line, other stages"
-                    groups.setdefault(key, []).append(f"m.{prefix}{index}.{label}.xm.msky130_fd_pr__{kind}_01v8")
+                    groups.setdefault(key, []).append(f"m.{prefix}{index}.{label}.xm.msky130_fd_pr__{MODELS[kind]}")
     return groups
 
 
@@ -433,7 +436,7 @@ def device_sizes(sampler, scale):
             values.update(field.split("=", 1) for field in fields if "=" in field)
             number = {key: eval(values[key].strip("{}"), {"__builtins__": {}}, {"scale": scale})
                       for key in ("width", "length")}
-            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{kind}_01v8"] = (kind, number["width"], number["length"])
+            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{MODELS[kind]}"] = (kind, number["width"], number["length"])
     return sizes
 
 
@@ -442,7 +445,7 @@ def hand_check(corner_name, sampler, scale, group, shift_mv=10.0):
     mismatch = importlib.util.spec_from_file_location("stage_mismatch", ROOT / "benches" / "stage_mismatch.py")
     module = importlib.util.module_from_spec(mismatch)
     mismatch.loader.exec_module(module)
-    constants = module.matching_constants()
+    constants = module.matching_constants(MODELS)
 
     reference = nominal(corner_name, sampler, scale)
     corner = corners()[corner_name]

@@ -82,14 +82,15 @@ def sizes(path):
     return {name: float(value) for name, value in re.findall(r"\b([wl]_m\w+)=([0-9.]+)", path.read_text())}
 
 
-def matching_constants():
+def matching_constants(models=None):
+    models = models or {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
     if not path.is_file():
         sys.exit(f"stage_mismatch: {path} not found")
     text = path.read_text()
     constants = {}
-    for kind in ("nfet", "pfet"):
-        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_01v8 = ([0-9.eE+-]+)", text)
+    for kind, model in models.items():
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{model} = ([0-9.eE+-]+)", text)
         if not match:
             sys.exit(f"stage_mismatch: no matching constant for {kind} in {path}")
         constants[kind] = float(match.group(1))

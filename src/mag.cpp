@@ -47,6 +47,7 @@ const std::map<std::string, std::vector<std::string>>& planes() {
         {"nsubdiffcont", {"active", "locali"}}, {"psubdiffcont", {"active", "locali"}},
         {"polycont", {"active", "locali"}},     {"viali", {"locali", "metal1"}},
         {"nmos", {"active"}},                   {"pmos", {"active"}},
+        {"pfethvt", {"active"}},
         {"ndiff", {"active"}},                  {"pdiff", {"active"}},
         {"nsubdiff", {"active"}},               {"psubdiff", {"active"}},
         {"poly", {"active"}},                   {"locali", {"locali"}},
@@ -58,7 +59,7 @@ const std::map<std::string, std::vector<std::string>>& planes() {
 
 int rank(const std::string& type) {
     static const std::vector<std::string> order = {"ndiffc", "pdiffc", "nsubdiffcont", "psubdiffcont", "polycont",
-                                                   "viali",  "nmos",   "pmos",         "ndiff",        "pdiff",
+                                                   "viali",  "nmos",   "pmos",  "pfethvt",         "ndiff",        "pdiff",
                                                    "nsubdiff", "psubdiff", "poly",     "locali",       "metal1",
                                                    "nwell",  "pwell"};
     return int(std::find(order.begin(), order.end(), type) - order.begin());
@@ -142,6 +143,8 @@ std::vector<Paint> paint_layout(const Model& model, const Placement& placement) 
         if (s.layer == Layer::DiffLicon || s.layer == Layer::TapLicon || s.layer == Layer::PolyLicon ||
             (s.layer == Layer::Mcon && o.kind == ObjectKind::Contact))
             type = contact_type(model.cell().contacts[o.source_index].kind);
+        else if (s.layer == Layer::PGate && model.cell().devices[o.source_index].is_hvt())
+            type = "pfethvt";
         else
             type = magic_type(s.layer);
         paint.push_back({type, p.rect});
@@ -184,7 +187,7 @@ std::string write_mag(const Model& model, const Placement& placement) {
     for (const auto& p : paint) by_type[p.type].push_back(rect_text(p.rect));
     std::ostringstream out;
     out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
-    static const std::vector<std::string> order = {"nwell", "pwell", "nmos", "pmos", "ndiff", "pdiff", "psubdiff",
+    static const std::vector<std::string> order = {"nwell", "pwell", "nmos", "pmos", "pfethvt", "ndiff", "pdiff", "psubdiff",
                                                    "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont",
                                                    "poly", "polycont", "locali", "viali", "metal1"};
     for (const auto& type : order) {
@@ -244,6 +247,10 @@ std::string write_mag(const Model& model, const Placement& placement) {
         out << "string MASKHINTS_NSDM 0 " << -plan.nwell_overhang << " " << w << " " << plan.nsdm_top << "\n";
         out << "string MASKHINTS_PSDM 0 " << plan.psdm_bottom << " " << w << " " << plan.nwell_top << "\n";
         out << "string MASKHINTS_NPC 0 " << plan.npc_bottom << " " << w << " " << plan.npc_top << "\n";
+        // full width as in the kit's cells, so that the HVTP of neighbouring rows never meets at a corner
+        const auto& devices = model.cell().devices;
+        if (std::any_of(devices.begin(), devices.end(), [](const Device& d) { return d.is_hvt(); }))
+            out << "string MASKHINTS_HVTP 0 " << plan.hvtp_bottom << " " << w << " " << plan.height << "\n";
     }
     out << "<< end >>\n";
     return out.str();

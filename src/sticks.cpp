@@ -135,7 +135,7 @@ Device parse_device(LineReader& reader) {
     device.line = reader.line();
     device.name = reader.name("name");
     device.model = reader.word("model");
-    if (device.model != "nfet_01v8" && device.model != "pfet_01v8")
+    if (device.model != "nfet_01v8" && device.model != "pfet_01v8" && device.model != "pfet_01v8_hvt")
         reader.fail("model", "unknown device model '" + device.model + "'");
     std::map<std::string, std::string> fields;
     // w, l and the nets come before the grid point
@@ -331,6 +331,12 @@ StickCell parse_sticks(const std::string& content, const std::string& file) {
         if (element == "device") {
             cell.devices.push_back(parse_device(reader));
             claim(cell.devices.back().name, line);
+            // HVTP covers the whole width of a cell with a high-Vt pfet, which would turn every other pfet high-Vt too
+            const Device& added = cell.devices.back();
+            for (const Device& other : cell.devices)
+                if (other.is_pfet() && added.is_pfet() && other.is_hvt() != added.is_hvt())
+                    reader.fail("model", "pfet_01v8 and pfet_01v8_hvt in one cell (the other is " + other.name + " on line " +
+                                             std::to_string(other.line) + ")");
         } else if (element == "contact") {
             cell.contacts.push_back(parse_contact(reader));
             claim(cell.contacts.back().name, line);

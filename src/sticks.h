@@ -19,7 +19,7 @@ enum class Orientation { Auto, R0, MY };
 
 struct Device {
     std::string name;
-    std::string model;  // nfet_01v8 or pfet_01v8
+    std::string model;  // nfet_01v8, pfet_01v8 or pfet_01v8_hvt
     Coord w = 0;
     Coord l = 0;
     int fingers = 1;
@@ -27,7 +27,8 @@ struct Device {
     GridPoint at;
     Orientation orientation = Orientation::Auto;
     int line = 0;
-    bool is_pfet() const { return model == "pfet_01v8"; }
+    bool is_pfet() const { return model == "pfet_01v8" || model == "pfet_01v8_hvt"; }
+    bool is_hvt() const { return model == "pfet_01v8_hvt"; }
 };
 
 struct Contact {

@@ -12,6 +12,6 @@ module ans_delay_1 (A, VGND, VNB, VPB, VPWR, Y);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.072, 0.121);
+    (A => Y) = (0.082, 0.141);
   endspecify
 endmodule

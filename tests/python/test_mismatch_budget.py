@@ -140,7 +140,7 @@ def test_bench_stage_matches_the_drawn_schematic():
     for line in (ROOT / "cells/ans_delay_1/ans_delay_1.spice").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].upper().startswith("X"):
-            kind = "pfet" if "pfet" in fields[5] else "nfet"
+            kind = {f"sky130_fd_pr__{model}": kind for kind, model in budget.MODELS.items()}[fields[5]]
             size = dict(field.split("=") for field in fields[6:])
             drawn.append([*fields[1:5], kind, f"width={float(size['w'])}", f"length={float(size['l'])}"])
     assert bench == sorted(drawn)
@@ -150,7 +150,7 @@ def test_sizes_follow_the_scale():
     sizes = budget.device_sizes("tgff", 3)
     assert sizes["m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", pytest.approx(1.26), 0.15)
     assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15)
-    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8"][1:] == (pytest.approx(1.28), 0.30)
+    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8_hvt"][1:] == (pytest.approx(1.28), 0.30)
 
 
 # bands of the second check

@@ -54,3 +54,14 @@ def test_magic_warning_on_a_loaded_subcell_fails(tap):
     run = stream("parent", tap)
     assert run.returncode == 1
     assert "magic warned: Mask-hint" in run.stderr
+
+
+def test_line_stages_are_high_vt_under_full_width_hvtp():
+    for cell in ("ans_delay_1", "ans_trimdelay_1"):
+        mag = ROOT / "build" / "mag" / f"{cell}.mag"
+        assert mag.is_file(), "make cells first"
+        text = mag.read_text()
+        assert "<< pfethvt >>" in text and "<< pmos >>" not in text
+        width = next(line.split()[4] for line in text.splitlines() if line.startswith("string FIXED_BBOX"))
+        # the kit's band: 1.25 um to the top of the row, over the whole width
+        assert f"string MASKHINTS_HVTP 0 250 {width} 544" in text.splitlines()

@@ -143,6 +143,22 @@ TEST(Sticks, UnknownElementAndMissingFields) {
                  "element");
 }
 
+TEST(Sticks, HighVtPfetsAreReadAndNotMixedWithStandardOnes) {
+    const std::string hvt = "device mp1 pfet_01v8_hvt w=0.42 l=0.15 g=A s=VPWR d=Y at 1 7\n";
+    const std::string standard = "device mp2 pfet_01v8 w=0.42 l=0.15 g=A s=VPWR d=Y at 3 7\n";
+    StickCell cell = parse_sticks("cell c sites\n" + hvt, "inline");
+    ASSERT_EQ(cell.devices.size(), 1u);
+    EXPECT_TRUE(cell.devices[0].is_pfet());
+    EXPECT_TRUE(cell.devices[0].is_hvt());
+    // either order: the second pfet is the one refused
+    expect_error([&] { parse_sticks("cell c sites\n" + hvt + standard, "inline"); }, "inline", 3, "model");
+    expect_error([&] { parse_sticks("cell c sites\n" + standard + hvt, "inline"); }, "inline", 3, "model");
+    // an nfet beside a high-Vt pfet is not a mix
+    parse_sticks("cell c sites\n" + hvt + "device mn1 nfet_01v8 w=0.42 l=0.15 g=A s=VGND d=Y at 1 2\n", "inline");
+    expect_error([] { parse_sticks("cell c sites\ndevice m1 pfet_01v8_lvt w=0.42 l=0.15 g=A s=B d=C at 1 1\n", "inline"); },
+                 "inline", 2, "model");
+}
+
 TEST(Sticks, NamesAreUnique) {
     expect_error([] { parse_sticks("cell c sites\ncontact a ndiff n at 1 1\ncontact a ndiff n at 3 1\n", "inline"); },
                  "inline", 3, "name");
