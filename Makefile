@@ -21,7 +21,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch lsb-check clean
+.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch lsb-check block instance-check clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -125,6 +125,39 @@ lsb-check: extract
 	! $(PYTHON) build/lsb_planted/benches/lsb_check.py --netlists build/extracted > build/lsb_planted/check.txt
 	grep '^FAIL: codes' build/lsb_planted/check.txt
 
+# tdc16_ans, the converter from the row cells, placed and routed by the ORFS flow (sky130hd platform)
+BLOCK := build/tdc16_ans
+BLOCK_RESULTS := $(BLOCK)/work/results/sky130hd/tdc16_ans/base
+BLOCK_ASIDE := --aside ans_tap_1 --aside 'sky130_fd_sc_hd__fill_*'
+
+$(BLOCK)/tdc16_ans.v: flow/tdc_netlist.py
+	$(PYTHON) flow/tdc_netlist.py tdc16_ans --output $@
+
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds: $(BLOCK)/tdc16_ans.v $(wildcard flow/tdc16_ans/*) $(GDS) \
+		$(CELLS:%=lef/%.lef) lib/anstick__tt_025C_1v80.lib
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK)/work $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+	env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/tdc16_ans/config.mk) \
+		WORK_HOME=$(abspath $(BLOCK)/work) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -30 $(BLOCK)/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/6_final.gds
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK)/6_final.odb
+
+block: cells $(BLOCK)/6_final.odb
+
+# the routed block holds the netlist's instances; a copy of the netlist without one must fail
+instance-check: block
+	$(PYTHON) check/routed_instances.py --odb $(BLOCK)/6_final.odb --netlist $(BLOCK)/tdc16_ans.v $(BLOCK_ASIDE)
+	sed '/ slice9_sampler /d' $(BLOCK)/tdc16_ans.v > $(BLOCK)/planted_missing.v
+	! $(PYTHON) check/routed_instances.py --odb $(BLOCK)/6_final.odb --netlist $(BLOCK)/planted_missing.v \
+		$(BLOCK_ASIDE) > $(BLOCK)/planted_missing.txt
+	grep '^FAIL: added: slice9_sampler ' $(BLOCK)/planted_missing.txt
+	SOURCE=$(BLOCK)/6_final.odb INSTANCE=slice9_sampler COPY=$(BLOCK)/planted_missing.odb \
+		openroad -no_init -exit check/remove_instance.tcl > $(BLOCK)/planted_missing_odb.log 2>&1
+	! $(PYTHON) check/routed_instances.py --odb $(BLOCK)/planted_missing.odb --netlist $(BLOCK)/tdc16_ans.v \
+		$(BLOCK_ASIDE) > $(BLOCK)/planted_missing_odb.txt
+	grep '^FAIL: missing: slice9_sampler ' $(BLOCK)/planted_missing_odb.txt
+
 check:
 	@rm -f build/minutes.tsv
 	$(TIMED) deps bash scripts/deps.sh
@@ -134,6 +167,8 @@ check:
 	$(TIMED) tap-original $(MAKE) --no-print-directory tap-original
 	$(TIMED) characterise $(MAKE) --no-print-directory char
 	$(TIMED) lsb-check $(MAKE) --no-print-directory lsb-check
+	$(TIMED) block $(MAKE) --no-print-directory block
+	$(TIMED) instance-check $(MAKE) --no-print-directory instance-check
 	@$(TIMED) signoff-anstick signoff run signoff/anstick.toml; echo $$? > build/signoff.status
 	@echo "--- signoff/pending"
 	@cat signoff/pending

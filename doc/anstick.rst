@@ -51,7 +51,7 @@ A stick file is a list of elements, one a line, on an integer grid. Grid coordin
    * - cell
      - ``cell NAME sites``
    * - device
-     - ``device NAME nfet_01v8|pfet_01v8 w=W l=L [nf=1] g=NET s=NET d=NET at X Y [orient=R0|MY]``
+     - ``device NAME nfet_01v8|pfet_01v8|pfet_01v8_hvt w=W l=L [nf=1] g=NET s=NET d=NET at X Y [orient=R0|MY]``
    * - contact
      - ``contact NAME ndiff|pdiff|ntap|ptap|poly|mcon NET at X Y [cuts=1|2] [pad=h|v]``
    * - wire
@@ -88,6 +88,8 @@ Row cell floorplan
      - y = 1.305 to 2.91 um, 0.19 um past each side
    * - Implants
      - NSDM up to 1.015 um and PSDM from 1.355 um as mask hints; the tap cell uses the kit's tap pattern and an HVTP band
+   * - HVTP
+     - y = 1.25 to 2.72 um over the whole width, as in the kit's cells, in every cell with a pfet_01v8_hvt (the .mag writer draws its gates as pfethvt) and in the tap; a cell does not mix pfet_01v8 and pfet_01v8_hvt
    * - NPC
      - y = 0.975 to 1.345 um as a mask hint; every poly contact is held so that Magic's NPC around it stays inside the band
    * - Diffusion
@@ -143,7 +145,7 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - Gate in ans_delay_1
      - Gate in ans_trimdelay_1
    * - mp1
-     - pfet_01v8
+     - pfet_01v8_hvt
      - 2
      - 0.42
      - 0.15
@@ -181,11 +183,11 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - nfet_01v8
      - 1
      - 0.65
-     - 0.15
+     - 0.25
      - VPWR
      - T2
    * - mp2
-     - pfet_01v8
+     - pfet_01v8_hvt
      - 2
      - 1.00
      - 0.15
@@ -199,18 +201,18 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - n1
      - n1
 
-From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the two fingers of mp2 around their Y drain and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 7.02 um.
+From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the two fingers of mp2 around their Y drain and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 7.12 um.
 
-ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 7.02 um and 16 sites. Its search has 13 dual pairs.
+ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 7.12 um and 16 sites. Its search has 13 dual pairs.
 
-A drawing that compacts to 15 sites (6.90 um) was also run through the sign-off. It passed drc and lvs, but the abutment rows put a 15-site cell against sky130_fd_sc_hd__dfxtp_1 so that HVTP corners touch (hvtp.1 and hvtp.2). The kit's cells carry HVTP over their whole width and the leaf cells carry none, so whether such corners occur depends on the cell widths. With ans_tap_1 and one of the 16-site line stages, the rows pass. With all three cells the sampled rows place a 16-site stage exactly above a sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap meet at a corner (hvtp.1 and hvtp.2), so the abutment check fails at present. The item stands in signoff/pending, because it follows from the placement rather than from one width, and a placed block can meet it as well. HVTP strips of 0.38 um at both sides of the leaf cells were tried and moved the corners between the strips of leaf cells in neighbouring rows, which sit at other site offsets. Corners vanish only with HVTP over the whole width, as in the kit's cells, which would make the pfets pfet_01v8_hvt.
+Every pfet is pfet_01v8_hvt under a full-width HVTP band, as in the kit's cells. With pfet_01v8 and no HVTP, signoff's abutment rows placed a line stage exactly above sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap met at a corner (hvtp.1 and hvtp.2). Whether such corners occur depends on the placement, not on one width, so a placed block can meet them too. HVTP strips of 0.38 um at both cell sides were tried and moved the corners between the strips of leaf cells in neighbouring rows. With the full-width band the abutment check passes with all three cells (signoff run of 2026-12-20, commit 41ca422). The high-Vt pfets slow the rising edge of Y, which waits for n1 to fall further below VPWR, and that edge is the trimmed one, so every LSB grew (code 3 at ss from 18.5 to 23.0 ps, code 4 from 9.1 to 10.3 ps) and no code lay within 25 % of 15 ps at ss. mt2 was therefore lengthened from 0.15 to 0.25 um, the length that the study Mismatch budget had named as a second way to centre the LSB, which puts code 4 at ss within 1 % of 15 ps. The cells grew from 7.02 to 7.12 um and stay at 16 sites.
 
 Line stage bench
 ----------------
 
 benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it on the extracted ans_delay_1 and ans_trimdelay_1 at each corner. A fast line of four ans_delay_1 and eight slow lines of four ans_trimdelay_1, one at each trim code, are driven by one input edge. Every tap carries the next stage, 4.1 fF for the sampler's input (the study Mismatch budget) and 2 fF of wire. The LSB of code c is the rising delay (A at 50 % to Y at 50 %) of the second slow stage at code c less that of the second fast stage. Two rows hold it: the code nearest 15 ps lies within 25 % of it (stage_lsb_error), and code 0 less code 7 is at least 10 ps (stage_trim_span).
 
-.. list-table:: LSB per trim code (ps), extracted cells, make lsb-check of 2026-12-20
+.. list-table:: LSB per trim code (ps), extracted cells; tt and ss from the signoff run of 2026-12-20 on commit 41ca422, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
    :header-rows: 1
 
    * - Corner
@@ -225,44 +227,44 @@ benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it
      - nearest 15 ps
      - span
    * - tt_025C_1v80
-     - 42.63
-     - 23.71
-     - 17.16
-     - 10.74
-     - 5.39
-     - 2.90
-     - 1.54
+     - 47.23
+     - 25.45
+     - 17.35
+     - 10.23
+     - 8.42
+     - 4.44
+     - 2.24
      - 0
-     - code 2, 14.4 %
-     - 42.6
+     - code 2, 15.7 %
+     - 47.2
    * - ss_100C_1v60
-     - 71.41
-     - 39.89
-     - 29.59
-     - 18.52
-     - 9.10
-     - 4.85
-     - 2.66
+     - 85.34
+     - 46.41
+     - 32.12
+     - 19.12
+     - 14.88
+     - 7.88
+     - 4.00
      - 0
-     - code 3, 23.5 %
-     - 71.4
+     - code 4, 0.8 %
+     - 85.4
    * - ff_n40C_1v95
-     - 26.25
-     - 14.44
-     - 10.17
-     - 6.32
-     - 3.36
-     - 1.81
-     - 0.94
+     - 26.80
+     - 14.21
+     - 9.54
+     - 5.54
+     - 4.90
+     - 2.56
+     - 1.29
      - 0
-     - code 1, 3.7 %
-     - 26.3
+     - code 1, 5.3 %
+     - 26.8
 
-ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The extracted LSB lies 1.4 ps above the schematic figure of the study Mismatch budget at tt (15.8 ps) and 1.6 ps above it at ss (16.9 ps). The two differ in the extraction (the wiring of n1 and the met1 jumper of x) and in the sampler, which this bench replaces by a capacitor. The ss figure leaves 1.5 % of margin to its row.
+ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The tt figure leaves 9.3 % of margin to its row. Codes 3 and 4 lie close together (10.2 and 8.4 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
 
-benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, so the expected ratio is about 0.6. It must lie within 0.45 to 0.85, so a factor of 2 either way falls outside, and ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail. The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
+benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, and it takes the swing of n1 to vdd/2, while the high-Vt mp2 turns on only further down, so the transient difference is the larger and the ratio lies below 1. The band 0.45 to 0.85 was chosen after seeing the ratios of the pfet_01v8 stages (0.56, 0.67 and 0.69), and a factor of 2 either way falls outside it. ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail and does (ratio 0.24). The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
 
-.. list-table:: Second check of the LSB
+.. list-table:: Second check of the LSB, make lsb-check of 2026-12-20 (tt) and benches/lsb_check.py --corner (ss, ff), commit 41ca422
    :header-rows: 1
 
    * - Corner
@@ -274,27 +276,55 @@ benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb
      - rising / falling trim
    * - tt_025C_1v80 (codes 2, 3)
      - 163.4, 186.0
-     - 5.39
-     - 3.62
-     - 6.42
-     - 0.56
-     - 42.6 / 3.2 ps, 13.5
-   * - ss_100C_1v60 (codes 3, 4)
-     - 97.1, 113.4
-     - 5.32
-     - 6.28
-     - 9.42
-     - 0.67
-     - 71.4 / 4.3 ps, 16.7
+     - 5.18
+     - 3.47
+     - 7.12
+     - 0.49, pass
+     - 47.2 / 3.9 ps, 12.3, pass
+   * - ss_100C_1v60 (codes 4, 5)
+     - 102.5, 111.5
+     - 4.87
+     - 3.05
+     - 7.01
+     - 0.44, fails the band
+     - 85.3 / 5.8 ps, 14.7, pass
    * - ff_n40C_1v95 (codes 1, 2)
      - 243.4, 280.5
-     - 5.56
-     - 2.95
-     - 4.26
-     - 0.69
-     - 26.3 / 2.4 ps, 11.1
+     - 5.46
+     - 2.89
+     - 4.66
+     - 0.62, pass
+     - 26.8 / 2.9 ps, 9.4, fails the ratio of 10
 
-Only the tt run gates CI. The ss and ff rows were run once with ``--corner``.
+Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages, the ss ratio falls just under the band and the ff edge ratio under 10. Both are listed on signoff/pending as plan:miss:lsb_check_corners. The band is not widened: at ss the estimate misses more of the wait for mp2, and a better estimate (the current integrated over the fall of n1 to mp2's threshold) is the remedy.
+
+
+Routed block tdc16_ans
+----------------------
+
+tdc16_ans is the 16-slice converter placed and routed by the ORFS flow (sky130hd platform) from the row cells, so that the cells are tried in a real block and not only in their own checks. flow/tdc_netlist.py writes its structural Verilog from one description of the slice and a map from roles to cells. Each of the 18 slices holds a slow stage (ans_trimdelay_1, its A on the slow tap of the slice before, T0 to T2 on TRIM0 to TRIM2), a fast stage (ans_delay_1), a sampler (D on the slow tap, CLK on the fast tap) and a corrector (the majority of the samplers of the slice below, its own and the slice above, out to Q1 to Q16 in slices 1 to 16). START and STOP enter slice 0, the lower input of slice 0's corrector is tied high and the upper input of slice 17's is tied low, by one sky130_fd_sc_hd__conb_1. Until ans_sampler_1 and ans_thermo_1 are signed off, sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__maj3_1 fill those roles (signoff/pending, plan:stand_in:sampler and plan:stand_in:corrector). The replica delay of STOP (plan:case:sampler_offset) is not in the netlist yet. tests/python/test_tdc_netlist.py reads the written netlist apart from the generator and checks each line's order, each sampler's taps, each corrector's three inputs and the tie-offs at both ends.
+
+flow/tdc16_ans/config.mk skips synthesis (the netlist is made of library cells) and reads the committed LEF and Liberty and the rebuilt GDS. flow/tdc16_ans/keep.tcl joins the power pins with global_connect, then marks every instance and every signal net dont_touch before the floorplan. DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, the incremental, post-CTS and antenna repairs are off, and the SDC has no clock. The resize and clock-tree steps still run, and find nothing that they may change. flow/tdc16_ans/tapcell.tcl places ans_tap_1, whose LEF is CLASS CORE WELLTAP, at most 14 um from every cell. ``make instance-check`` then finds the netlist's 73 instances with their masters in the routed database.
+
+.. list-table:: tdc16_ans, make block of 2026-12-20 (8 threads, OR_SEED = 1), figures from the flow's 6_report and 5_2_route logs
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die and core area
+     - 3628.3 um2 and 3027.9 um2 (core utilisation 40 %, aspect ratio 1, margin 2 um)
+   * - cell area and utilisation
+     - 1320.0 um2 with the taps (1265.0 um2 before them), 43.6 % of the core
+   * - instances
+     - 73 of the netlist, 44 ans_tap_1 and 287 fill cells
+   * - wire length
+     - 1362 um (met1 583, met2 711, met3 66 um)
+   * - detailed router
+     - pin access for 59 groups of pins completed with no report of an unreachable pin; 9 violations after the first pass (met1: 7 spacing, 2 shorts), 2 after the second and 0 after the third; 0 antenna violations
+   * - flow time
+     - 1.8 minutes
+
+The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1082 devices. It does not judge the block's timing, antennas or density.
 
 
 Constraint graphs

@@ -56,7 +56,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - medium
      - OpenROAD's defaults remove every cell with the function Y = A, add port buffers, and let the platform's tap cell override the design's.
      - Every instance is dont_touch, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no repair and no clock tree, and a design TAPCELL_TCL.
-     - Not built yet. tdc16_ans brings a test that compares the routed instance list with the netlist, and the routed check.
+     - flow/tdc16_ans: flow/tdc16_ans/keep.tcl marks every instance and every signal net dont_touch before the floorplan, the configuration sets DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0 and skips the incremental, post-CTS and antenna repairs, the SDC defines no clock, and flow/tdc16_ans/tapcell.tcl places ans_tap_1. The resize step and the clock-tree step still run, and find nothing they may change. ``make instance-check`` (check/routed_instances.py, in CI) finds the netlist's 73 instances with their masters in the routed database, and fails on a copy of the database with slice9_sampler removed and on a netlist without it. The routed check of signoff passes on the block.
    * - R10
      - medium
      - At equal area the kit-cell converter sits above 100 % utilisation, and a retry loop would need many full OpenROAD runs.
@@ -98,6 +98,16 @@ The table holds the faults found in the plan of the converter and in the compact
      - Found in use, on a cell written apart from the project's own: a pin fixed at 0.85 um drawn above the poly contact it joins (tests/cases/wire_order_above.stk). The contact must stand in the NPC band above the pin, so the compactor turned the li1 wire between them over. It returned a proven optimum with exit status 0, and the .mag writer dropped the inverted wire, so in a larger cell the pin was left open and the cell failed LVS while DRC passed.
      - Every wire segment keeps its drawn direction: an order arc holds each end on its side of the other with a length of at least one grid unit. Such a cell is infeasible, and the cycle is printed with its rules. The .mag and JSON writers refuse an empty or inverted rectangle as an internal error (exit status 5).
      - tests/cli_errors.sh expects exit status 2 and the rules li1 drawn order, pin height and NPC band for wire_order_above.stk. Its twin wire_order_below.stk compacts with the pin joined (WireOrder tests, tests/python/test_shapes.py). Writers.RefuseAnInvertedRectangle and Writers.RefuseAnEmptyRectangle feed the writers such a shape. tests/python/test_shapes.py compacts every cell and stick case and finds no empty or inverted shape and no net in two pieces.
+   * - R19
+     - high
+     - With every instance dont_touch before the floorplan, the power-grid step skips them (ODB-0383), so instances keep unconnected power pins and only the taps inserted later are joined.
+     - The power pins are joined with global_connect first, then every instance is marked dont_touch. The supply nets VDD and VSS stay free, because the grid adds their terminals (OpenROAD refuses a terminal on a dont_touch net, ODB-0376).
+     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1082 devices.
+   * - S2
+     - high
+     - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
+     - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them.
+     - abutment and drc of signoff pass with all three cells. Sticks.HighVtPfetsAreReadAndNotMixedWithStandardOnes (both orders of a mix) and test_line_stages_are_high_vt_under_full_width_hvtp in tests/python/test_stream.py.
 
 Cases from the second review
 ----------------------------

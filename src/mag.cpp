@@ -243,6 +243,8 @@ std::string write_mag(const Model& model, const Placement& placement) {
         out << "string MASKHINTS_PSDM 0 " << plan.tap_psdm_bottom << " " << w << " " << plan.tap_psdm_top << " 0 "
             << plan.tap_nsdm_top << " " << w << " " << plan.nwell_top << "\n";
         out << "string MASKHINTS_HVTP 0 " << plan.hvtp_bottom << " " << w << " " << plan.height << "\n";
+        // the placer's tapcell command takes only a WELLTAP master
+        out << "string LEFclass CORE WELLTAP\n";
     } else {
         out << "string MASKHINTS_NSDM 0 " << -plan.nwell_overhang << " " << w << " " << plan.nsdm_top << "\n";
         out << "string MASKHINTS_PSDM 0 " << plan.psdm_bottom << " " << w << " " << plan.nwell_top << "\n";

@@ -181,7 +181,10 @@ proc stream {} {
         fail "$cell has no ports"
     }
 
-    property LEFclass CORE
+    # a tap's .mag names its own class
+    if {[catch {property LEFclass} class] || $class eq ""} {
+        property LEFclass CORE
+    }
     property LEFsite unithd
     property LEFsymmetry "X Y"
 

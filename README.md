@@ -9,15 +9,17 @@ Both commands install what is missing before they run: Debian packages through a
 | Command | Does |
 |---|---|
 | `make` | builds anstick, compacts every cell in cells/ and streams its GDS and LEF to build/ |
-| `make check` | builds, runs the unit tests and the optimality checks, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
+| `make check` | builds, runs the unit tests and the optimality checks, characterises the cells, checks the stage LSB, places and routes tdc16_ans and checks its instances, runs `signoff run signoff/anstick.toml`, then prints signoff/pending and the minutes of every step and sign-off check |
 
 `make optimality` holds branch and bound, CP-SAT and enumeration to one optimum on every cell and on the cases in tests/cases/, and `make bench` writes reports/compactor_bench.md, with the generated inverter chains of tests/cases/ (`make chains` writes them again from check/chain_cells.py). `make RULES=relaxed` compacts with the relaxed column of the rule table into build/relaxed/. `make views` copies the rebuilt LEF over the committed files in lef/. `make lsb-check` checks the LSB of the stage bench (benches/stage_lsb.sp, run by the sign-off) against an estimate from the pull-down current and the capacitance of n1, and runs a copy with a deliberate factor of 2 that must fail; `make check` runs it. `make mismatch` runs the study Mismatch budget (doc/mismatch_budget.rst): 200 mismatch samples of the chosen sampler and the line stages at each corner, written to reports/, and the DNL and INL of 2,000 lines built from them. It takes about 20 minutes on 8 cores and is not part of `make check`, whose unit tests cover both scripts.
+
+`make block` writes the structural netlist of tdc16_ans, the 16-slice converter, from one description of the slice (flow/tdc_netlist.py), and places and routes it with the ORFS flow under `$FLOW_HOME` on the sky130hd platform (flow/tdc16_ans/), from the committed LEF and Liberty of lef/ and lib/ and the rebuilt GDS. The routed database and GDS are copied to build/tdc16_ans/6_final.odb and .gds, which signoff/anstick.toml names as its routed block. `make instance-check` reads the routed database back with OpenROAD and finds exactly the netlist's instances with their masters, taps and fill aside (check/routed_instances.py), and fails on a copy of the database with one instance removed and on a netlist without it. `make check` runs both before the sign-off. Until ans_sampler_1 and ans_thermo_1 exist, sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__maj3_1 stand in for them, each named on signoff/pending.
 
 `make char` extracts the cells with `signoff extract` and characterises each cell of [library] that has signal pins with char/characterise.py, at both corners of signoff/anstick.limits.toml, into build/char/lib and build/char/verilog. `make char VIEWS=1` also copies the results over lib/ and verilog/. Each ngspice process loads the kit's combined models once and simulates one cell at one corner and one trim code, and the processes share the cores. The Liberty files hold 5 x 5 tables of delay, slew and internal energy over the input slews and loads of the kit's small cells, pin capacitance and the leakage of every input state, with one A-to-Y timing group for each trim code of ans_trimdelay_1. The Verilog models take their specify delays from the middle of the typical tables. The Liberty groups are built and written with the Python package liberty-parser 0.0.29 (requirements.txt). Taps have no Liberty entry, as in the kit's own library. signoff/anstick.toml names the committed libraries at its corners, and its [[rebuilt]] entries compare them and the Verilog models with those in build/char. A run takes about 15 seconds on 8 cores.
 
 ## Tools
 
-The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the sky130A process kit under `$PDK_ROOT`. The last line that `signoff` prints is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
+The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A process kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The last line that `signoff` prints is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
 
 ## Layout of the repository
 
@@ -27,10 +29,11 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
 | rules/ | sky130.rules, the kit's rules that the compactor uses, default and relaxed |
 | cells/NAME/ | the sticks (NAME.stk) and the hand-written schematic (NAME.spice) of each cell |
 | flow/magic/ | stream.tcl, which writes GDS and LEF from a .mag |
+| flow/ | tdc_netlist.py, the converter's netlist, and flow/tdc16_ans/, its ORFS configuration |
 | lef/, verilog/ | committed abstracts and functional models |
 | benches/ | ngspice studies |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| check/ | the CP-SAT cross-check, the optimality check and the benchmark |
+| check/ | the CP-SAT cross-check, the optimality check, the benchmark and the routed instance check |
 | doc/ | the reference manual (anstick.rst), studies and the design review table |
 | reports/ | short reports, among them the compactor benchmark |
 | tests/ | unit tests, hand-written cases in tests/cases/ |
