@@ -87,7 +87,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - A sampler offset sigma of 1.5 ps at ss gives a 95th-percentile DNL of 0.49 LSB, no margin against 0.5, and the best trial sampler (2.68 ps) gives 0.73 LSB.
      - The sampler's target is 1.0 ps at ss and 1.3 ps at tt. Where no sampler reaches it, the DNL row at ss stays pending with its value.
-     - The study Mismatch budget compared four circuits at two sizes and chose the transmission-gate flip-flop at scale 3 (2.58 ps at ss, 1.57 ps at tt, 200 samples). Its lines give 0.75 LSB of DNL at ss, listed as plan:case:mismatch_dnl, and the missed target is plan:miss:sampler_sigma.
+     - The study Mismatch budget compared four circuits at two sizes and chose the transmission-gate flip-flop at scale 3 (2.58 ps at ss and 1.57 ps at tt with pfet_01v8, 3.22 and 1.92 ps with the pfet_01v8_hvt that the cells now use, 200 samples). Its lines give 1.11 LSB of DNL at ss and 0.60 LSB at tt, listed as plan:case:mismatch_dnl, and the missed target is plan:miss:sampler_sigma.
    * - R16
      - high
      - Sixteen offsets a line drawn in a fixed order from 200 samples repeat every 25 lines, so 200 lines are 25 distinct ones, and the percentile moves by about 0.06 LSB with the seed.
@@ -106,7 +106,7 @@ The table holds the faults found in the plan of the converter and in the compact
    * - S2
      - high
      - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
-     - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them.
+     - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them. Both spreads grew, and the DNL now misses 0.5 LSB at tt as well (plan:case:mismatch_dnl).
      - abutment and drc of signoff pass with all three cells. Sticks.HighVtPfetsAreReadAndNotMixedWithStandardOnes (both orders of a mix) and test_line_stages_are_high_vt_under_full_width_hvtp in tests/python/test_stream.py.
 
 Cases from the second review

@@ -229,7 +229,9 @@ The output inverter and the sampler share the tap, so both were sized against th
      - 2.3 / 3.9
      - 0 / 0
 
-mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9 ps (ss), and keeps the codes in order at both corners. A weaker mt2 (0.25 um) also centres both corners and would have kept more area in mb, which carries part of the step's spread. It was not run with mismatch, and it brings codes 3 and 4 within 1.1 ps of each other at tt. The drawn ans_delay_1 follows these sizes, and ans_trimdelay_1 will use them with its branch gates on T0 to T2.
+mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9 ps (ss), and keeps the codes in order at both corners. A weaker mt2 (0.25 um) also centres both corners and would have kept more area in mb, which carries part of the step's spread. It brings codes 3 and 4 within 1.1 ps of each other at tt. These runs used pfet_01v8.
+
+The leaf cells were later given pfet_01v8_hvt under a full-width HVTP band, because without it the kit's HVTP meets at corners where a leaf cell stands between kit cells of neighbouring rows (design review, row S2). The high-Vt mp2 delays the trimmed edge, every LSB grew, and the extracted stages had no code within 25 % of 15 ps at ss. mt2 was therefore lengthened to 0.25 um with mb kept at 0.50 um, and the study's bench now uses pfet_01v8_hvt for every pfet of the stages and of the sampler, since the sampler will be a library cell with the same band. The table of sizes below is the drawn one.
 
 .. list-table:: Sizes of both line stages (w and l in um)
    :header-rows: 1
@@ -261,7 +263,7 @@ mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9
    * - mt2
      - 1
      - 0.65
-     - 0.15
+     - 0.25
    * - mp2
      - 2
      - 1.00
@@ -274,59 +276,59 @@ mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9
 Results
 -------
 
-The chosen design ran with 200 samples a corner (``make mismatch``, run of 2026-12-20 04:10 UTC on the working tree of this change, 20.3 minutes on 8 cores). The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead, in files that record the SHA-256 of each netlist.
+The chosen design ran with 200 samples a corner (``make mismatch``, run of 2026-12-20 07:35 UTC, 26.2 minutes on 8 cores, with pfet_01v8_hvt and mt2 at 0.25 um). The run started on commit 41ca422 and wrote commit 3f08f15 into the files, which it reads when it ends; the two commits hold the same benches and cells. The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead, in files that record the SHA-256 of each netlist.
 
-.. list-table:: tgff at scale 3 with the line stages above, 200 samples
+.. list-table:: tgff at scale 3 with the line stages above, 200 samples (in brackets the run of 04:10 UTC with pfet_01v8 and mt2 at 0.15 um)
    :header-rows: 1
 
    * - Figure
      - tt_025C_1v80
      - ss_100C_1v60
    * - trim code
-     - 2
-     - 3
+     - 2 (2)
+     - 4 (3)
    * - nominal LSB (ps)
-     - 15.77
-     - 16.89
+     - 15.85 (15.77)
+     - 14.10 (16.89)
    * - trim span, code 0 less code 7 (ps)
-     - 39.2
-     - 65.7
+     - 43.3 (39.2)
+     - 77.6 (65.7)
    * - ans_delay_1 delay at the tap (ps)
-     - 89.2
-     - 132.3
+     - 107.1 (89.2)
+     - 165.9 (132.3)
    * - ans_trimdelay_1 delay at the tap (ps)
-     - 105.0
-     - 149.2
+     - 122.9 (105.0)
+     - 180.0 (149.2)
    * - input load of the sampler, D / CLK (fF)
-     - 4.09 / 4.09
-     - 3.98 / 3.96
+     - 3.95 / 3.95 (4.09 / 4.09)
+     - 3.84 / 3.45 (3.98 / 3.96)
    * - input load of the next stage (fF)
-     - 4.48
-     - 4.30
+     - 4.45 (4.48)
+     - 4.21 (4.30)
    * - mean sampler offset (ps)
-     - -34.3
-     - -55.7
+     - -38.9 (-34.3)
+     - -63.1 (-55.7)
    * - sampler offset sigma (ps)
-     - 1.57
-     - 2.58
+     - 1.92 (1.57)
+     - 3.22 (2.58)
    * - design target (ps)
      - 1.3
      - 1.0
    * - step sigma (ps)
-     - 1.38
-     - 2.28
+     - 1.79 (1.38)
+     - 2.99 (2.28)
    * - step sigma (LSB)
-     - 0.088
-     - 0.135
+     - 0.113 (0.088)
+     - 0.212 (0.135)
 
-The sampler misses its target at both corners, by 21 % at tt and by a factor of 2.6 at ss. The step sigma grew from the 1.11 and 1.79 ps of the ranking, because the shorter mb has less area and carries more of the spread.
+The high-Vt devices made both spreads worse. The slower edges of the taps turn each millivolt of threshold spread in the sampler into more time, so the offset sigma grew by a fifth at tt and a quarter at ss. At ss the code nearest 15 ps is now code 4, at which the stage is starved through mb and mt2 alone, whose small areas carry the step's spread, so the step sigma rose to 0.21 LSB. The sampler misses its target at both corners, by 47 % at tt and by a factor of 3.2 at ss.
 
 Lines
 -----
 
 benches/mismatch_lines.py builds the lines as the converter's bench will. Each of 2,000 lines has 16 slices, and every slice draws its step error and its sampler offset independently, with replacement, from the 200 samples of a corner (Python ``random.Random(1)``). Threshold k is t_k = (k - 1) LSB plus the step errors of slices 2 to k plus the offset of slice k. Each line takes its own LSB, (t_16 - t_1) / 15. Its DNL is the largest abs((t_k+1 - t_k) / LSB - 1) and its INL the largest abs((t_k - t_1) / LSB - (k - 1)). dnl_lsb and inl_lsb are the 95th percentiles (nearest rank) of the lines' values. The spread comes from 20 pools of 200 samples, each drawn with replacement from the 200, and 2,000 lines from each pool.
 
-.. list-table:: DNL and INL of 2,000 lines, in LSB (make mismatch on the committed samples)
+.. list-table:: DNL and INL of 2,000 lines, in LSB (make mismatch of 2026-12-20 07:35 UTC on the committed samples)
    :header-rows: 1
 
    * - Corner
@@ -337,23 +339,23 @@ benches/mismatch_lines.py builds the lines as the converter's bench will. Each o
      - worst line
      - pools, lowest to highest
    * - tt_025C_1v80
-     - 0.484
-     - 0.681
-     - 0.432 to 0.526
-     - 0.560
-     - 0.779
-     - 0.522 to 0.604
+     - 0.599
+     - 0.890
+     - 0.518 to 0.646
+     - 0.678
+     - 0.980
+     - 0.627 to 0.710
    * - ss_100C_1v60
-     - 0.751
-     - 1.089
-     - 0.665 to 0.820
-     - 0.860
-     - 1.180
-     - 0.799 to 0.935
+     - 1.113
+     - 1.645
+     - 0.978 to 1.202
+     - 1.253
+     - 1.869
+     - 1.181 to 1.309
 
-The DNL limit of 0.5 LSB is met at tt, with pools reaching 0.526, and missed at ss. INL meets 1.0 LSB at both corners. The ss miss stands in signoff/pending as plan:case:mismatch_dnl, and the missed sampler target as plan:miss:sampler_sigma.
+The DNL limit of 0.5 LSB is now missed at both corners, and the INL limit of 1.0 LSB at ss. With pfet_01v8 and mt2 at 0.15 um the same lines gave 0.484 and 0.751 LSB of DNL and 0.56 and 0.86 LSB of INL. The misses stand in signoff/pending as plan:case:mismatch_dnl, and the missed sampler target as plan:miss:sampler_sigma.
 
-A hand estimate agrees. Each step moves by its own step error and by the offsets of its two samplers, so its spread is sqrt(2.28² + 2 x 2.58²) = 4.30 ps at ss, or 0.255 LSB. For 15 independent normal steps the 95th percentile of the largest deviation lies at z = 2.93, where (2 Phi(z) - 1)^15 = 0.95, which gives 0.747 LSB against 0.751 from the lines. At tt the same estimate gives 2.61 ps, 0.166 LSB and 0.486 LSB, against 0.484. To bring ss to 0.5 LSB at the present step spread, the sampler sigma would have to fall to 1.25 ps.
+A hand estimate agrees. Each step moves by its own step error and by the offsets of its two samplers, so its spread is sqrt(2.99² + 2 x 3.22²) = 5.45 ps at ss, or 0.386 LSB. For 15 independent normal steps the 95th percentile of the largest deviation lies at z = 2.93, where (2 Phi(z) - 1)^15 = 0.95, which gives 1.132 LSB against 1.113 from the lines. At tt the same estimate gives 3.25 ps, 0.205 LSB and 0.601 LSB, against 0.599. At ss the step spread alone gives 0.62 LSB, so no sampler can bring the ss DNL under 0.5 LSB with these stages. At tt the sampler sigma would have to fall to 1.43 ps. The next step of the study is the stage at ss: a code whose starving branches carry more area, or a larger mt2.
 
 Dominant devices
 ----------------
