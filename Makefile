@@ -13,6 +13,7 @@ $(error RULES must be default or relaxed)
 endif
 
 CELLS := ans_tap_1 ans_delay_1 ans_trimdelay_1
+TAP_CELLS := ans_tap_1
 ANSTICK := build/cmake/anstick
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIMED := scripts/timed.sh
@@ -21,7 +22,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench chains check sizing mismatch lsb-check block instance-check clean
+.PHONY: all deps tool cells views unit optimality tap-original bench stick-cases chains check sizing mismatch lsb-check block instance-check clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -49,6 +50,7 @@ $(BUILD)/mag/$(1).mag $(BUILD)/compact/$(1).json: cells/$(1)/$(1).stk rules/sky1
 $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef: $(BUILD)/mag/$(1).mag flow/magic/stream.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	env CELL=$(1) MAG_DIR=$(BUILD)/mag GDS_DIR=$(BUILD)/gds LEF_DIR=$(BUILD)/lef \
+		LEF_CLASS="$(if $(filter $(1),$(TAP_CELLS)),CORE WELLTAP,CORE)" \
 		magic -dnull -noconsole -rcfile $(MAGICRC) flow/magic/stream.tcl < /dev/null > $(BUILD)/gds/$(1).log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$(1).log; exit 1; }
 endef
@@ -71,7 +73,8 @@ unit: tool
 
 optimality: cells
 	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
-		--cells $(CELLS) --cases $(CASES) --sticks $(STICK_CASES)
+		--cells $(CELLS) --cases $(CASES) --sticks $(STICK_CASES) \
+		--widths tests/cases/widths.tsv --misses tests/cases/misses.tsv
 
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
@@ -80,9 +83,19 @@ tap-original: cells
 	$(PYTHON) check/same_as_kit.py --gds $(BUILD)/gds/ans_tap_1.gds --cell ans_tap_1 \
 		--kit-gds $(KIT_GDS) --kit-cell sky130_fd_sc_hd__tapvpwrvgnd_1
 
-bench: cells
+# the kit-width bench: kit functions and the stack, band and stub cases compacted, judged by the sign-off command
+KIT_FUNCTIONS := inv_1 inv_2 nand2_1 nor2_1 nand3_1 a21oi_1 o21ai_0 mux2i_1 maj3_1 dfxtp_1
+KIT_CASES := $(KIT_FUNCTIONS:%=tests/cases/kit_%.stk) \
+	$(foreach case,stack_unequal stack_unequal_contact band_two_heights pad_stub,tests/cases/$(case).stk)
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+stick-cases: cells
+	$(PYTHON) check/kit_bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --config signoff/kit_functions.toml \
+		--kit-lef $(KIT_LEF) --checks drc,lvs --also abutment --out build/kit/kit_table.md $(KIT_CASES)
+
+bench: stick-cases
 	$(PYTHON) check/bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --cells $(CELLS) --cases $(CASES) \
-		--sticks $(CHAINS) --out reports/compactor_bench.md
+		--sticks $(CHAINS) --kit-table build/kit/kit_table.md --out reports/compactor_bench.md
 
 # rewrites the generated inverter chains of tests/cases
 chains:
@@ -165,6 +178,7 @@ check:
 	$(TIMED) unit-tests $(MAKE) --no-print-directory unit
 	$(TIMED) optimality $(MAKE) --no-print-directory optimality
 	$(TIMED) tap-original $(MAKE) --no-print-directory tap-original
+	$(TIMED) stick-cases $(MAKE) --no-print-directory stick-cases
 	$(TIMED) characterise $(MAKE) --no-print-directory char
 	$(TIMED) lsb-check $(MAKE) --no-print-directory lsb-check
 	$(TIMED) block $(MAKE) --no-print-directory block

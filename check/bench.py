@@ -67,6 +67,7 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*", default=[])
     parser.add_argument("--cases", nargs="*", default=[], help="instance files")
     parser.add_argument("--sticks", nargs="*", default=[], help="stick files of cases and generated chains")
+    parser.add_argument("--kit-table", help="the kit-width table that check/kit_bench.py wrote in this run")
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default="build/bench")
     parser.add_argument("--conflicts", type=int, default=100000)
@@ -128,6 +129,17 @@ def main(argv=None):
         with_start = sum(1 for row in chains if row["process_seconds"] < row["cpsat_seconds"])
         lines += ["", f"The anstick run is faster than CP-SAT's solve on {faster} of {len(chains)} inverter chains, and "
                       f"the whole process, with its start, on {with_start} of {len(chains)}."]
+    if args.kit_table:
+        table = Path(args.kit_table)
+        if not table.is_file():
+            print(f"bench: no kit-width table {table}", file=sys.stderr)
+            return 1
+        lines += ["", "## Kit widths", "",
+                  f"Made by `make bench` (check/kit_bench.py) in the same run. Each kit function is drawn as sticks in the "
+                  "kit's device order with pfet_01v8, compacted, and judged by `signoff run signoff/kit_functions.toml "
+                  "--only drc,lvs,abutment`. Kit widths are the SIZE of the kit's LEF. The last four rows are the stick "
+                  "cases of unequal stacks, a widened poly contact band and a pad stub.", "",
+                  table.read_text().rstrip("\n")]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

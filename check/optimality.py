@@ -29,6 +29,21 @@ def enumerate_least(anstick, target, rules):
     return read_enumeration(run.stdout)
 
 
+def read_table(path, columns):
+    """name -> the other fields of a tab-separated table with comment lines."""
+    table = {}
+    if path is None:
+        return table
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split("\t")
+        if len(fields) != columns:
+            raise RuntimeError(f"{path}:{number}: expected {columns} tab-separated fields, got {len(fields)}")
+        table[fields[0]] = fields[1:]
+    return table
+
+
 def check_one(name, result_json, anstick, enumerate_target, rules, conflicts, seed):
     try:
         data = json.loads(Path(result_json).read_text())
@@ -69,7 +84,15 @@ def main(argv=None):
     parser.add_argument("--sticks", nargs="*", default=[], help="stick files of cases that compact")
     parser.add_argument("--conflicts", type=int, default=100000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--widths", help="name and expected width in sites of stick cases")
+    parser.add_argument("--misses", help="stick cases that do not compact yet, listed with their cause")
     args = parser.parse_args(argv)
+    try:
+        widths = read_table(args.widths, 2)
+        misses = read_table(args.misses, 2)
+    except (OSError, RuntimeError) as error:
+        print(f"optimality: {error}", file=sys.stderr)
+        return 2
     if not args.cells and not args.cases and not args.sticks:
         print("optimality: nothing to check", file=sys.stderr)
         return 2
@@ -89,12 +112,24 @@ def main(argv=None):
             extra = rules if command == "compact" else []
             run = subprocess.run([args.anstick, command, target, "--json", str(out)] + extra, capture_output=True,
                                  text=True)
+            if name in misses:
+                if run.returncode != 0:
+                    print(f"listed miss {name}: {misses[name][0]}")
+                else:
+                    problems.append(f"{name}: compacts, so it comes off the list of misses")
+                continue
             if run.returncode != 0:
                 problems.append(f"{name}: anstick {command} failed: {run.stderr.strip()}")
                 continue
             found, row = check_one(name, out, args.anstick, target, extra or None, args.conflicts, args.seed)
+            if name in widths:
+                sites = json.loads(out.read_text()).get("sites")
+                if str(sites) != widths[name][0]:
+                    found.append(f"{name}: {sites} sites, expected {widths[name][0]}")
             problems += found
             rows.append(row)
+    for name in sorted(set(widths) - {Path(target).stem for target in args.sticks}):
+        problems.append(f"{name}: has an expected width and was not run")
     print(f"{'instance':24} {'pairs':>5} {'branch and bound':>17} {'CP-SAT':>8} {'enumerated':>11}")
     for row in rows:
         if row:

@@ -63,7 +63,11 @@ A stick file is a list of elements, one a line, on an integer grid. Grid coordin
 
 Every wire segment keeps the direction in which it was drawn. Each end, with the symbol or pin that stands there, stays on its own side of the other end, and the segment keeps a length of at least one grid unit, so a wire is never turned over. Where the floorplan cannot hold the drawn order the cell is infeasible, and the cycle names the rule ``li1 drawn order`` (or that of the wire's layer). tests/cases/wire_order_above.stk is such a cell: its pin is fixed at 0.85 um but drawn above a poly contact, which must stand in the band above it.
 
-Row 0 carries the VGND rail and the row above the highest symbol carries the VPWR rail. No symbol may stand on a rail row. A wire end must meet a symbol with the wire's layer, a perpendicular wire of the same layer, or a rail. A device needs a diffusion contact of its own type in the grid columns on both sides. Devices that share a contact must have the same width. The orientation is taken from the nets of the neighbouring contacts unless ``orient`` fixes it. A poly contact's pads lie across the band by default (``pad=v``). ``pad=h`` lays them along the band, which lets li1 pass under the contact. A sum of two terms in ``align`` is no difference constraint and is only checked after the solve.
+Row 0 carries the VGND rail and the row above the highest symbol carries the VPWR rail. No symbol may stand on a rail row. A wire end must meet a symbol with the wire's layer, a perpendicular wire of the same layer, or a rail. A device needs, in the grid columns on both sides, a diffusion contact of its own type or a device of its own type in series. The orientation is taken from the nets on both sides, along each run of series devices from the contact on its left, unless ``orient`` fixes it. A poly contact's pads lie across the band by default (``pad=v``). ``pad=h`` lays them along the band, which lets li1 pass under the contact. A sum of two terms in ``align`` is no difference constraint and is only checked after the solve.
+
+Two devices of one type on neighbouring columns of one row, with no contact between them, share their diffusion when their facing terminals are on one net. A contact is needed only where a node leaves the diffusion. Gates of equal width stand at least poly.2 apart. Where the widths differ, the narrower device lies within the wider one in y, the wider diffusion steps down poly.7 past its gate, and the gates stand at least poly.7 plus poly.4 (0.325 um) apart, so the narrower gate's end cap keeps poly.4 from the step. Each diffusion runs poly.7 past its gate towards the other, so the two gates may stand up to twice poly.7 apart. A contact between devices of unequal widths is held licon.11 from the narrower gate and as far from the wider gate as the same step needs. The reader refuses a device with neither a contact nor a series device on one side, devices of two types on one diffusion, and facing terminals on different nets, naming the file, the line and the field.
+
+A poly contact and the gate that one poly wire joins it to count as one shape, so the pad gets no poly.2 arc to its own gate (tests/cases/pad_stub.stk, a 0.15 um stub beside the gate).
 
 The reader refuses a garbled line, an unknown element or field, a repeated name, and a net that is drawn in two pieces which no wire joins (an open) or two nets that touch (a short). Each message names the file, the line and the field.
 
@@ -91,7 +95,7 @@ Row cell floorplan
    * - HVTP
      - y = 1.25 to 2.72 um over the whole width, as in the kit's cells, in every cell with a pfet_01v8_hvt (the .mag writer draws its gates as pfethvt) and in the tap; a cell does not mix pfet_01v8 and pfet_01v8_hvt
    * - NPC
-     - y = 0.975 to 1.345 um as a mask hint; every poly contact is held so that Magic's NPC around it stays inside the band
+     - y = 0.975 to 1.345 um over the whole width as a mask hint. The band's lower and upper edges are nodes of G_y that every poly contact pushes with its NPC (Magic's 0.1 um around the cut), between 0.685 and 1.925 um, and every diffusion contact keeps licon.4 from them. Each poly contact has a decision of its own, which branch and bound takes as a dual pair: either its NPC lies in the common band, or it lies npc.2 (0.27 um) or more in from both cell sides. The .mag writer adds the widening, from npc.2 in from each side, to the height that the placed contacts need, so the band stays 0.975 to 1.345 um at both cell sides. A poly contact keeps 0.235 um from p diffusion (Magic's licon.9 plus psdm.5a), which matters once it can rise above the common band
    * - Diffusion
      - n diffusion at most 0.89 um and p diffusion from 1.485 um; every layer keeps half its spacing from the cell sides
    * - met1
@@ -347,6 +351,37 @@ Output
 compact/NAME.json holds the instance (both graphs with every arc, and the dual pairs), the initial guess, the optimum, the choice of every pair, the nodes until the optimum was found and until it was proven, the status (proven or not proven), the seconds of the search, the seconds of the whole compaction (``run_seconds``, reading the sticks through to the layout), and every placed shape with its object, layer, net and rectangle. The .mag and JSON writers refuse an empty or inverted rectangle (exit status 5).
 
 ``make bench`` writes reports/compactor_bench.md. Besides the cells and the instance cases it compacts the inverter chains of 1 to 32 stages in tests/cases/chain_N.stk, which check/chain_cells.py generates (``make chains``), and compares the whole anstick run with CP-SAT's solve of the same instance.
+
+The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with pfet_01v8 for the kit's pfet_01v8_hvt and a hand-written schematic each, and four cases of the compactor's own (stack_unequal and stack_unequal_contact, a 0.65 um nfet in series with a 0.42 um one without and with a contact between them, band_two_heights, whose two poly contacts need two heights, and pad_stub). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
+
+.. list-table:: Kit widths in sites, make bench of 2026-12-20
+   :header-rows: 1
+
+   * - Function
+     - kit
+     - anstick
+   * - inv_1, inv_2, nand2_1, nor2_1
+     - 3 each
+     - 3 each
+   * - maj3_1
+     - 8
+     - 8
+   * - o21ai_0
+     - 4
+     - 5
+   * - nand3_1, a21oi_1
+     - 4
+     - infeasible
+   * - mux2i_1
+     - 8
+     - infeasible
+   * - dfxtp_1
+     - 16
+     - infeasible
+
+Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With 0.63 um pfets it now compacts to 5 sites, so the case was given 1.00 um pfets, which leave the upper contacts no room, to keep a cell with no feasible choice.
+
+Enumeration takes at most 20 dual pairs, and the band's decisions and the freedom of the poly contacts in y raised both line stages to 21 pairs, so ``make optimality`` holds them, the stack and band cases and most kit functions against CP-SAT alone (plan:miss:enumeration_pairs). A build whose limit was raised to 22 enumerated ans_delay_1 once, on 2026-12-20, and gave 1424 units as branch and bound and CP-SAT do, in 406 s.
 
 Stream out
 ----------

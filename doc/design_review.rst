@@ -108,6 +108,36 @@ The table holds the faults found in the plan of the converter and in the compact
      - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
      - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them. Both spreads grew, and the DNL now misses 0.5 LSB at tt as well (plan:case:mismatch_dnl).
      - abutment and drc of signoff pass with all three cells. Sticks.HighVtPfetsAreReadAndNotMixedWithStandardOnes (both orders of a mix) and test_line_stages_are_high_vt_under_full_width_hvtp in tests/python/test_stream.py.
+   * - R20
+     - high
+     - A 0.65 um nfet in series with a 0.42 um one at poly.2: where only the wide device has diffusion, the strip ends within 0.21 um of its gate, under poly.7's 0.25 um, and meets the narrow gate's end cap (poly.4).
+     - Unequal widths: the gates stand at least poly.7 plus poly.4 (0.325 um) apart, the step lies poly.7 past the wider gate, and the narrower device lies within the wider one, so no notch is left. A contact between them is held licon.11 from the narrower gate and moved off the wider gate by the same rule.
+     - tests/cases/stack_unequal.stk and stack_unequal_contact.stk compact to 4 sites and pass signoff's DRC and LVS in signoff/kit_functions.toml (make stick-cases, in CI). The first drawing of the contact case, with the contact licon.11 from both gates, failed poly.4 in Magic, which brought the second rule.
+   * - R21
+     - high
+     - A band widened over the full width meets sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, whose NPC keeps to 0.975 to 1.345 um near their sides, with a notch under npc.2.
+     - The band stays 0.975 to 1.345 um at both cell sides, and the widening starts npc.2 in from each side. A poly contact outside the common band must keep npc.2 and its NPC from both sides, a decision that branch and bound takes as a dual pair.
+     - tests/cases/band_two_heights.stk widens its band to 1.425 um and runs in the abutment rows of signoff/kit_functions.toml, where library.abuts names and2_0 and conb_1. No NPC rule fails there; the hvtp items that do fail come from the kit-function cases, which carry pfet_01v8 and no HVTP. tests/python/test_band.py checks every poly contact's NPC against the drawn band in every cell and case.
+   * - R22
+     - medium
+     - With free pin heights, nets that cross a slice boundary take different vertical lengths in R0 and MX slices, and the tiler's same-shape check stops the build.
+     - Every pin of a net that crosses a slice boundary follows y(out) + y(in) = 2.72 um.
+     - The line stages keep A at 0.85 um and Y at 1.87 um. The sampler's Q and the corrector's C and U come with those cells, which are not drawn yet (plan:cell rows).
+   * - R23
+     - low
+     - With an unbounded band, a pin fixed at 0.85 um drawn above the poly contact it joins becomes feasible, and the contact drags the band far down.
+     - The band's edges stay between 0.685 and 1.925 um.
+     - tests/cases/wire_order_above.stk is still refused with exit status 2 and a cycle through li1 drawn order, pin height and the NPC band (tests/cli_errors.sh).
+   * - S3
+     - high
+     - Found by the kit-width bench: a poly contact in a widened band came within 0.235 um of p diffusion, which Magic refuses (licon.9 plus psdm.5a). The rule table held only licon.14 (0.19 um) for a poly contact to any diffusion, which the fixed band had always met.
+     - The table holds licon.9+psdm.5a, 0.235 um, for a poly contact to p diffusion and p taps.
+     - kit_maj3_1 passes Magic's DRC since; Spacing.RuleTableSetsEveryLayerPair checks the rule in both orders, and tests/python/test_rule_table.py reads its value from the kit's Magic rules.
+   * - S4
+     - high
+     - Found by CI on a clean clone: with a LEFclass property in the tap's .mag, Magic 8.3.629 dropped the upper NSDM rectangle of the tap's mask hint in some build folders, so rows of taps broke nsdm.1 in signoff's abutment check. The same .mag streamed correctly in other folders.
+     - The tap's class (CORE WELLTAP) is set by flow/magic/stream.tcl from the build, and the .mag carries no LEFclass.
+     - test_tap_implant_hints_reach_the_gds_from_any_folder in tests/python/test_stream.py streams the tap in pytest's folder and reads its NSDM back; the abutment check of signoff.
 
 Cases from the second review
 ----------------------------

@@ -106,6 +106,22 @@ bool merge_cleanly(const Model& model, int a, int b, Layer layer) {
     return false;
 }
 
+// a poly contact and the gate that one poly wire joins it to: pad, stub and gate count as one shape
+bool pad_on_own_gate(const Model& model, int a, int b) {
+    const Object& oa = model.objects()[a];
+    const Object& ob = model.objects()[b];
+    bool pad_and_gate = (oa.kind == ObjectKind::Contact && ob.kind == ObjectKind::Device) ||
+                        (oa.kind == ObjectKind::Device && ob.kind == ObjectKind::Contact);
+    if (!pad_and_gate) return false;
+    const Object& contact = oa.kind == ObjectKind::Contact ? oa : ob;
+    if (!contact.shapes.empty() && contact.shapes[0].layer != Layer::PolyLicon) return false;
+    for (int wire : model.attached_to(a)) {
+        const Object& w = model.objects()[wire];
+        if (w.kind == ObjectKind::Wire && w.wire_layer == WireLayer::Poly && model.attached(wire, b)) return true;
+    }
+    return false;
+}
+
 struct Candidate {
     Axis axis;
     Arc arc;
@@ -141,6 +157,10 @@ std::pair<std::string, Coord> spacing_rule(const RuleTable& rules, Layer a, Laye
                       : std::make_pair(std::string("poly.4"), rules.get("poly.4"));
     }
     if ((gate(a) && b == Layer::DiffLicon) || (gate(b) && a == Layer::DiffLicon)) return {"licon.11", rules.get("licon.11")};
+    // Magic keeps a poly contact further from p diffusion, for its PSDM
+    if ((a == Layer::PolyLicon && (b == Layer::PDiff || b == Layer::PTap)) ||
+        (b == Layer::PolyLicon && (a == Layer::PDiff || a == Layer::PTap)))
+        return {"licon.9+psdm.5a", rules.get("licon.9+psdm.5a")};
     if ((a == Layer::PolyLicon && diffusion(b)) || (b == Layer::PolyLicon && diffusion(a)))
         return {"licon.14", rules.get("licon.14")};
     if (licon(a) && licon(b)) return {"licon.2", rules.get("licon.2")};
@@ -290,12 +310,14 @@ Instance build_instance(const Model& model, HeldTest test) {
             bool same_island = false;
             for (int island : a.islands)
                 for (int other : b.islands) same_island = same_island || island == other;
+            const bool one_poly_shape = pad_on_own_gate(model, int(i), int(j));
             pairs.clear();
             for (const auto& sa : a.shapes) {
                 for (const auto& sb : b.shapes) {
                     const auto& rule = spacing(sa.layer, sb.layer);
                     if (rule.first.empty()) continue;
                     if (same_island && (rule.first == "difftap.3" || rule.first == "poly.4")) continue;
+                    if (one_poly_shape && rule.first == "poly.2") continue;
                     bool same_net = !sa.net.empty() && sa.net == sb.net && sa.layer == sb.layer;
                     if (same_net && merge_cleanly(model, int(i), int(j), sa.layer)) continue;
                     pairs.push_back({&sa, &sb, &rule.first, rule.second});
@@ -352,6 +374,16 @@ Instance build_instance(const Model& model, HeldTest test) {
         }
     }
 
+    // where each poly contact stands in the band
+    for (const Choice& choice : model.choices()) {
+        DualPair pair;
+        pair.x = choice.x;
+        pair.y = choice.y;
+        pair.a = pair.b = choice.object;
+        duals.push_back(std::move(pair));
+        dual_rules.push_back(choice.rule);
+    }
+
     // near pairs first, so that far pairs find the walls between them already in place; a pair is held only
     // through arcs kept before it, never through its own
     std::vector<size_t> order(simple.size());
@@ -393,7 +425,8 @@ Instance build_instance(const Model& model, HeldTest test) {
             continue;
         }
         // named only once kept, because most candidates are held by walls
-        pair.name = objects[pair.a].name + " / " + objects[pair.b].name + " " + dual_rules[k];
+        pair.name = pair.a == pair.b ? objects[pair.a].name + " " + dual_rules[k]
+                                     : objects[pair.a].name + " / " + objects[pair.b].name + " " + dual_rules[k];
         instance.duals.push_back(pair);
     }
     return instance;

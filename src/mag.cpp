@@ -243,12 +243,22 @@ std::string write_mag(const Model& model, const Placement& placement) {
         out << "string MASKHINTS_PSDM 0 " << plan.tap_psdm_bottom << " " << w << " " << plan.tap_psdm_top << " 0 "
             << plan.tap_nsdm_top << " " << w << " " << plan.nwell_top << "\n";
         out << "string MASKHINTS_HVTP 0 " << plan.hvtp_bottom << " " << w << " " << plan.height << "\n";
-        // the placer's tapcell command takes only a WELLTAP master
-        out << "string LEFclass CORE WELLTAP\n";
     } else {
         out << "string MASKHINTS_NSDM 0 " << -plan.nwell_overhang << " " << w << " " << plan.nsdm_top << "\n";
         out << "string MASKHINTS_PSDM 0 " << plan.psdm_bottom << " " << w << " " << plan.nwell_top << "\n";
-        out << "string MASKHINTS_NPC 0 " << plan.npc_bottom << " " << w << " " << plan.npc_top << "\n";
+        // the band every cell has, and a widening held npc.2 in from both sides where a contact needs it
+        Coord band_bottom = plan.npc_bottom, band_top = plan.npc_top;
+        for (const auto& p : place_shapes(model, placement)) {
+            if (p.shape->layer != Layer::PolyLicon) continue;
+            band_bottom = std::min(band_bottom, p.rect.y1 - plan.npc_grow);
+            band_top = std::max(band_top, p.rect.y2 + plan.npc_grow);
+        }
+        out << "string MASKHINTS_NPC 0 " << plan.npc_bottom << " " << w << " " << plan.npc_top;
+        if (band_bottom < plan.npc_bottom || band_top > plan.npc_top) {
+            const Coord margin = model.rules().get("npc.2");
+            out << " " << margin << " " << band_bottom << " " << w - margin << " " << band_top;
+        }
+        out << "\n";
         // full width as in the kit's cells, so that the HVTP of neighbouring rows never meets at a corner
         const auto& devices = model.cell().devices;
         if (std::any_of(devices.begin(), devices.end(), [](const Device& d) { return d.is_hvt(); }))

@@ -466,27 +466,52 @@ void Model::build_adjacency() {
     std::vector<int> parent(objects_.size());
     std::iota(parent.begin(), parent.end(), 0);
     std::function<int(int)> find = [&](int a) { return parent[a] == a ? a : parent[a] = find(parent[a]); };
+
+    // each diffusion side of a device: a contact, or a device of its type in series
+    std::vector<std::array<int, 2>> beside(objects_.size(), {-1, -1});
     for (size_t i = 0; i < objects_.size(); ++i) {
         const Object& d = objects_[i];
         if (d.kind != ObjectKind::Device) continue;
         const Device& dev = cell_.devices[d.source_index];
-        int neighbour_at[2] = {-1, -1};
         for (int side = 0; side < 2; ++side) {
             GridPoint p{d.gx1 + (side == 0 ? -1 : 1), d.gy1};
             int n = symbol_at(p);
             std::string side_name = side == 0 ? "left" : "right";
-            if (n < 0) fail(d.line, "at", "the " + side_name + " diffusion of " + d.name + " has no contact");
+            if (n < 0)
+                fail(d.line, "at", "the " + side_name + " diffusion of " + d.name + " has no contact and no device in series");
             const Object& c = objects_[n];
-            if (c.kind == ObjectKind::Device)
-                fail(d.line, "at", d.name + " and " + c.name + " share diffusion without a contact between them");
+            beside[i][side] = n;
+            if (c.kind == ObjectKind::Device) {
+                const Device& other = cell_.devices[c.source_index];
+                if (other.is_pfet() != dev.is_pfet())
+                    fail(d.line, "at", d.name + " and " + c.name + " meet on one diffusion but are of different types");
+                continue;
+            }
             if (c.kind != ObjectKind::Contact) fail(d.line, "at", "the " + side_name + " neighbour " + c.name + " is no contact");
             ContactKind kind = cell_.contacts[c.source_index].kind;
             ContactKind want = dev.is_pfet() ? ContactKind::PDiff : ContactKind::NDiff;
             if (kind != want)
                 fail(c.line, "kind", std::string("a ") + contact_kind_name(kind) + " contact beside " + dev.model + " " + d.name);
-            neighbour_at[side] = n;
             Coord distance = d.shapes[1].right + rules_.get("licon.11") + licon / 2;
-            add_equal(Axis::X, d.x_node, c.x_node, side == 0 ? -distance : distance, "licon.11");
+            int across = symbol_at({c.gx1 + (side == 0 ? -1 : 1), c.gy1});
+            const Device* other = across >= 0 && objects_[across].kind == ObjectKind::Device
+                                      ? &cell_.devices[objects_[across].source_index] : nullptr;
+            if (other && other->w < dev.w) {
+                // a wider device steps down poly.7 past its gate, and the narrower gate keeps poly.4 from the step
+                const Coord overhang = rules_.get("poly.7");
+                Coord low = d.shapes[1].right + overhang + rules_.get("poly.4") - rules_.get("licon.11") - licon / 2;
+                Coord high = d.shapes[1].right + overhang + (d.shapes[0].right - d.shapes[1].right) -
+                             rules_.get("licon.11") - licon / 2;
+                if (side == 0) {
+                    add_range(Axis::X, d.x_node, c.x_node, -high, -low, "poly.7 and poly.4 at a step");
+                    objects_[i].shapes[0].left = -d.shapes[1].right - overhang;
+                } else {
+                    add_range(Axis::X, d.x_node, c.x_node, low, high, "poly.7 and poly.4 at a step");
+                    objects_[i].shapes[0].right = d.shapes[1].right + overhang;
+                }
+            } else {
+                add_equal(Axis::X, d.x_node, c.x_node, side == 0 ? -distance : distance, "licon.11");
+            }
             const Shape* contact_diff = shape_on(c, dev.is_pfet() ? Layer::PDiff : Layer::NDiff);
             Coord room = dev.w / 2 - contact_diff->top;
             if (room < 0) fail(d.line, "w", d.name + " is narrower than its contact " + c.name);
@@ -494,21 +519,71 @@ void Model::build_adjacency() {
             attach(int(i), n);
             parent[find(int(i))] = find(n);
         }
-        // orientation from the neighbours' nets
-        const std::string& left = objects_[neighbour_at[0]].net;
-        const std::string& right = objects_[neighbour_at[1]].net;
-        bool r0 = left == dev.source && right == dev.drain;
-        bool my = left == dev.drain && right == dev.source;
-        if (dev.orientation == Orientation::R0 && !r0)
-            fail(d.line, "orient", "R0 needs " + dev.source + " on the left and " + dev.drain + " on the right");
-        if (dev.orientation == Orientation::MY && !my)
-            fail(d.line, "orient", "MY needs " + dev.drain + " on the left and " + dev.source + " on the right");
-        if (!r0 && !my)
-            fail(d.line, "s", d.name + " has " + left + " and " + right + " beside it, not its source " + dev.source +
-                                  " and drain " + dev.drain);
     }
 
-    // devices sharing a contact sit at one height with one width
+    // orientation along each run of devices, from the contact on its left
+    for (size_t start = 0; start < objects_.size(); ++start) {
+        if (objects_[start].kind != ObjectKind::Device) continue;
+        if (objects_[beside[start][0]].kind == ObjectKind::Device) continue;
+        std::string left = objects_[beside[start][0]].net;
+        for (int i = int(start);;) {
+            Object& d = objects_[i];
+            const Device& dev = cell_.devices[d.source_index];
+            bool r0 = left == dev.source, my = !r0 && left == dev.drain;
+            if (!r0 && !my) {
+                if (objects_[beside[i][0]].kind == ObjectKind::Device)
+                    fail(d.line, "s", d.name + " meets " + objects_[beside[i][0]].name + " on net " + left +
+                                          ", which is neither its source " + dev.source + " nor its drain " + dev.drain);
+                fail(d.line, "s", d.name + " has " + left + " on its left, not its source " + dev.source + " or drain " +
+                                      dev.drain);
+            }
+            if (dev.orientation == Orientation::R0 && !r0)
+                fail(d.line, "orient", "R0 needs " + dev.source + " on the left and " + dev.drain + " on the right");
+            if (dev.orientation == Orientation::MY && !my)
+                fail(d.line, "orient", "MY needs " + dev.drain + " on the left and " + dev.source + " on the right");
+            std::string right = r0 ? dev.drain : dev.source;
+            d.left_net = left;
+            d.right_net = right;
+            const Object& next = objects_[beside[i][1]];
+            if (next.kind != ObjectKind::Device) {
+                if (next.net != right)
+                    fail(d.line, r0 ? "d" : "s", d.name + " has " + left + " and " + next.net +
+                                                     " beside it, not its source " + dev.source + " and drain " + dev.drain);
+                break;
+            }
+            left = right;
+            i = beside[i][1];
+        }
+    }
+
+    // series devices: one diffusion, gates poly.2 apart, or poly.7 plus poly.4 where the widths differ
+    for (size_t i = 0; i < objects_.size(); ++i) {
+        if (objects_[i].kind != ObjectKind::Device || objects_[beside[i][1]].kind != ObjectKind::Device) continue;
+        int j = beside[i][1];
+        Object& a = objects_[i];
+        Object& b = objects_[j];
+        const Device& da = cell_.devices[a.source_index];
+        const Device& db = cell_.devices[b.source_index];
+        bool equal = da.w == db.w;
+        const Coord overhang = rules_.get("poly.7");
+        Coord gap = equal ? rules_.get("poly.2") : overhang + rules_.get("poly.4");
+        // each diffusion runs poly.7 past its gate towards the other, so they stay joined up to twice that apart
+        add_range(Axis::X, a.x_node, b.x_node, da.l / 2 + gap + db.l / 2, da.l / 2 + 2 * overhang + db.l / 2,
+                  equal ? "poly.2 in series" : "poly.7 and poly.4 in series");
+        a.shapes[0].right = da.l / 2 + overhang;
+        b.shapes[0].left = -db.l / 2 - overhang;
+        if (equal) {
+            add_equal(Axis::Y, a.y_node, b.y_node, 0, "difftap.1");
+        } else {
+            bool a_wide = da.w > db.w;
+            Coord room = (std::abs(da.w - db.w)) / 2;
+            add_range(Axis::Y, a_wide ? a.y_node : b.y_node, a_wide ? b.y_node : a.y_node, -room, room, "poly.7 step");
+        }
+        attach(int(i), j);
+        parent[find(int(i))] = find(j);
+    }
+
+    // devices sharing a contact
     for (size_t i = 0; i < objects_.size(); ++i) {
         const Object& c = objects_[i];
         if (c.kind != ObjectKind::Contact) continue;
@@ -518,8 +593,14 @@ void Model::build_adjacency() {
         if (devices.size() == 2) {
             const Device& a = cell_.devices[objects_[devices[0]].source_index];
             const Device& b = cell_.devices[objects_[devices[1]].source_index];
-            if (a.w != b.w) fail(c.line, "at", a.name + " and " + b.name + " share " + c.name + " but differ in width");
-            add_equal(Axis::Y, objects_[devices[0]].y_node, objects_[devices[1]].y_node, 0, "difftap.1");
+            // unequal widths step at the contact, poly.7 and more past the wider gate, the narrower inside the wider
+            if (a.w == b.w) {
+                add_equal(Axis::Y, objects_[devices[0]].y_node, objects_[devices[1]].y_node, 0, "difftap.1");
+            } else {
+                bool first_wide = a.w > b.w;
+                add_range(Axis::Y, objects_[devices[first_wide ? 0 : 1]].y_node, objects_[devices[first_wide ? 1 : 0]].y_node,
+                          -std::abs(a.w - b.w) / 2, std::abs(a.w - b.w) / 2, "poly.7 step");
+            }
         }
     }
     for (size_t i = 0; i < objects_.size(); ++i) {
@@ -551,7 +632,7 @@ void Model::check_nets() {
                 line.push_back(o.line);
                 label.push_back(o.name + (t == 0 ? " gate" : t == 1 ? " left" : " right"));
                 is_device.push_back(true);
-                net.push_back(t == 0 ? d.gate : "");
+                net.push_back(t == 0 ? d.gate : t == 1 ? o.left_net : o.right_net);
             }
         } else {
             net.push_back(o.net);
@@ -635,6 +716,13 @@ void Model::add_floorplan_arcs() {
     add_arc(Axis::Y, kSource, kSink, height, "pitch", "pitch");
     add_arc(Axis::Y, kSink, kSource, -height, "pitch", "pitch");
 
+    // poly contact band: its edges are nodes that the contacts push, between the kit's narrowest and widest bands
+    const int band_bottom = add_node(Axis::Y, "NPC band bottom");
+    const int band_top = add_node(Axis::Y, "NPC band top");
+    add_range(Axis::Y, kSource, band_bottom, plan_.npc_lowest, plan_.npc_bottom, "NPC band");
+    add_range(Axis::Y, kSource, band_top, plan_.npc_top, plan_.npc_highest, "NPC band");
+    const Coord widening_margin = rules_.get("npc.2");
+
     for (const auto& o : objects_) {
         if (o.kind == ObjectKind::Rail) continue;
         for (const auto& s : o.shapes) {
@@ -673,14 +761,27 @@ void Model::add_floorplan_arcs() {
                     break;
                 case Layer::DiffLicon:
                 case Layer::TapLicon: {
+                    // a widened band runs across the cell, so every diffusion contact keeps clear of its edges
                     bool lower = shape_on(o, Layer::NDiff) || shape_on(o, Layer::PTap);
-                    if (lower) floor(s, -kFar, plan_.npc_bottom - rules_.get("licon.4"), "licon.4");
-                    else floor(s, plan_.npc_top + rules_.get("licon.4"), kFar, "licon.4");
+                    if (lower) add_arc(Axis::Y, o.top, band_bottom, s.top + rules_.get("licon.4"), "licon.4", "simple");
+                    else add_arc(Axis::Y, band_top, o.bottom, rules_.get("licon.4") - s.bottom, "licon.4", "simple");
                     break;
                 }
-                case Layer::PolyLicon:
-                    floor(s, plan_.npc_bottom + plan_.npc_grow, plan_.npc_top - plan_.npc_grow, "NPC band");
+                case Layer::PolyLicon: {
+                    const Coord grow = plan_.npc_grow;
+                    add_arc(Axis::Y, band_bottom, o.bottom, grow - s.bottom, "NPC band", "simple");
+                    add_arc(Axis::Y, o.top, band_top, s.top + grow, "NPC band", "simple");
+                    // inside the band that every cell has, or in the widening, which keeps npc.2 from both sides
+                    Choice choice;
+                    choice.object = int(&o - objects_.data());
+                    choice.rule = "NPC band";
+                    choice.y.push_back({kSource, o.bottom, plan_.npc_bottom + grow - s.bottom, "NPC band", "dual"});
+                    choice.y.push_back({o.top, kSink, s.top + grow + (height - plan_.npc_top), "NPC band", "dual"});
+                    choice.x.push_back({kSource, o.left, widening_margin + grow - s.left, "npc.2 widening", "dual"});
+                    choice.x.push_back({o.right, kSink, s.right + grow + widening_margin, "npc.2 widening", "dual"});
+                    choices_.push_back(choice);
                     break;
+                }
                 default:
                     break;
             }

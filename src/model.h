@@ -37,6 +37,7 @@ struct Object {
     std::vector<Shape> shapes;
     int source_index = -1;  // into the StickCell list of its kind
     std::vector<int> islands;  // diffusion islands it belongs to; a gate wire joins its devices' islands
+    std::string left_net, right_net;  // a device's diffusion nets
 };
 
 enum class Axis { X = 0, Y = 1 };
@@ -48,6 +49,14 @@ struct Arc {
     Coord weight = 0;
     std::string rule;
     std::string kind;  // simple, connectivity, boundary, pitch, align, order
+};
+
+// a decision that keeps every x arc or every y arc, as a dual pair does
+struct Choice {
+    std::vector<Arc> x;
+    std::vector<Arc> y;
+    int object = 0;
+    std::string rule;
 };
 
 struct Attachment {
@@ -66,6 +75,7 @@ struct Floorplan {
     Coord npc_bottom = 195;
     Coord npc_top = 269;
     Coord npc_grow = 20;  // Magic grows NPC 0.1 um around a poly contact
+    Coord npc_lowest = 137, npc_highest = 385;  // the widest band, as in the kit's flip-flop
     Coord implant_bloat = 25;  // Magic grows implants 0.125 um around diffusion
     Coord nsdm_top = 203;
     Coord psdm_bottom = 271;
@@ -84,6 +94,7 @@ public:
     const std::vector<std::string>& node_names(Axis axis) const { return node_names_[int(axis)]; }
     const std::vector<Arc>& arcs(Axis axis) const { return arcs_[int(axis)]; }
     const std::vector<Attachment>& attachments() const { return attachments_; }
+    const std::vector<Choice>& choices() const { return choices_; }
     bool is_tap_cell() const { return tap_cell_; }
     int top_row() const { return top_row_; }
     bool attached(int a, int b) const;
@@ -121,6 +132,7 @@ private:
     std::vector<std::string> node_names_[2];
     std::vector<Arc> arcs_[2];
     std::vector<Attachment> attachments_;
+    std::vector<Choice> choices_;
     std::vector<std::vector<int>> attached_to_;
     std::map<std::pair<int, int>, int> symbols_at_;
     std::map<std::string, int> by_name_;

@@ -44,7 +44,7 @@ expect 2 infeasible "$cases/li_spacing_under.stk" "$rules" "li.3"
 expect 2 wire_order "$cases/wire_order_above.stk" "$rules" "positive cycle in G_y" "li1 drawn order" "pin height" \
     "NPC band"
 expect 2 fingers4 "$cases/fingers4.stk" "$rules" "no choice of corners is feasible" \
-    "the last choice tried closes a positive cycle" "dual  li.3"
+    "the last choice tried closes a positive cycle" "dual  poly.2"
 
 # a stop at the node limit is no result
 if "$anstick" solve "$cases/unequal_first.inst" --node-limit 1 --json "$out/limit.json" 2> "$out/limit.err"; then

@@ -181,8 +181,10 @@ proc stream {} {
         fail "$cell has no ports"
     }
 
-    # a tap's .mag names its own class
-    if {[catch {property LEFclass} class] || $class eq ""} {
+    # the placer's tapcell command takes only a WELLTAP master, so the build names the taps
+    if {[info exists ::env(LEF_CLASS)] && $::env(LEF_CLASS) ne ""} {
+        property LEFclass $::env(LEF_CLASS)
+    } else {
         property LEFclass CORE
     }
     property LEFsite unithd

@@ -131,3 +131,55 @@ def test_script_fails_on_nothing_to_check(tmp_path):
     result = run(SCRIPT, "--anstick", ANSTICK, "--rules", RULES, "--build", tmp_path)
     assert result.returncode == 2
     assert "nothing to check" in result.stderr
+
+
+# expected widths and listed misses of stick cases
+
+INV = ROOT / "tests" / "cases" / "kit_inv_1.stk"
+INFEASIBLE = ROOT / "tests" / "cases" / "fingers4.stk"
+
+
+def table(tmp_path, name, rows):
+    path = tmp_path / name
+    path.write_text("# comment\n" + "".join("\t".join(row) + "\n" for row in rows))
+    return path
+
+
+def sticks_run(tmp_path, sticks, widths=None, misses=None):
+    args = [SCRIPT, "--anstick", ANSTICK, "--rules", RULES, "--build", tmp_path, "--sticks", *sticks]
+    if widths:
+        args += ["--widths", widths]
+    if misses:
+        args += ["--misses", misses]
+    return run(*args)
+
+
+@pytest.mark.parametrize("sites, code", [("3", 0), ("2", 1), ("4", 1)])
+def test_expected_width_is_held_exactly(tmp_path, sites, code):
+    result = sticks_run(tmp_path, [INV], widths=table(tmp_path, "widths.tsv", [("kit_inv_1", sites)]))
+    assert result.returncode == code, result.stdout + result.stderr
+
+
+def test_listed_miss_that_fails_passes_and_one_that_compacts_fails(tmp_path):
+    misses = table(tmp_path, "misses.tsv", [("fingers4", "no corners"), ("kit_inv_1", "stale")])
+    only_miss = sticks_run(tmp_path, [INFEASIBLE], misses=misses)
+    assert only_miss.returncode == 0, only_miss.stdout + only_miss.stderr
+    assert "listed miss fingers4: no corners" in only_miss.stdout
+    stale = sticks_run(tmp_path, [INV], misses=misses)
+    assert stale.returncode == 1
+    assert "kit_inv_1: compacts, so it comes off the list of misses" in stale.stdout
+
+
+def test_unlisted_failure_and_unrun_width_fail(tmp_path):
+    assert sticks_run(tmp_path, [INFEASIBLE]).returncode == 1
+    widths = table(tmp_path, "widths.tsv", [("kit_inv_1", "3"), ("never_run", "2")])
+    result = sticks_run(tmp_path, [INV], widths=widths)
+    assert result.returncode == 1
+    assert "never_run: has an expected width and was not run" in result.stdout
+
+
+def test_garbled_table_fails(tmp_path):
+    garbled = tmp_path / "widths.tsv"
+    garbled.write_text("kit_inv_1 3\n")
+    assert sticks_run(tmp_path, [INV], widths=garbled).returncode == 2
+    assert sticks_run(tmp_path, [INV], widths=tmp_path / "none.tsv").returncode == 2

@@ -35,6 +35,8 @@ def klayout_value(name):
 def magic_values(name):
     """Every number on the lines of the Magic DRC rule whose message names this rule."""
     lines = MAGIC_TECH.read_text().splitlines()
+    # a sum of two rules is written without spaces in the table, with them in the message
+    name = name.replace("+", " + ")
     numbers = set()
     for index, line in enumerate(lines):
         if f"({name})" not in line:

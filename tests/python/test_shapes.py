@@ -23,6 +23,27 @@ def refused():
 
 REFUSED = refused()
 
+
+def misses():
+    """Stick cases that are meant to compact and do not yet."""
+    table = {}
+    for line in (ROOT / "tests" / "cases" / "misses.tsv").read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        name, reason = line.split("\t")
+        table[name] = reason
+    return table
+
+
+MISSES = misses()
+
+
+def listed(stick):
+    if stick.stem in MISSES:
+        return pytest.param(stick, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {MISSES[stick.stem]}"))
+    return stick
+
+
 STICKS = sorted(ROOT.glob("cells/*/*.stk")) + sorted((ROOT / "tests" / "cases").glob("*.stk"))
 
 
@@ -62,9 +83,11 @@ def pieces(shapes):
 def test_every_stick_file_is_listed_or_compacts():
     assert len(STICKS) >= 10
     assert set(REFUSED) <= {stick.stem for stick in STICKS}
+    assert set(MISSES) <= {stick.stem for stick in STICKS}
+    assert not set(MISSES) & set(REFUSED)
 
 
-@pytest.mark.parametrize("stick", STICKS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("stick", [listed(s) for s in STICKS], ids=lambda path: path.stem)
 def test_placed_shapes_are_neither_empty_nor_inverted(stick, tmp_path):
     run, out = compact(stick, tmp_path)
     if stick.stem in REFUSED:
@@ -79,7 +102,7 @@ def test_placed_shapes_are_neither_empty_nor_inverted(stick, tmp_path):
     assert bad == []
 
 
-@pytest.mark.parametrize("stick", [s for s in STICKS if s.stem not in REFUSED], ids=lambda path: path.stem)
+@pytest.mark.parametrize("stick", [listed(s) for s in STICKS if s.stem not in REFUSED], ids=lambda path: path.stem)
 def test_every_net_is_one_piece(stick, tmp_path):
     run, out = compact(stick, tmp_path)
     assert run.returncode == 0, run.stderr

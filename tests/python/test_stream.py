@@ -65,3 +65,16 @@ def test_line_stages_are_high_vt_under_full_width_hvtp():
         width = next(line.split()[4] for line in text.splitlines() if line.startswith("string FIXED_BBOX"))
         # the kit's band: 1.25 um to the top of the row, over the whole width
         assert f"string MASKHINTS_HVTP 0 250 {width} 544" in text.splitlines()
+
+
+def test_tap_implant_hints_reach_the_gds_from_any_folder(tap):
+    # magic 8.3.629 wrote the second NSDM rectangle of this hint in some build folders and not in others while the
+    # .mag also carried a LEFclass property, so the class is now set by stream.tcl and the GDS is read back here
+    import klayout.db as db
+    run = stream("ans_tap_1", tap)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    layout = db.Layout()
+    layout.read(str(tap / "gds" / "ans_tap_1.gds"))
+    nsdm = layout.layer(93, 44)
+    boxes = sorted(str(shape.bbox()) for shape in layout.top_cell().shapes(nsdm).each())
+    assert boxes == ["(0,-190;460,190)", "(0,1395;460,2530)"]

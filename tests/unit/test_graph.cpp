@@ -77,7 +77,12 @@ TEST(Spacing, RuleTableSetsEveryLayerPair) {
     EXPECT_EQ(spacing_rule(rules, Layer::Poly, Layer::NDiff).first, "poly.4");
     EXPECT_EQ(spacing_rule(rules, Layer::NTap, Layer::Poly).first, "poly.5");
     EXPECT_EQ(spacing_rule(rules, Layer::DiffLicon, Layer::NGate).first, "licon.11");
-    EXPECT_EQ(spacing_rule(rules, Layer::PolyLicon, Layer::PDiff).first, "licon.14");
+    EXPECT_EQ(spacing_rule(rules, Layer::PolyLicon, Layer::NDiff).first, "licon.14");
+    EXPECT_EQ(spacing_rule(rules, Layer::NDiff, Layer::PolyLicon).first, "licon.14");
+    // Magic's poly contact to p diffusion, wider than licon.14, in both orders and to a p tap
+    EXPECT_EQ(spacing_rule(rules, Layer::PolyLicon, Layer::PDiff), std::make_pair(std::string("licon.9+psdm.5a"), Coord(47)));
+    EXPECT_EQ(spacing_rule(rules, Layer::PDiff, Layer::PolyLicon).first, "licon.9+psdm.5a");
+    EXPECT_EQ(spacing_rule(rules, Layer::PolyLicon, Layer::PTap).first, "licon.9+psdm.5a");
     EXPECT_EQ(spacing_rule(rules, Layer::Li, Layer::M1).first, "");
 }
 

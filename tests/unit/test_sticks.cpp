@@ -159,6 +159,46 @@ TEST(Sticks, HighVtPfetsAreReadAndNotMixedWithStandardOnes) {
                  "inline", 2, "model");
 }
 
+namespace {
+
+void expect_model_error(const std::string& text, int line, const std::string& field) {
+    RuleTable rules = default_rules();
+    StickCell cell = parse_sticks(text, "inline");
+    expect_error([&] { Model model(cell, rules); }, "inline", line, field);
+}
+
+const std::string kStackHead = "cell c sites\ncontact c1 ndiff VGND at 2 2\n";
+
+}  // namespace
+
+TEST(Series, DeviceWithoutNeighbourNamesItsLine) {
+    expect_model_error(kStackHead + "device m1 nfet_01v8 w=0.65 l=0.15 g=A s=VGND d=x at 3 2\n", 3, "at");
+}
+
+TEST(Series, FacingTerminalsOnDifferentNetsNameTheSecondDevice) {
+    expect_model_error(kStackHead +
+                           "device m1 nfet_01v8 w=0.65 l=0.15 g=A s=VGND d=x at 3 2\n"
+                           "device m2 nfet_01v8 w=0.65 l=0.15 g=B s=z d=Y at 4 2\n"
+                           "contact c2 ndiff Y at 5 2\n",
+                       4, "s");
+}
+
+TEST(Series, DevicesOfTwoTypesDoNotShareDiffusion) {
+    expect_model_error(kStackHead +
+                           "device m1 nfet_01v8 w=0.65 l=0.15 g=A s=VGND d=x at 3 2\n"
+                           "device m2 pfet_01v8 w=0.65 l=0.15 g=B s=x d=Y at 4 2\n"
+                           "contact c2 pdiff Y at 5 2\n",
+                       3, "at");
+}
+
+TEST(Series, LastDeviceMustEndOnItsOtherTerminal) {
+    expect_model_error(kStackHead +
+                           "device m1 nfet_01v8 w=0.65 l=0.15 g=A s=VGND d=x at 3 2\n"
+                           "device m2 nfet_01v8 w=0.65 l=0.15 g=B s=x d=Y at 4 2\n"
+                           "contact c2 ndiff Z at 5 2\n",
+                       4, "d");
+}
+
 TEST(Sticks, NamesAreUnique) {
     expect_error([] { parse_sticks("cell c sites\ncontact a ndiff n at 1 1\ncontact a ndiff n at 3 1\n", "inline"); },
                  "inline", 3, "name");

@@ -1,24 +1,61 @@
 # Compactor benchmark
 
-Made by `make bench` (check/bench.py) on 2026-12-20 02:00 UTC, commit 1880a86, on a machine with 8 cores. Branch and bound is anstick's own search. The anstick run is what anstick reports of a whole compaction (reading the sticks, building the graphs, the search and the layout), and the process time adds the start of the process and the writing of its files, as the caller sees it. CP-SAT is OR-Tools with one worker, seed 1 and a limit of 100000 conflicts, solving the instance that anstick wrote, and its time is the solver's own. Each time is the median of 3 runs in this one run of the benchmark, and the ratio is the anstick run (the process time for an instance file, which anstick solves without a run time of its own) over CP-SAT. Widths are in 5 nm grid units. The figures are not a timed test.
+Made by `make bench` (check/bench.py) on 2026-12-20 08:25 UTC, commit 4060973 with uncommitted changes, on a machine with 8 cores. Branch and bound is anstick's own search. The anstick run is what anstick reports of a whole compaction (reading the sticks, building the graphs, the search and the layout), and the process time adds the start of the process and the writing of its files, as the caller sees it. CP-SAT is OR-Tools with one worker, seed 1 and a limit of 100000 conflicts, solving the instance that anstick wrote, and its time is the solver's own. Each time is the median of 3 runs in this one run of the benchmark, and the ratio is the anstick run (the process time for an instance file, which anstick solves without a run time of its own) over CP-SAT. Widths are in 5 nm grid units. The figures are not a timed test.
 
 | instance | dual pairs | optimum | initial guess | guess over optimum | nodes to optimum | nodes to proof | search s | anstick run s | process s | CP-SAT s | CP-SAT conflicts | run over CP-SAT |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ans_tap_1 | 0 | 88 | 88 | 0 (0.0 %) | 0 | 1 | 0.000037 | 0.0006 | 0.0062 | 0.0012 | 0 | 0.544 |
-| ans_delay_1 | 20 | 1160 | 1160 | 0 (0.0 %) | 0 | 1 | 0.000246 | 0.0041 | 0.0107 | 0.1896 | 0 | 0.022 |
-| chain_1 | 8 | 254 | infeasible | - | 3 | 4 | 0.000438 | 0.0019 | 0.0054 | 0.0030 | 0 | 0.654 |
-| chain_2 | 5 | 431 | 431 | 0 (0.0 %) | 0 | 1 | 0.000162 | 0.0017 | 0.0074 | 0.0053 | 0 | 0.325 |
-| chain_4 | 11 | 808 | 808 | 0 (0.0 %) | 0 | 1 | 0.000283 | 0.0027 | 0.0084 | 0.0111 | 0 | 0.243 |
-| chain_8 | 23 | 1562 | 1562 | 0 (0.0 %) | 0 | 1 | 0.000709 | 0.0108 | 0.0144 | 0.0232 | 0 | 0.464 |
-| chain_16 | 47 | 3070 | 3070 | 0 (0.0 %) | 0 | 1 | 0.001359 | 0.0383 | 0.0463 | 0.1000 | 0 | 0.383 |
-| chain_32 | 95 | 6086 | 6086 | 0 (0.0 %) | 0 | 1 | 0.004032 | 0.1528 | 0.1655 | 0.3103 | 0 | 0.492 |
-| connectivity_cycle | 2 | 70 | 70 | 0 (0.0 %) | 0 | 2 | 0.000041 | - | 0.0030 | 0.0005 | 0 | 5.584 |
-| never_critical | 1 | 50 | 50 | 0 (0.0 %) | 0 | 1 | 0.000022 | - | 0.0033 | 0.0006 | 0 | 5.862 |
-| tie | 2 | 40 | infeasible | - | 3 | 4 | 0.000027 | - | 0.0031 | 0.0010 | 0 | 3.065 |
-| two_arc_side_first | 2 | 70 | infeasible | - | 3 | 4 | 0.000039 | - | 0.0036 | 0.0006 | 0 | 5.608 |
-| two_arc_side_second | 2 | 70 | infeasible | - | 3 | 4 | 0.000030 | - | 0.0038 | 0.0007 | 0 | 5.838 |
-| unequal_first | 2 | 60 | infeasible | - | 3 | 4 | 0.000035 | - | 0.0038 | 0.0012 | 0 | 3.075 |
-| unequal_second | 2 | 60 | infeasible | - | 3 | 4 | 0.000126 | - | 0.0038 | 0.0009 | 0 | 4.011 |
-| y_infeasible | 1 | 70 | infeasible | - | 2 | 2 | 0.000022 | - | 0.0036 | 0.0004 | 0 | 8.298 |
+| ans_tap_1 | 0 | 88 | 88 | 0 (0.0 %) | 0 | 1 | 0.000048 | 0.0008 | 0.0085 | 0.0014 | 0 | 0.538 |
+| ans_delay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 6 | 11 | 0.000598 | 0.0080 | 0.0144 | 0.5023 | 0 | 0.016 |
+| ans_trimdelay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 5 | 9 | 0.000666 | 0.0159 | 0.0258 | 0.4869 | 0 | 0.033 |
+| chain_1 | 15 | 254 | infeasible | - | 4 | 6 | 0.000135 | 0.0015 | 0.0070 | 0.0059 | 0 | 0.259 |
+| chain_2 | 15 | 431 | 486 | 55 (12.8 %) | 4 | 7 | 0.005974 | 0.0081 | 0.0139 | 0.0096 | 0 | 0.842 |
+| chain_4 | 29 | 808 | 875 | 67 (8.3 %) | 6 | 11 | 0.000419 | 0.0096 | 0.0159 | 0.0180 | 0 | 0.534 |
+| chain_8 | 57 | 1562 | 1653 | 91 (5.8 %) | 10 | 19 | 0.001127 | 0.0177 | 0.0266 | 0.0513 | 0 | 0.346 |
+| chain_16 | 113 | 3070 | 3209 | 139 (4.5 %) | 18 | 35 | 0.003177 | 0.0554 | 0.0760 | 0.1353 | 0 | 0.410 |
+| chain_32 | 225 | 6086 | 6321 | 235 (3.9 %) | 34 | 67 | 0.017240 | 0.3260 | 0.2678 | 0.4256 | 0 | 0.766 |
+| connectivity_cycle | 2 | 70 | 70 | 0 (0.0 %) | 0 | 2 | 0.000078 | - | 0.0081 | 0.0014 | 0 | 5.930 |
+| never_critical | 1 | 50 | 50 | 0 (0.0 %) | 0 | 1 | 0.000043 | - | 0.0044 | 0.0014 | 0 | 3.095 |
+| tie | 2 | 40 | infeasible | - | 3 | 4 | 0.000041 | - | 0.0050 | 0.0023 | 0 | 2.223 |
+| two_arc_side_first | 2 | 70 | infeasible | - | 3 | 4 | 0.000058 | - | 0.0058 | 0.0013 | 0 | 4.581 |
+| two_arc_side_second | 2 | 70 | infeasible | - | 3 | 4 | 0.000059 | - | 0.0059 | 0.0013 | 0 | 4.559 |
+| unequal_first | 2 | 60 | infeasible | - | 3 | 4 | 0.000043 | - | 0.0057 | 0.0068 | 0 | 0.835 |
+| unequal_second | 2 | 60 | infeasible | - | 3 | 4 | 0.000053 | - | 0.0062 | 0.0028 | 0 | 2.238 |
+| y_infeasible | 1 | 70 | infeasible | - | 2 | 2 | 0.000051 | - | 0.0047 | 0.0013 | 0 | 3.715 |
 
 The anstick run is faster than CP-SAT's solve on 6 of 6 inverter chains, and the whole process, with its start, on 4 of 6.
+
+## Kit widths
+
+Made by `make bench` (check/kit_bench.py) in the same run. Each kit function is drawn as sticks in the kit's device order with pfet_01v8, compacted, and judged by `signoff run signoff/kit_functions.toml --only drc,lvs,abutment`. Kit widths are the SIZE of the kit's LEF. The last four rows are the stick cases of unequal stacks, a widened poly contact band and a pad stub.
+
+| Case | Kit (sites) | anstick (sites) | drc | lvs |
+|---|---|---|---|---|
+| kit_inv_1 | 3 | 3 | pass | pass |
+| kit_inv_2 | 3 | 3 | pass | pass |
+| kit_nand2_1 | 3 | 3 | pass | pass |
+| kit_nor2_1 | 3 | 3 | pass | pass |
+| kit_nand3_1 | 4 | infeasible | error: lef of kit_nand3_1: there is no file build/kit/lef/kit_nand3_1.lef | error: layout of kit_nand3_1: there is no file build/kit/gds/kit_nand3_1.gds |
+| kit_a21oi_1 | 4 | infeasible | error: lef of kit_a21oi_1: there is no file build/kit/lef/kit_a21oi_1.lef | error: layout of kit_a21oi_1: there is no file build/kit/gds/kit_a21oi_1.gds |
+| kit_o21ai_0 | 4 | 5 | pass | pass |
+| kit_mux2i_1 | 8 | infeasible | error: lef of kit_mux2i_1: there is no file build/kit/lef/kit_mux2i_1.lef | error: layout of kit_mux2i_1: there is no file build/kit/gds/kit_mux2i_1.gds |
+| kit_maj3_1 | 8 | 8 | pass | pass |
+| kit_dfxtp_1 | 16 | infeasible | error: lef of kit_dfxtp_1: there is no file build/kit/lef/kit_dfxtp_1.lef | error: layout of kit_dfxtp_1: there is no file build/kit/gds/kit_dfxtp_1.gds |
+| stack_unequal | - | 4 | pass | pass |
+| stack_unequal_contact | - | 4 | pass | pass |
+| band_two_heights | - | 5 | pass | pass |
+| pad_stub | - | 3 | pass | pass |
+
+abutment: 6 items did not pass
+- error kit_nand3_1: layout of kit_nand3_1: there is no file build/kit/gds/kit_nand3_1.gds
+- error kit_a21oi_1: layout of kit_a21oi_1: there is no file build/kit/gds/kit_a21oi_1.gds
+- error kit_mux2i_1: layout of kit_mux2i_1: there is no file build/kit/gds/kit_mux2i_1.gds
+- error kit_dfxtp_1: layout of kit_dfxtp_1: there is no file build/kit/gds/kit_dfxtp_1.gds
+- fail rows_2.72um/hvtp.1: KLayout: 12 of 'hvtp.1 : min. hvtp width : 0.38um', first in ans_tap_1 (0, 2.72) with ans_tap_1 (0.46, 2.72) with kit_maj3_1 (0, 2.72); ans_tap_1 (0.46, 2.72) w
+- fail rows_2.72um/hvtp.2: KLayout: 12 of 'hvtp.2 : min. hvtp spacing : 0.38um', first in ans_tap_1 (0.46, 2.72) with ans_tap_1 (0.46, 2.72) with kit_o21ai_0 (0, 2.72); ans_tap_1 (0, 2.72
+
+signoff's verdict: SIGNOFF PARTIAL kit_functions (not signed off): 0 passed; open: drc, abutment, lvs; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults
+
+- kit_nand3_1: exit 2: anstick: infeasible / no choice of corners is feasible; the last choice tried closes a positive cycle in G_x: / x(pb) -> x(poly B (line 31))  -60 nm  connectivity  poly attach / x(poly B (line 31)) -> x(mpb)  0 nm  connectivity  poly attach / x(mpb) -> x(cpy1)  -215 nm  connectivity  licon.11 / x(cpy1) -> x(mpc)  -215 nm  connectivity  licon.11 / x(mpc) -> x(poly C (line 25))  0 nm  connectivity  poly attach / x(poly C (line 25)) -> x(mnc)  360 nm  dual  poly.2
+- kit_a21oi_1: exit 2: anstick: infeasible / no choice of corners is feasible; the last choice tried closes a positive cycle in G_x: / x(mpa1) -> x(poly A1 (line 32))  0 nm  connectivity  poly attach / x(poly A1 (line 32)) -> x(mna1)  0 nm  connectivity  poly attach / x(mna1) -> x(poly A2 (line 37))  475 nm  dual  poly.4 / x(poly A2 (line 37)) -> x(mpa2)  0 nm  connectivity  poly attach / x(mpa2) -> x(cp)  -215 nm  connectivity  licon.11 / x(cp) -> x(mpa1)  -215 nm  connectivity  licon.11
+- kit_mux2i_1: exit 2: anstick: infeasible / positive cycle in G_y: / bottom edge -> y(li1 n0 (line 21))  340 nm  simple  li.3 / y(li1 n0 (line 21)) -> y(cn1)  420 nm  simple  li.3 / y(cn1) -> top edge  1975 nm  pitch  diff/tap.9 and the NSDM band / top edge -> bottom edge  -2720 nm  pitch  pitch / sum 15 nm > 0
+- kit_dfxtp_1: exit 2: anstick: infeasible / positive cycle in G_y: / y(pcp4) -> NPC band top  185 nm  simple  NPC band / NPC band top -> bottom edge  -1925 nm  connectivity  NPC band / bottom edge -> y(mnt3)  445 nm  boundary  poly.2 half to the row edge / y(mnt3) -> y(pcp3)  485 nm  simple  licon.14 / y(pcp3) -> y(poly clkn (line 123))  450 nm  simple  poly.2 / y(poly clkn (line 123)) -> y(pcp4)  450 nm  simple  poly.2
