@@ -360,7 +360,7 @@ A hand estimate agrees. Each step moves by its own step error and by the offsets
 Dominant devices
 ----------------
 
-``mismatch_budget.py groups`` switches the mismatch on in one group of devices at a time and holds every other device at its nominal threshold (``alter`` of delvto after each ``reset``). The groups are the comment blocks of the sampler file, the tap stages, the other line stages and the sampler of the tap before. The run of 2026-12-20 04:44 UTC took 40 samples a group at ss_100C_1v60.
+``mismatch_budget.py groups`` switches the mismatch on in one group of devices at a time and holds every other device at its nominal threshold (``alter`` of delvto after each ``reset``). The groups are the comment blocks of the sampler file, the tap stages, the other line stages and the sampler of the tap before. The run of 2026-12-20 08:02 UTC took 40 samples a group at ss_100C_1v60, with the high-Vt stages and mt2 at 0.25 um (32.4 minutes, shared with other work on the machine). In brackets are the figures of the run of 04:44 UTC with pfet_01v8 and mt2 at 0.15 um.
 
 .. list-table:: Offset sigma of tgff at scale 3 by group, ss_100C_1v60
    :header-rows: 1
@@ -371,37 +371,37 @@ Dominant devices
      - share of the variance
    * - input inverter
      - 2
-     - 2.08
-     - 66 %
+     - 1.81 (2.08)
+     - 46 % (66 %)
    * - clock inverters
      - 4
-     - 1.13
-     - 19 %
+     - 1.65 (1.13)
+     - 38 % (19 %)
    * - master latch
      - 8
-     - 0.94
-     - 14 %
+     - 0.91 (0.94)
+     - 12 % (14 %)
    * - slow-line tap stage
      - 11
-     - 0.24
-     - 1 %
+     - 0.47 (0.24)
+     - 3 % (1 %)
    * - fast-line tap stage
      - 11
-     - 0.16
-     - 0 %
+     - 0.23 (0.16)
+     - 1 % (0 %)
    * - every other group
      - 78
-     - under 0.05 each
+     - under 0.07 each
      - 0 %
 
-The groups add in quadrature to 2.56 ps, against 2.58 ps with all devices at once. The input inverter dominates, and within it the nfet (1.26/0.15 um), whose threshold spread is 16.5 mV because the kit multiplies the nfet mismatch of short, narrow devices by its length and width factor. The rising D edge is carried through that nfet, and the pfet adds almost nothing. A longer input nfet lowers its spread but slows the inverter by more (tgffl in Ranking), so the next step is a wider input nfet within the load budget, or a sampler whose D input is the master's transmission gate alone.
+The groups add in quadrature to 2.67 ps, against 3.22 ps with all devices at once in the 200 samples of Results (2.56 against 2.58 ps before). Each group's sigma comes from 40 samples, whose sigma alone spreads by about 11 %, so the gap is larger than that spread and was not examined further. With the high-Vt pfets the clock inverters carry twice their former share: their slower edges turn threshold spread into more time. The input inverter still leads, and within it the nfet (1.26/0.15 um), whose threshold spread is 16.5 mV because the kit multiplies the nfet mismatch of short, narrow devices by its length and width factor. The rising D edge is carried through that nfet, and the pfet adds almost nothing. A longer input nfet lowers its spread but slows the inverter by more (tgffl in Ranking), so the next step is a wider input nfet within the load budget, stronger clock inverters, or a sampler whose D input is the master's transmission gate alone.
 
 Second check
 ------------
 
-``mismatch_budget.py check`` (run of 2026-12-20 05:00 UTC) checks the measurement by a different method. It moves the threshold of each device of the largest group by +10 mV and -10 mV with mismatch off, bisects the offset each time, and multiplies each slope by the device's threshold sigma from the kit's expression (the matching constant over sqrt(w l), with the nfet length and width factor). The sum in quadrature must lie within 0.7 to 1.4 times the sampled sigma of that group. The same run delays START by 10 ps. The threshold skew must move by +10 ps and the offset at the pins by 0, each within 0.1 ps, which catches a swapped sign or a doubled interval.
+``mismatch_budget.py check`` (run of 2026-12-20 08:35 UTC, after the groups run above) checks the measurement by a different method. It moves the threshold of each device of the largest group by +10 mV and -10 mV with mismatch off, bisects the offset each time, and multiplies each slope by the device's threshold sigma from the kit's expression (the matching constant over sqrt(w l), with the nfet length and width factor). The sum in quadrature must lie within 0.7 to 1.4 times the sampled sigma of that group. The same run delays START by 10 ps. The threshold skew must move by +10 ps and the offset at the pins by 0, each within 0.1 ps, which catches a swapped sign or a doubled interval.
 
-.. list-table:: Second check at ss_100C_1v60
+.. list-table:: Second check at ss_100C_1v60 (in brackets the run of 05:00 UTC with pfet_01v8)
    :header-rows: 1
 
    * - Quantity
@@ -409,23 +409,25 @@ Second check
      - result
    * - d offset / d Vt of the input nfet
      -
-     - -0.120 ps/mV x 16.45 mV
-   * - d offset / d Vt of the input pfet
+     - -0.138 ps/mV x 16.45 mV (-0.120)
+   * - d offset / d Vt of the input pfet (pfet_01v8_hvt)
      -
-     - -0.004 ps/mV x 10.91 mV
+     - -0.006 ps/mV x 10.25 mV (-0.004 x 10.91 mV)
    * - offset sigma of the input inverter, from sensitivities
-     - 0.7 to 1.4 times 2.08 ps
-     - 1.97 ps (0.95)
+     - 0.7 to 1.4 times 1.81 ps
+     - 2.26 ps (1.25), pass (1.97 ps, 0.95)
    * - threshold skew moved by START 10 ps later
      - +10 +- 0.1 ps
      - +9.99 ps
    * - offset at the pins moved
      - 0 +- 0.1 ps
-     - 0.00 ps
+     - -0.05 ps
+
+The ratio moved from 0.95 to 1.25 and stays inside its band. The sampled group sigma comes from 40 samples, so part of the move is the spread of that estimate.
 
 tests/python/test_mismatch_budget.py tests the bisection against a stand-in for ngspice whose threshold is known, the bands of the check just inside and just past each end, and the failures on a garbled, missing or unbracketed result.
 
 Open items
 ----------
 
-The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at ss (plan:case:mismatch_dnl). The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.
+The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at both corners and the INL at ss (plan:case:mismatch_dnl). With the high-Vt stages the step spread at ss alone exceeds what the DNL limit allows, so the stage at ss comes before the sampler. The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.
