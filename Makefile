@@ -74,7 +74,7 @@ unit: tool
 optimality: cells
 	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
 		--cells $(CELLS) --cases $(CASES) --sticks $(STICK_CASES) \
-		--widths tests/cases/widths.tsv --misses tests/cases/misses.tsv
+		--widths tests/cases/widths.tsv --misses tests/cases/misses.tsv --jobs $(JOBS)
 
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Holds anstick's optimum against CP-SAT and, for up to 20 dual pairs, against enumeration."""
+"""Holds anstick's optimum against CP-SAT and, for up to 28 dual pairs, against enumeration."""
 import argparse
+import concurrent.futures
 import json
 import re
 import subprocess
@@ -10,6 +11,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cpsat_check  # noqa: E402
 
+# anstick enumerate walks the tree of pairs, and refuses more than this many (kTreeEnumerationPairs)
+ENUMERATION_PAIRS = 28
 ENUMERATED = re.compile(r": (\d+) dual pairs, (\d+) choices, (\d+) feasible, least width (\d+|infeasible), ")
 
 
@@ -62,7 +65,7 @@ def check_one(name, result_json, anstick, enumerate_target, rules, conflicts, se
         problems.append(f"{name}: CP-SAT status {cpsat['status']}, not OPTIMAL")
     elif cpsat["optimum"] != optimum:
         problems.append(f"{name}: CP-SAT optimum {cpsat['optimum']} differs from branch and bound's {optimum}")
-    if len(pairs) <= 20:
+    if len(pairs) <= ENUMERATION_PAIRS:
         try:
             least = enumerate_least(anstick, enumerate_target, rules)
             row["enumerated"] = least
@@ -86,6 +89,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--widths", help="name and expected width in sites of stick cases")
     parser.add_argument("--misses", help="stick cases that do not compact yet, listed with their cause")
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         widths = read_table(args.widths, 2)
@@ -98,36 +102,44 @@ def main(argv=None):
         return 2
     problems, rows = [], []
     rules = ["--rules", args.rules] + (["--relaxed"] if args.relaxed else [])
-    for cell in args.cells:
-        found, row = check_one(cell, Path(args.build) / "compact" / f"{cell}.json", args.anstick,
-                               Path("cells") / cell / f"{cell}.stk", rules, args.conflicts, args.seed)
-        problems += found
-        rows.append(row)
     case_dir = Path(args.build) / "cases"
     case_dir.mkdir(parents=True, exist_ok=True)
-    for command, targets in (("compact", args.sticks), ("solve", args.cases)):
-        for target in targets:
-            name = Path(target).stem
-            out = case_dir / f"{name}.json"
-            extra = rules if command == "compact" else []
-            run = subprocess.run([args.anstick, command, target, "--json", str(out)] + extra, capture_output=True,
-                                 text=True)
-            if name in misses:
-                if run.returncode != 0:
-                    print(f"listed miss {name}: {misses[name][0]}")
-                else:
-                    problems.append(f"{name}: compacts, so it comes off the list of misses")
-                continue
+
+    def cell_job(cell):
+        return check_one(cell, Path(args.build) / "compact" / f"{cell}.json", args.anstick,
+                         Path("cells") / cell / f"{cell}.stk", rules, args.conflicts, args.seed), None
+
+    def case_job(command, target):
+        name = Path(target).stem
+        out = case_dir / f"{name}.json"
+        extra = rules if command == "compact" else []
+        run = subprocess.run([args.anstick, command, target, "--json", str(out)] + extra, capture_output=True,
+                             text=True)
+        if name in misses:
             if run.returncode != 0:
-                problems.append(f"{name}: anstick {command} failed: {run.stderr.strip()}")
-                continue
-            found, row = check_one(name, out, args.anstick, target, extra or None, args.conflicts, args.seed)
-            if name in widths:
-                sites = json.loads(out.read_text()).get("sites")
-                if str(sites) != widths[name][0]:
-                    found.append(f"{name}: {sites} sites, expected {widths[name][0]}")
+                return ([], None), f"listed miss {name}: {misses[name][0]}"
+            return ([f"{name}: compacts, so it comes off the list of misses"], None), None
+        if run.returncode != 0:
+            return ([f"{name}: anstick {command} failed: {run.stderr.strip()}"], {}), None
+        found, row = check_one(name, out, args.anstick, target, extra or None, args.conflicts, args.seed)
+        if name in widths:
+            sites = json.loads(out.read_text()).get("sites")
+            if str(sites) != widths[name][0]:
+                found.append(f"{name}: {sites} sites, expected {widths[name][0]}")
+        return (found, row), None
+
+    # one enumeration a thread, results in the order given
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(cell_job, cell) for cell in args.cells]
+        futures += [pool.submit(case_job, command, target)
+                    for command, targets in (("compact", args.sticks), ("solve", args.cases)) for target in targets]
+        for future in futures:
+            (found, row), note = future.result()
+            if note:
+                print(note)
             problems += found
-            rows.append(row)
+            if row is not None:
+                rows.append(row)
     for name in sorted(set(widths) - {Path(target).stem for target in args.sticks}):
         problems.append(f"{name}: has an expected width and was not run")
     print(f"{'instance':24} {'pairs':>5} {'branch and bound':>17} {'CP-SAT':>8} {'enumerated':>11}")

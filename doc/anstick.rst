@@ -16,7 +16,7 @@ Commands
    * - ``anstick solve CASE.inst [--json OUT] [--node-limit N]``
      - solves a hand-written instance and compares the result with the optimum the file states
    * - ``anstick enumerate (CASE.inst | CELL.stk --rules TABLE)``
-     - solves every one of the 2^n corner choices from scratch, for n of at most 20, and prints the least width
+     - walks every one of the 2^n corner choices, for n of at most 28, and prints the least width
 
 .. list-table:: Exit status
    :header-rows: 1
@@ -381,7 +381,7 @@ The report ends with the kit-width table (``make stick-cases``, check/kit_bench.
 
 Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With 0.63 um pfets it now compacts to 5 sites, so the case was given 1.00 um pfets, which leave the upper contacts no room, to keep a cell with no feasible choice.
 
-Enumeration takes at most 20 dual pairs, and the band's decisions and the freedom of the poly contacts in y raised both line stages to 21 pairs, so ``make optimality`` holds them, the stack and band cases and most kit functions against CP-SAT alone (plan:miss:enumeration_pairs). A build whose limit was raised to 22 enumerated ans_delay_1 once, on 2026-12-20, and gave 1424 units as branch and bound and CP-SAT do, in 406 s.
+Enumeration walks the tree of dual pairs. Each pair adds its x arcs or its y arcs, the longest paths of both axes are raised from each added arc and restored on the way back, and a subtree under a positive cycle is counted infeasible as a whole. The walk raises its longest paths with code of its own, apart from branch and bound's, and unit tests hold it to the older enumeration that solves every choice from scratch (Enumeration.TreeAgreesWithChoicesSolvedFromScratch, on cells and cases of 14 to 16 pairs). It takes at most 28 pairs, a count. The band's decisions raised both line stages from 14 and 13 pairs to 21, which it enumerates in under a second, and kit_nand2_1, at 28 pairs, in about two minutes. kit_o21ai_0 (61 pairs) and the chains of 4 or more stages are held against CP-SAT alone (plan:miss:enumeration_pairs).
 
 Stream out
 ----------

@@ -205,7 +205,7 @@ int enumerate_command(const Options& options) {
     }
     Enumeration result;
     try {
-        result = enumerate(instance);
+        result = enumerate_tree(instance);
     } catch (const InfeasibleError& error) {
         std::cerr << "anstick: " << error.what() << "\n";
         return 2;

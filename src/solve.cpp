@@ -2,6 +2,7 @@
 
 #include <chrono>
 #include <functional>
+#include <limits>
 #include <lemon/bellman_ford.h>
 #include <lemon/list_graph.h>
 #include <lemon/path.h>
@@ -335,6 +336,112 @@ Enumeration enumerate(const Instance& instance) {
             result.choice = choice;
         }
     }
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return result;
+}
+
+namespace {
+
+constexpr Coord kUnreached = std::numeric_limits<Coord>::min();
+
+// the graph of one axis as the tree walk grows it: the arcs so far, and longest paths from the source
+struct Growing {
+    std::vector<std::vector<std::pair<int, Coord>>> out;
+
+    // raises the positions for a new arc; false when the arc closes a positive cycle, which the positions
+    // before it rule out everywhere else, so only a rise that comes back to the arc's tail can close one
+    bool add(const Arc& arc, std::vector<Coord>& position) {
+        out[arc.from].push_back({arc.to, arc.weight});
+        if (position[arc.from] == kUnreached) return true;
+        Coord reach = position[arc.from] + arc.weight;
+        if (position[arc.to] != kUnreached && reach <= position[arc.to]) return true;
+        if (arc.to == arc.from) return false;
+        position[arc.to] = reach;
+        std::vector<int> queue = {arc.to};
+        while (!queue.empty()) {
+            int node = queue.back();
+            queue.pop_back();
+            for (const auto& edge : out[node]) {
+                Coord next = position[node] + edge.second;
+                if (position[edge.first] != kUnreached && next <= position[edge.first]) continue;
+                if (edge.first == arc.from) return false;
+                position[edge.first] = next;
+                queue.push_back(edge.first);
+            }
+        }
+        return true;
+    }
+
+    void remove(const Arc& arc) { out[arc.from].pop_back(); }
+};
+
+Growing grow(int nodes, const std::vector<Arc>& arcs, std::vector<Coord>& position, bool& feasible) {
+    Paths paths = longest_paths(nodes, arcs, 0);
+    Growing graph;
+    graph.out.resize(nodes);
+    for (const auto& arc : arcs) graph.out[arc.from].push_back({arc.to, arc.weight});
+    feasible = paths.feasible;
+    if (feasible) position = paths.position;
+    return graph;
+}
+
+}  // namespace
+
+Enumeration enumerate_tree(const Instance& instance) {
+    Enumeration result;
+    const size_t pairs = instance.duals.size();
+    if (pairs > kTreeEnumerationPairs)
+        throw InfeasibleError("tree enumeration takes at most " + std::to_string(kTreeEnumerationPairs) +
+                              " dual pairs, this instance has " + std::to_string(pairs));
+    auto start = std::chrono::steady_clock::now();
+    bool x_feasible = false, y_feasible = false;
+    std::vector<Coord> x_start, y_start;
+    Growing graph[2] = {grow(int(instance.nodes[0].size()), instance.arcs[0], x_start, x_feasible),
+                        grow(int(instance.nodes[1].size()), instance.arcs[1], y_start, y_feasible)};
+    std::vector<int> choice(pairs, 0);
+    if (!x_feasible || !y_feasible) {
+        result.leaves = 1L << pairs;
+        return result;
+    }
+
+    // every pair takes its x arcs (1) or its y arcs (0); a cycle stays whatever the pairs below add, so its
+    // subtree is counted infeasible as a whole
+    std::function<void(size_t, const std::vector<Coord>&, const std::vector<Coord>&)> visit =
+        [&](size_t depth, const std::vector<Coord>& px, const std::vector<Coord>& py) {
+            if (depth == pairs) {
+                ++result.leaves;
+                ++result.feasible;
+                if (!result.found || px[1] < result.least) {
+                    result.found = true;
+                    result.least = px[1];
+                    result.choice = choice;
+                }
+                return;
+            }
+            for (int side : {1, 0}) {
+                choice[depth] = side;
+                const std::vector<Arc>& arcs = side == 1 ? instance.duals[depth].x : instance.duals[depth].y;
+                Growing& axis = graph[side == 1 ? 0 : 1];
+                std::vector<Coord> next = side == 1 ? px : py;
+                size_t added = 0;
+                bool feasible = true;
+                for (const Arc& arc : arcs) {
+                    ++added;
+                    if (!axis.add(arc, next)) {
+                        feasible = false;
+                        break;
+                    }
+                }
+                if (feasible) {
+                    if (side == 1) visit(depth + 1, next, py);
+                    else visit(depth + 1, px, next);
+                } else {
+                    result.leaves += 1L << (pairs - depth - 1);
+                }
+                for (size_t k = added; k > 0; --k) axis.remove(arcs[k - 1]);
+            }
+        };
+    visit(0, x_start, y_start);
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return result;
 }

@@ -63,6 +63,11 @@ struct Enumeration {
 // every one of the 2^n choices, each solved from scratch
 Enumeration enumerate(const Instance& instance);
 
+// every choice again, as a walk down the tree of pairs that raises the longest paths arc by arc and counts a
+// subtree under a positive cycle as infeasible; anstick enumerate runs it, and unit tests hold it to enumerate
+constexpr size_t kTreeEnumerationPairs = 28;
+Enumeration enumerate_tree(const Instance& instance);
+
 // throws InfeasibleError when no choice is feasible
 Search branch_and_bound(const Instance& instance, long node_limit);
 

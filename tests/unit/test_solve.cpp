@@ -1,11 +1,17 @@
 #include <gtest/gtest.h>
 
 #include "error.h"
+#include "graph.h"
+#include "model.h"
+#include "rules.h"
 #include "solve.h"
+#include "sticks.h"
 
 using namespace anstick;
 
 namespace {
+
+std::string source(const std::string& relative) { return std::string(ANSTICK_SOURCE_DIR) + "/" + relative; }
 
 Arc arc(int from, int to, Coord weight, const std::string& rule = "test", const std::string& kind = "simple") {
     return Arc{from, to, weight, rule, kind};
@@ -115,6 +121,34 @@ TEST(Enumeration, AgreesWithBranchAndBoundInBothOrders) {
         EXPECT_EQ(all.feasible, 3);
         EXPECT_EQ(all.least, 60);
     }
+}
+
+TEST(Enumeration, TreeAgreesWithChoicesSolvedFromScratch) {
+    for (bool swapped : {false, true}) {
+        Instance instance = two_alternatives(100, 60, swapped);
+        Enumeration tree = enumerate_tree(instance), all = enumerate(instance);
+        EXPECT_EQ(tree.leaves, all.leaves);
+        EXPECT_EQ(tree.feasible, all.feasible);
+        EXPECT_EQ(tree.least, all.least);
+    }
+    RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
+    for (const char* stick : {"tests/cases/kit_inv_1.stk", "tests/cases/pad_stub.stk", "tests/cases/chain_2.stk",
+                              "tests/cases/kit_inv_2.stk"}) {
+        Model model(read_sticks(source(stick)), rules);
+        Instance instance = build_instance(model);
+        ASSERT_LE(instance.duals.size(), 20u) << stick;
+        Enumeration tree = enumerate_tree(instance), all = enumerate(instance);
+        EXPECT_EQ(tree.leaves, all.leaves) << stick;
+        EXPECT_EQ(tree.feasible, all.feasible) << stick;
+        EXPECT_EQ(tree.found, all.found) << stick;
+        EXPECT_EQ(tree.least, all.least) << stick;
+    }
+}
+
+TEST(Enumeration, TreeRefusesMoreThanItsPairs) {
+    Instance instance = two_alternatives(100, 60, false);
+    while (instance.duals.size() <= kTreeEnumerationPairs) instance.duals.push_back(instance.duals[0]);
+    EXPECT_THROW(enumerate_tree(instance), InfeasibleError);
 }
 
 TEST(Enumeration, RefusesMoreThanTwentyPairs) {
