@@ -1,28 +1,28 @@
 # Compactor benchmark
 
-Made by `make bench` (check/bench.py) on 2026-12-20 08:25 UTC, commit 4060973 with uncommitted changes, on a machine with 8 cores. Branch and bound is anstick's own search. The anstick run is what anstick reports of a whole compaction (reading the sticks, building the graphs, the search and the layout), and the process time adds the start of the process and the writing of its files, as the caller sees it. CP-SAT is OR-Tools with one worker, seed 1 and a limit of 100000 conflicts, solving the instance that anstick wrote, and its time is the solver's own. Each time is the median of 3 runs in this one run of the benchmark, and the ratio is the anstick run (the process time for an instance file, which anstick solves without a run time of its own) over CP-SAT. Widths are in 5 nm grid units. The figures are not a timed test.
+Made by `make bench` (check/bench.py) on 2026-12-20 09:02 UTC, commit 61e24cb, on a machine with 8 cores. Branch and bound is anstick's own search. The anstick run is what anstick reports of a whole compaction (reading the sticks, building the graphs, the search and the layout), and the process time adds the start of the process and the writing of its files, as the caller sees it. CP-SAT is OR-Tools with one worker, seed 1 and a limit of 100000 conflicts, solving the instance that anstick wrote, and its time is the solver's own. Each time is the median of 3 runs in this one run of the benchmark, and the ratio is the anstick run (the process time for an instance file, which anstick solves without a run time of its own) over CP-SAT. Widths are in 5 nm grid units. The figures are not a timed test.
 
 | instance | dual pairs | optimum | initial guess | guess over optimum | nodes to optimum | nodes to proof | search s | anstick run s | process s | CP-SAT s | CP-SAT conflicts | run over CP-SAT |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ans_tap_1 | 0 | 88 | 88 | 0 (0.0 %) | 0 | 1 | 0.000048 | 0.0008 | 0.0085 | 0.0014 | 0 | 0.538 |
-| ans_delay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 6 | 11 | 0.000598 | 0.0080 | 0.0144 | 0.5023 | 0 | 0.016 |
-| ans_trimdelay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 5 | 9 | 0.000666 | 0.0159 | 0.0258 | 0.4869 | 0 | 0.033 |
-| chain_1 | 15 | 254 | infeasible | - | 4 | 6 | 0.000135 | 0.0015 | 0.0070 | 0.0059 | 0 | 0.259 |
-| chain_2 | 15 | 431 | 486 | 55 (12.8 %) | 4 | 7 | 0.005974 | 0.0081 | 0.0139 | 0.0096 | 0 | 0.842 |
-| chain_4 | 29 | 808 | 875 | 67 (8.3 %) | 6 | 11 | 0.000419 | 0.0096 | 0.0159 | 0.0180 | 0 | 0.534 |
-| chain_8 | 57 | 1562 | 1653 | 91 (5.8 %) | 10 | 19 | 0.001127 | 0.0177 | 0.0266 | 0.0513 | 0 | 0.346 |
-| chain_16 | 113 | 3070 | 3209 | 139 (4.5 %) | 18 | 35 | 0.003177 | 0.0554 | 0.0760 | 0.1353 | 0 | 0.410 |
-| chain_32 | 225 | 6086 | 6321 | 235 (3.9 %) | 34 | 67 | 0.017240 | 0.3260 | 0.2678 | 0.4256 | 0 | 0.766 |
-| connectivity_cycle | 2 | 70 | 70 | 0 (0.0 %) | 0 | 2 | 0.000078 | - | 0.0081 | 0.0014 | 0 | 5.930 |
-| never_critical | 1 | 50 | 50 | 0 (0.0 %) | 0 | 1 | 0.000043 | - | 0.0044 | 0.0014 | 0 | 3.095 |
-| tie | 2 | 40 | infeasible | - | 3 | 4 | 0.000041 | - | 0.0050 | 0.0023 | 0 | 2.223 |
-| two_arc_side_first | 2 | 70 | infeasible | - | 3 | 4 | 0.000058 | - | 0.0058 | 0.0013 | 0 | 4.581 |
-| two_arc_side_second | 2 | 70 | infeasible | - | 3 | 4 | 0.000059 | - | 0.0059 | 0.0013 | 0 | 4.559 |
-| unequal_first | 2 | 60 | infeasible | - | 3 | 4 | 0.000043 | - | 0.0057 | 0.0068 | 0 | 0.835 |
-| unequal_second | 2 | 60 | infeasible | - | 3 | 4 | 0.000053 | - | 0.0062 | 0.0028 | 0 | 2.238 |
-| y_infeasible | 1 | 70 | infeasible | - | 2 | 2 | 0.000051 | - | 0.0047 | 0.0013 | 0 | 3.715 |
+| ans_tap_1 | 0 | 88 | 88 | 0 (0.0 %) | 0 | 1 | 0.000053 | 0.0009 | 0.0049 | 0.0012 | 0 | 0.718 |
+| ans_delay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 6 | 11 | 0.000634 | 0.0075 | 0.0137 | 0.4309 | 0 | 0.017 |
+| ans_trimdelay_1 | 21 | 1424 | 1514 | 90 (6.3 %) | 5 | 9 | 0.000402 | 0.0059 | 0.0107 | 0.4717 | 0 | 0.013 |
+| chain_1 | 15 | 254 | infeasible | - | 4 | 6 | 0.000142 | 0.0014 | 0.0058 | 0.0052 | 0 | 0.274 |
+| chain_2 | 15 | 431 | 486 | 55 (12.8 %) | 4 | 7 | 0.000221 | 0.0023 | 0.0068 | 0.0089 | 0 | 0.253 |
+| chain_4 | 29 | 808 | 875 | 67 (8.3 %) | 6 | 11 | 0.000489 | 0.0047 | 0.0102 | 0.0274 | 0 | 0.170 |
+| chain_8 | 57 | 1562 | 1653 | 91 (5.8 %) | 10 | 19 | 0.001409 | 0.0178 | 0.0258 | 0.0503 | 0 | 0.353 |
+| chain_16 | 113 | 3070 | 3209 | 139 (4.5 %) | 18 | 35 | 0.004051 | 0.0671 | 0.0677 | 0.1490 | 0 | 0.450 |
+| chain_32 | 225 | 6086 | 6321 | 235 (3.9 %) | 34 | 67 | 0.017410 | 0.2347 | 0.2533 | 0.4684 | 0 | 0.501 |
+| connectivity_cycle | 2 | 70 | 70 | 0 (0.0 %) | 0 | 2 | 0.000050 | - | 0.0047 | 0.0012 | 0 | 3.959 |
+| never_critical | 1 | 50 | 50 | 0 (0.0 %) | 0 | 1 | 0.000037 | - | 0.0040 | 0.0010 | 0 | 4.167 |
+| tie | 2 | 40 | infeasible | - | 3 | 4 | 0.000051 | - | 0.0044 | 0.0018 | 0 | 2.499 |
+| two_arc_side_first | 2 | 70 | infeasible | - | 3 | 4 | 0.000049 | - | 0.0043 | 0.0010 | 0 | 4.356 |
+| two_arc_side_second | 2 | 70 | infeasible | - | 3 | 4 | 0.000067 | - | 0.0043 | 0.0010 | 0 | 4.347 |
+| unequal_first | 2 | 60 | infeasible | - | 3 | 4 | 0.000035 | - | 0.0038 | 0.0020 | 0 | 1.915 |
+| unequal_second | 2 | 60 | infeasible | - | 3 | 4 | 0.000041 | - | 0.0042 | 0.0020 | 0 | 2.052 |
+| y_infeasible | 1 | 70 | infeasible | - | 2 | 2 | 0.000038 | - | 0.0041 | 0.0010 | 0 | 4.070 |
 
-The anstick run is faster than CP-SAT's solve on 6 of 6 inverter chains, and the whole process, with its start, on 4 of 6.
+The anstick run is faster than CP-SAT's solve on 6 of 6 inverter chains, and the whole process, with its start, on 5 of 6.
 
 ## Kit widths
 
