@@ -43,11 +43,9 @@ PORTS = [("input", "START"), ("input", "STOP"), ("input", "TRIM0"), ("input", "T
          *[("output", f"Q{k}") for k in OUTPUTS]]
 
 
-def slice_template(template):
+def expand(template, k):
     # str.format does not take "k-1" as a field name, so the neighbours are replaced by hand
-    def expand(k):
-        return template.replace("{k-1}", str(k - 1)).replace("{k+1}", str(k + 1)).replace("{k}", str(k))
-    return expand
+    return template.replace("{k-1}", str(k - 1)).replace("{k+1}", str(k + 1)).replace("{k}", str(k))
 
 
 def instances(design):
@@ -66,7 +64,7 @@ def instances(design):
                 raise ValueError(f"{design}: the {role} map covers {sorted(names)}, the slice needs {sorted(pins)}")
             connections = {}
             for pin, template in pins.items():
-                name = slice_template(template)(k)
+                name = expand(template, k)
                 connections[names[pin]] = END_NETS.get(name, name)
             result.append((f"slice{k}_{role}", cell, connections))
     return result

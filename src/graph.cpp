@@ -114,7 +114,7 @@ bool pad_on_own_gate(const Model& model, int a, int b) {
                         (oa.kind == ObjectKind::Device && ob.kind == ObjectKind::Contact);
     if (!pad_and_gate) return false;
     const Object& contact = oa.kind == ObjectKind::Contact ? oa : ob;
-    if (!contact.shapes.empty() && contact.shapes[0].layer != Layer::PolyLicon) return false;
+    if (contact.shapes.empty() || contact.shapes[0].layer != Layer::PolyLicon) return false;
     for (int wire : model.attached_to(a)) {
         const Object& w = model.objects()[wire];
         if (w.kind == ObjectKind::Wire && w.wire_layer == WireLayer::Poly && model.attached(wire, b)) return true;

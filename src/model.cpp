@@ -467,6 +467,19 @@ void Model::build_adjacency() {
     std::iota(parent.begin(), parent.end(), 0);
     std::function<int(int)> find = [&](int a) { return parent[a] == a ? a : parent[a] = find(parent[a]); };
 
+    // devices of unequal width on one diffusion: the narrower lies within the wider in y
+    auto nest = [&](int a, int b, const std::string& rule) {
+        const Device& da = cell_.devices[objects_[a].source_index];
+        const Device& db = cell_.devices[objects_[b].source_index];
+        if (da.w == db.w) {
+            add_equal(Axis::Y, objects_[a].y_node, objects_[b].y_node, 0, rule);
+            return;
+        }
+        int wide = da.w > db.w ? a : b, narrow = da.w > db.w ? b : a;
+        Coord room = std::abs(da.w - db.w) / 2;
+        add_range(Axis::Y, objects_[wide].y_node, objects_[narrow].y_node, -room, room, "poly.7 step");
+    };
+
     // each diffusion side of a device: a contact, or a device of its type in series
     std::vector<std::array<int, 2>> beside(objects_.size(), {-1, -1});
     for (size_t i = 0; i < objects_.size(); ++i) {
@@ -572,13 +585,7 @@ void Model::build_adjacency() {
                   equal ? "poly.2 in series" : "poly.7 and poly.4 in series");
         a.shapes[0].right = da.l / 2 + overhang;
         b.shapes[0].left = -db.l / 2 - overhang;
-        if (equal) {
-            add_equal(Axis::Y, a.y_node, b.y_node, 0, "difftap.1");
-        } else {
-            bool a_wide = da.w > db.w;
-            Coord room = (std::abs(da.w - db.w)) / 2;
-            add_range(Axis::Y, a_wide ? a.y_node : b.y_node, a_wide ? b.y_node : a.y_node, -room, room, "poly.7 step");
-        }
+        nest(int(i), j, "difftap.1");
         attach(int(i), j);
         parent[find(int(i))] = find(j);
     }
@@ -590,18 +597,7 @@ void Model::build_adjacency() {
         std::vector<int> devices;
         for (int other : attached_to_[i])
             if (objects_[other].kind == ObjectKind::Device) devices.push_back(other);
-        if (devices.size() == 2) {
-            const Device& a = cell_.devices[objects_[devices[0]].source_index];
-            const Device& b = cell_.devices[objects_[devices[1]].source_index];
-            // unequal widths step at the contact, poly.7 and more past the wider gate, the narrower inside the wider
-            if (a.w == b.w) {
-                add_equal(Axis::Y, objects_[devices[0]].y_node, objects_[devices[1]].y_node, 0, "difftap.1");
-            } else {
-                bool first_wide = a.w > b.w;
-                add_range(Axis::Y, objects_[devices[first_wide ? 0 : 1]].y_node, objects_[devices[first_wide ? 1 : 0]].y_node,
-                          -std::abs(a.w - b.w) / 2, std::abs(a.w - b.w) / 2, "poly.7 step");
-            }
-        }
+        if (devices.size() == 2) nest(devices[0], devices[1], "difftap.1");
     }
     for (size_t i = 0; i < objects_.size(); ++i) {
         Object& o = objects_[i];

@@ -401,6 +401,7 @@ Enumeration enumerate_tree(const Instance& instance) {
     std::vector<int> choice(pairs, 0);
     if (!x_feasible || !y_feasible) {
         result.leaves = 1L << pairs;
+        result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         return result;
     }
 
