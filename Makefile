@@ -22,7 +22,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality tap-original bench stick-cases chains check sizing mismatch lsb-check block instance-check clean
+.PHONY: all deps tool cells views unit optimality gate-distance tap-original bench stick-cases chains check sizing mismatch lsb-check block instance-check row-array clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -75,6 +75,10 @@ optimality: cells
 	$(PYTHON) check/optimality.py --anstick $(ANSTICK) --rules rules/sky130.rules $(RULE_FLAG) --build $(BUILD) \
 		--cells $(CELLS) --cases $(CASES) --sticks $(STICK_CASES) \
 		--widths tests/cases/widths.tsv --misses tests/cases/misses.tsv --jobs $(JOBS)
+
+# every pmos gate against the HVTP collar and both cell sides, which neither deck checks against drawn HVTP
+gate-distance: cells
+	$(PYTHON) check/gate_distance.py $(RULE_FLAG) $(MAG)
 
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
@@ -171,14 +175,28 @@ instance-check: block
 		$(BLOCK_ASIDE) > $(BLOCK)/planted_missing_odb.txt
 	grep '^FAIL: missing: slice9_sampler ' $(BLOCK)/planted_missing_odb.txt
 
+# the row cells in seven flipped rows among kit cells, every end at diagonal corners, judged by drc; the fault
+# no_collar of signoff/row_array.toml builds the array again from cells without their HVTP collar
+ROW_ARRAY := build/row_array/row_array.gds
+
+$(ROW_ARRAY): check/row_array.py $(GDS) $(LEF)
+	$(PYTHON) check/row_array.py --cells $(CELLS) --gds '$(BUILD)/gds/{cell}.gds' --lef '$(BUILD)/lef/{cell}.lef' \
+		--kit-gds $(KIT_GDS) --kit-lef $(KIT_LEF) --out $@
+
+row-array: cells
+	$(MAKE) --no-print-directory $(ROW_ARRAY)
+	signoff run signoff/row_array.toml --only drc,faults
+
 check:
 	@rm -f build/minutes.tsv
 	$(TIMED) deps bash scripts/deps.sh
 	$(TIMED) build $(MAKE) --no-print-directory cells
 	$(TIMED) unit-tests $(MAKE) --no-print-directory unit
 	$(TIMED) optimality $(MAKE) --no-print-directory optimality
+	$(TIMED) gate-distance $(MAKE) --no-print-directory gate-distance
 	$(TIMED) tap-original $(MAKE) --no-print-directory tap-original
 	$(TIMED) stick-cases $(MAKE) --no-print-directory stick-cases
+	$(TIMED) row-array $(MAKE) --no-print-directory row-array
 	$(TIMED) characterise $(MAKE) --no-print-directory char
 	$(TIMED) lsb-check $(MAKE) --no-print-directory lsb-check
 	$(TIMED) block $(MAKE) --no-print-directory block

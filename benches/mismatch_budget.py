@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import hashlib
 import importlib.util
 import json
 import math
@@ -12,6 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLERS = ROOT / "benches" / "samplers"
@@ -22,21 +24,62 @@ REPORTS = ROOT / "reports"
 sys.path.insert(0, str(ROOT / "char"))
 from session import Session  # noqa: E402
 
-# the library's cells carry HVTP over their whole width, as the kit's do, so their pfets are high-Vt
-MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
+CELLS = ROOT / "cells"
 
-# sizes in um, each finger a separate device as drawn
-STAGE = [
-    # name, type, fingers, w, l, drain, gate, source
-    ("mp1", "pfet", 2, 0.42, 0.15, "n1", "A", "VPWR"),
-    ("mn1", "nfet", 2, 0.65, 0.35, "n1", "A", "x"),
-    ("mb", "nfet", 1, 0.65, 0.50, "x", "VPWR", "VGND"),
-    ("mt0", "nfet", 1, 0.65, 1.00, "x", "T0", "VGND"),
-    ("mt1", "nfet", 1, 0.65, 0.52, "x", "T1", "VGND"),
-    ("mt2", "nfet", 1, 0.65, 0.25, "x", "T2", "VGND"),
-    ("mp2", "pfet", 2, 1.00, 0.15, "Y", "n1", "VPWR"),
-    ("mn2", "nfet", 1, 0.42, 0.15, "Y", "n1", "VGND"),
-]
+# the leaf cells sit under an HVTP collar but draw regular-Vt pfets, as the sampler will
+MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+
+STAGE_CELLS = ("ans_trimdelay_1", "ans_delay_1")
+
+
+class Stage(NamedTuple):
+    ports: list
+    devices: list
+
+
+def schematic(cell):
+    return CELLS / cell / f"{cell}.spice"
+
+
+def read_stage(cell, path=None):
+    """Ports and devices of a line stage, each device as (name, type, fingers, w, l, drain, gate, source) in um."""
+    path = path or schematic(cell)
+    kinds = {f"sky130_fd_pr__{model}": kind for kind, model in MODELS.items()}
+    ports, instances = None, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", cell]:
+            ports = fields[2:]
+        elif ports is not None and fields[:1] == [".ends"]:
+            break
+        elif ports is not None and fields and fields[0][0] in "xX":
+            if len(fields) < 6 or fields[5] not in kinds:
+                raise ValueError(f"{path}: '{line}' is not a device of {', '.join(MODELS.values())}")
+            size = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+            instances.append((fields[0][1:].lower(), kinds[fields[5]], float(size["w"]), float(size["l"]),
+                              *fields[1:4]))
+    if not instances:
+        raise ValueError(f"{path}: no devices in {cell}")
+
+    # fingers are lettered from a, so mb is one device and mp2a to mp2d are the four fingers of mp2
+    names = {instance[0] for instance in instances}
+    devices = {}
+    for name, *rest in instances:
+        base = name[:-1] if name[-1].isalpha() and name[:-1] + "a" in names else name
+        devices.setdefault(base, []).append((name, tuple(rest)))
+    stage = []
+    for base, fingers in devices.items():
+        letters = [name[len(base):] for name, _ in fingers]
+        if len(fingers) > 1 and letters != [chr(ord("a") + index) for index in range(len(fingers))]:
+            raise ValueError(f"{path}: fingers of {base} are not lettered a, b, c in order")
+        if len({size for _, size in fingers}) != 1:
+            raise ValueError(f"{path}: fingers of {base} differ in size or nets")
+        kind, width, length, drain, gate, source = fingers[0][1]
+        stage.append((base, kind, len(fingers), width, length, drain, gate, source))
+    return Stage(ports, stage)
+
+
+STAGES = {cell: read_stage(cell) for cell in STAGE_CELLS}
 
 # wire of one tap: the strap to the next slice and the run to the sampler
 WIRE_FF = 2.0
@@ -65,12 +108,10 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def stage_subckt(name, trimmed, stage=STAGE):
-    ports = "A T0 T1 T2 VGND VNB VPB VPWR Y" if trimmed else "A VGND VNB VPB VPWR Y"
-    lines = [f".subckt {name} {ports}"]
-    for device, kind, fingers, width, length, drain, gate, source in stage:
-        if not trimmed and gate.startswith("T"):
-            gate = "VPWR"
+def stage_subckt(cell, stages=STAGES):
+    ports, devices = stages[cell]
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for device, kind, fingers, width, length, drain, gate, source in devices:
         bulk = "VPB" if kind == "pfet" else "VNB"
         for finger in range(fingers):
             label = f"x{device}" + (chr(ord("a") + finger) if fingers > 1 else "")
@@ -79,7 +120,20 @@ def stage_subckt(name, trimmed, stage=STAGE):
     return "\n".join(lines)
 
 
-def deck(corner, sampler, scale, code, stage=STAGE, wire=WIRE_FF):
+def netlists(sampler):
+    """Every netlist file that the deck of a sampler is built from."""
+    return [schematic(cell) for cell in STAGE_CELLS] + [SAMPLERS / "hold.sp", SAMPLERS / f"{sampler}.sp"]
+
+
+def netlist_hashes(sampler):
+    return {str(path.relative_to(ROOT)): hashlib.sha256(path.read_bytes()).hexdigest() for path in netlists(sampler)}
+
+
+def hash_line(hashes):
+    return "sha256 " + ", ".join(f"{name} {digest}" for name, digest in hashes.items())
+
+
+def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF):
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     end = START + SETTLE
     return f"""mismatch budget, sampler {sampler} at scale {scale}, driven by the line stages
@@ -103,9 +157,9 @@ xm d g s b sky130_fd_pr__{MODELS['pfet']} w={{width}} l={{length}}
 + ad={{width*diffusion}} as={{width*diffusion}} pd={{2*(width+diffusion)}} ps={{2*(width+diffusion)}}
 .ends
 
-{stage_subckt("ans_trimdelay_1", True, stage)}
+{stage_subckt("ans_trimdelay_1", stages)}
 
-{stage_subckt("ans_delay_1", False, stage)}
+{stage_subckt("ans_delay_1", stages)}
 
 .include {SAMPLERS / "hold.sp"}
 .include {SAMPLERS / (sampler + ".sp")}
@@ -244,10 +298,10 @@ def job_folder(*parts):
     return BUILD / "_".join(str(part) for part in parts)
 
 
-def nominal(corner_name, sampler, scale, stage=STAGE, wire=WIRE_FF, variant="drawn"):
+def nominal(corner_name, sampler, scale, stages=STAGES, wire=WIRE_FF, variant="drawn"):
     """LSB and threshold at every trim code with mismatch off, and the code nearest the target LSB."""
     corner = corners()[corner_name]
-    spice = Spice(deck(corner, sampler, scale, 0, stage, wire),
+    spice = Spice(deck(corner, sampler, scale, 0, stages, wire),
                   job_folder(sampler, scale, corner_name, variant, "nominal"), corner["vdd"])
     try:
         codes = {}
@@ -265,11 +319,11 @@ def nominal(corner_name, sampler, scale, stage=STAGE, wire=WIRE_FF, variant="dra
             "offset": codes[selected]["offset"], "skew": codes[selected]["skew"], "loads": codes[selected]["loads"]}
 
 
-def samples(corner_name, sampler, scale, reference, seeds, stage=STAGE, wire=WIRE_FF, fixed=None, label="samples",
+def samples(corner_name, sampler, scale, reference, seeds, stages=STAGES, wire=WIRE_FF, fixed=None, label="samples",
             variant="drawn"):
     corner = corners()[corner_name]
     folder = job_folder(sampler, scale, corner_name, variant, label, seeds[0])
-    spice = Spice(deck(corner, sampler, scale, reference["code"], stage, wire), folder, corner["vdd"])
+    spice = Spice(deck(corner, sampler, scale, reference["code"], stages, wire), folder, corner["vdd"])
     rows = []
     try:
         extra = ()
@@ -320,15 +374,15 @@ def subckt_devices(path, name):
     return devices
 
 
-def device_groups(sampler, stage=STAGE):
+def device_groups(sampler, stages=STAGES):
     """Model path of every transistor in the bench, by group."""
     groups = {}
     for instance, kind, group in subckt_devices(SAMPLERS / f"{sampler}.sp", sampler):
         groups.setdefault(f"sampler, {group}", []).append(f"m.xsampler.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
         groups.setdefault("sampler of the tap before", []).append(f"m.xds.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
-    for line, prefix in (("slow", "xs"), ("fast", "xf")):
+    for line, prefix, cell in (("slow", "xs", "ans_trimdelay_1"), ("fast", "xf", "ans_delay_1")):
         for index in range(3):
-            for device, kind, fingers, *_ in stage:
+            for device, kind, fingers, *_ in stages[cell].devices:
                 for finger in range(fingers):
                     label = f"x{device}" + (chr(ord("a") + finger) if fingers > 1 else "")
                     key = f"{line} line, tap stage" if index == 1 else f"{line} line, other stages"
@@ -351,16 +405,20 @@ def nominal_thresholds(spice, paths):
     return values
 
 
-def with_fingers(device, fingers):
-    return [(row[0], row[1], fingers, *row[3:]) if row[0] == device else row for row in STAGE]
+def with_fingers(device, fingers, stages=STAGES):
+    return {cell: stage._replace(devices=[(row[0], row[1], fingers, *row[3:]) if row[0] == device else row
+                                          for row in stage.devices])
+            for cell, stage in stages.items()}
 
 
-def with_length(stage, device, length):
-    return [(*row[:4], length, *row[5:]) if row[0] == device else row for row in stage]
+def with_length(stages, device, length):
+    return {cell: stage._replace(devices=[(*row[:4], length, *row[5:]) if row[0] == device else row
+                                          for row in stage.devices])
+            for cell, stage in stages.items()}
 
 
 # output inverter sizes tried against the sampler's load
-VARIANTS = {"drawn": STAGE, "mp2x3": with_fingers("mp2", 3), "mp2x1": with_fingers("mp2", 1)}
+VARIANTS = {"drawn": STAGES, "mp2x3": with_fingers("mp2", 3), "mp2x1": with_fingers("mp2", 1)}
 
 CANDIDATES = [("tgff", 1), ("tgff", 2), ("saff", 1), ("saff", 2), ("arbiter", 1), ("arbiter", 2),
               ("arbinv", 1), ("arbinv", 2)]
@@ -480,15 +538,15 @@ def hand_check(corner_name, sampler, scale, group, shift_mv=10.0):
 
 def trim(designs, lengths, workers):
     """Nominal LSB of every trim code with other branch lengths, without mismatch."""
-    stages = {"drawn": STAGE}
+    variants = {"drawn": STAGES}
     for item in lengths:
-        stage = STAGE
+        stages = STAGES
         for change in item.split(","):
             device, length = change.split("=")
-            stage = with_length(stage, device, float(length))
-        stages[item] = stage
-    jobs = [(corner, sampler, scale, name) for corner, sampler, scale, _ in designs for name in stages]
-    results = parallel(lambda corner, sampler, scale, name: nominal(corner, sampler, scale, stages[name],
+            stages = with_length(stages, device, float(length))
+        variants[item] = stages
+    jobs = [(corner, sampler, scale, name) for corner, sampler, scale, _ in designs for name in variants]
+    results = parallel(lambda corner, sampler, scale, name: nominal(corner, sampler, scale, variants[name],
                                                                     variant=name.replace(",", "_")), jobs, workers)
     for (corner, sampler, scale, name), result in zip(jobs, results):
         window = [code for code, lsb in result["lsb"].items() if abs(lsb - TARGET_LSB) <= 0.25 * TARGET_LSB]
@@ -552,6 +610,13 @@ def table(results):
     return "\n".join(lines)
 
 
+def sample_header(result, hashes, run):
+    return [hash_line(hashes),
+            f"mismatch budget, corner {result['corner']}, sampler {result['sampler']} at scale {result['scale']:g}, "
+            f"trim code {result['code']}, schematic level",
+            f"written by benches/mismatch_budget.py run, {run}"]
+
+
 def write_samples(result, path, header):
     with open(path, "w") as output:
         for line in header:
@@ -590,11 +655,18 @@ def main():
         return check(*designs[0][:3])
     if arguments.command == "trim":
         return trim(designs, arguments.length or [], arguments.workers)
+    hashes = {sampler: netlist_hashes(sampler) for _, sampler, _, _ in designs}
     if arguments.command == "groups":
         reference, results = group_runs(*designs[0][:3], count, arguments.workers)
     else:
         results = sample_runs(designs, count, arguments.workers)
     minutes = (datetime.now(timezone.utc) - started).total_seconds() / 60
+
+    # every ngspice process reads the sampler files again, so an edit during the run would mix two circuits
+    for sampler, before in hashes.items():
+        changed = [name for name, digest in netlist_hashes(sampler).items() if digest != before[name]]
+        if changed:
+            sys.exit(f"mismatch_budget: {', '.join(changed)} changed during the run, nothing written")
 
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     version = next((line.strip("* ").split(" : ")[0] for line in version.splitlines() if "ngspice-" in line), "ngspice")
@@ -619,10 +691,7 @@ def main():
     if arguments.command == "run":
         for result in results:
             path = REPORTS / f"mismatch_budget_{result['corner']}.csv"
-            write_samples(result, path, [
-                f"mismatch budget, corner {result['corner']}, sampler {result['sampler']} at scale {result['scale']:g}, "
-                f"trim code {result['code']}, schematic level",
-                f"written by benches/mismatch_budget.py run, {run}"])
+            write_samples(result, path, sample_header(result, hashes[result["sampler"]], run))
             print(f"wrote {path.relative_to(ROOT)}")
     return 0
 

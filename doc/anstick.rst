@@ -74,7 +74,7 @@ The reader refuses a garbled line, an unknown element or field, a repeated name,
 Rule table
 ----------
 
-rules/sky130.rules holds one rule a line: the kit's rule name, the kind (width, spacing, enclosure, extension, overlap or area), the layers, the default value in nm (nm2 for an area), the relaxed value and the file the name comes from (klayout for sky130A_mr.drc, magic for sky130A.tech). The relaxed column widens every spacing by 20 %, rounded up to 5 nm, and keeps every other value. ``--relaxed`` selects it.
+rules/sky130.rules holds one rule a line: the kit's rule name, the kind (width, spacing, enclosure, extension, overlap or area), the layers, the default value in nm (nm2 for an area), the relaxed value and the file the name comes from (klayout for sky130A_mr.drc, magic for sky130A.tech). The relaxed column widens every spacing by 20 %, rounded up to 5 nm, and keeps every other value. ``--relaxed`` selects it. Magic writes hvtp.4 as a spacing of 0.36 um between a pfet and a high-Vt gate, around which it grows HVTP by 0.18 um, so the table holds the difference, 0.18 um, the spacing of drawn HVTP to a pfet gate. tests/python/test_rule_table.py reads every value from the kit's files, and hvtp.4 as that difference.
 
 Row cell floorplan
 ------------------
@@ -93,13 +93,13 @@ Row cell floorplan
    * - Implants
      - NSDM up to 1.015 um and PSDM from 1.355 um as mask hints; the tap cell uses the kit's tap pattern and an HVTP band
    * - HVTP
-     - y = 1.25 to 2.72 um over the whole width, as in the kit's cells, in every cell with a pfet_01v8_hvt (the .mag writer draws its gates as pfethvt) and in the tap; a cell does not mix pfet_01v8 and pfet_01v8_hvt
+     - a collar over the whole width from y0 to the top edge in every cell with pfet_01v8. y0 is a node of G_y, at most 2.34 um (the row top less hvtp.1, 0.38 um) and at least 1.25 um, and every pfet_01v8 gate ends hvtp.4 (0.18 um, 0.22 um relaxed) or more below it and stands hvtp.4 or more from both cell sides. The tap and the kit-function cases, whose pfets are pfet_01v8_hvt (drawn as pfethvt), carry the kit's band from 1.25 um instead. The reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt
    * - NPC
      - y = 0.975 to 1.345 um over the whole width as a mask hint. The band's lower and upper edges are nodes of G_y that every poly contact pushes with its NPC (Magic's 0.1 um around the cut), between 0.685 and 1.925 um, and every diffusion contact keeps licon.4 from them. Each poly contact has a decision of its own, which branch and bound takes as a dual pair: either its NPC lies in the common band, or it lies npc.2 (0.27 um) or more in from both cell sides. The .mag writer adds the widening, from npc.2 in from each side, to the height that the placed contacts need, so the band stays 0.975 to 1.345 um at both cell sides. A poly contact keeps 0.235 um from p diffusion (Magic's licon.9 plus psdm.5a), which matters once it can rise above the common band
    * - Diffusion
-     - n diffusion at most 0.89 um and p diffusion from 1.485 um; every layer keeps half its spacing from the cell sides
+     - n diffusion at most 0.89 um and p diffusion from 1.485 um. Every layer keeps half its spacing from the cell sides, and diffusion and poly keep half of difftap.3 and half of poly.2 from both row edges, so that a cell meets its own mirror in MX rows
    * - met1
-     - the rails, and any other met1 only between the jog rows, from 1.15 to 1.57 um; anstick does not enforce this, so the sticks hold each mcon there with ``align`` lines
+     - the rails, and met1 inside a cell at any height between them, declared OBS. anstick does not yet keep met1 from the 0.32 um landing of each pin or an mcon off a licon, so the line stages hold their jumper's mcons with ``align`` lines
 
 Cells
 -----
@@ -123,15 +123,15 @@ Every cell also has the ports VPWR, VGND, VPB and VNB. The area is the width tim
      - sky130_fd_sc_hd__tapvpwrvgnd_1
    * - ans_delay_1
      - A, Y
-     - 16 sites (7.36 um)
-     - 20.0192
-     - 11
+     - 18 sites (8.28 um)
+     - 22.5216
+     - 13
      - sky130_fd_sc_hd__buf_1
    * - ans_trimdelay_1
      - A, T0, T1, T2, Y
-     - 16 sites (7.36 um)
-     - 20.0192
-     - 11
+     - 18 sites (8.28 um)
+     - 22.5216
+     - 13
      - no single kit cell; it is compared with the kit-cell trimmed stage (sky130_fd_sc_hd__inv_1 and __einvp_1, __einvp_2 and __einvp_4 on one node, then __inv_1)
 
 ans_delay_1 is two inverters in series (Y = A). The pull-down of the first inverter reaches VGND through node x and the four starving branches, whose gates are tied to VPWR. Fingers are separate devices in parallel.
@@ -149,7 +149,7 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - Gate in ans_delay_1
      - Gate in ans_trimdelay_1
    * - mp1
-     - pfet_01v8_hvt
+     - pfet_01v8
      - 2
      - 0.42
      - 0.15
@@ -191,9 +191,9 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - VPWR
      - T2
    * - mp2
-     - pfet_01v8_hvt
-     - 2
-     - 1.00
+     - pfet_01v8
+     - 4
+     - 0.50
      - 0.15
      - n1
      - n1
@@ -205,18 +205,18 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - n1
      - n1
 
-From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the two fingers of mp2 around their Y drain and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 7.12 um.
+From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the four fingers of mp2, with VPWR at both ends and between the two pairs and Y between the fingers of each pair, and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper from 0.61 to 0.91 um. Its mcons are held by ``align`` lines licon.2 above the diffusion contacts under them, because anstick does not yet keep an mcon off a licon, and mx2 keeps m1.2 in x from the 0.32 um met1 landing of pin A. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 8.085 um.
 
-ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 7.12 um and 16 sites. Its search has 13 dual pairs.
+ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 8.085 um and 18 sites. Its search has 21 dual pairs, as that of ans_delay_1.
 
-Every pfet is pfet_01v8_hvt under a full-width HVTP band, as in the kit's cells. With pfet_01v8 and no HVTP, signoff's abutment rows placed a line stage exactly above sky130_fd_sc_hd__dfxtp_1, which is 16 sites wide as well, with a tap next to the stage, and the HVTP of the flip-flop and of the tap met at a corner (hvtp.1 and hvtp.2). Whether such corners occur depends on the placement, not on one width, so a placed block can meet them too. HVTP strips of 0.38 um at both cell sides were tried and moved the corners between the strips of leaf cells in neighbouring rows. With the full-width band the abutment check passes with all three cells (signoff run of 2026-12-20, commit 41ca422). The high-Vt pfets slow the rising edge of Y, which waits for n1 to fall further below VPWR, and that edge is the trimmed one, so every LSB grew (code 3 at ss from 18.5 to 23.0 ps, code 4 from 9.1 to 10.3 ps) and no code lay within 25 % of 15 ps at ss. mt2 was therefore lengthened from 0.15 to 0.25 um, the length that the study Mismatch budget had named as a second way to centre the LSB, which puts code 4 at ss within 1 % of 15 ps. The cells grew from 7.02 to 7.12 um and stay at 16 sites.
+Every pfet is pfet_01v8 under a full-width HVTP collar. The kit's cells carry HVTP from 1.25 um to the top of the row over their whole width, so a cell without HVTP among them lets the HVTP of two flipped rows meet at a corner (hvtp.1 and hvtp.2). For one release the stages used pfet_01v8_hvt under the kit's band instead (design review, rows S2 and S5), which slowed the trimmed edge and doubled the stage's step spread at ss. The collar keeps HVTP continuous along the top of every row while no pfet_01v8 gate lies under it. Its lower edge is a node of G_y that every pfet gate pushes up by hvtp.4, and it stands at 2.325 um in both stages (0.395 um tall, against hvtp.1 of 0.38 um). p diffusion starts at 1.485 um, so a pfet finger is at most 0.675 um wide with the default table and 0.635 um with the relaxed one. mp2 is therefore drawn as four fingers of 0.50 um at its former total width, which costs two sites. Neither deck checks hvtp.4 against drawn HVTP, so check/gate_distance.py (``make gate-distance``, in CI) measures every pfet gate of the written layouts against the collar and both cell sides, and fails on a layout whose gate lies 5 nm too close (tests/faults/collar_gate_close.patch, applied to a copy by tests/python/test_gate_distance.py). mt2 stays at 0.65/0.25 um, the length chosen for the high-Vt stages. With pfet_01v8 the code nearest 15 ps moves from 4 to 3 at ss.
 
 Line stage bench
 ----------------
 
 benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it on the extracted ans_delay_1 and ans_trimdelay_1 at each corner. A fast line of four ans_delay_1 and eight slow lines of four ans_trimdelay_1, one at each trim code, are driven by one input edge. Every tap carries the next stage, 4.1 fF for the sampler's input (the study Mismatch budget) and 2 fF of wire. The LSB of code c is the rising delay (A at 50 % to Y at 50 %) of the second slow stage at code c less that of the second fast stage. Two rows hold it: the code nearest 15 ps lies within 25 % of it (stage_lsb_error), and code 0 less code 7 is at least 10 ps (stage_trim_span).
 
-.. list-table:: LSB per trim code (ps), extracted cells; tt and ss from the signoff run of 2026-12-20 on commit 41ca422, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
+.. list-table:: LSB per trim code (ps), extracted cells with pfet_01v8; tt and ss from the signoff run of 2026-12-20 12:23 UTC, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
    :header-rows: 1
 
    * - Corner
@@ -231,44 +231,44 @@ benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it
      - nearest 15 ps
      - span
    * - tt_025C_1v80
-     - 47.23
-     - 25.45
-     - 17.35
-     - 10.23
-     - 8.42
-     - 4.44
-     - 2.24
+     - 42.53
+     - 22.81
+     - 15.95
+     - 9.28
+     - 7.97
+     - 4.14
+     - 2.18
      - 0
-     - code 2, 15.7 %
-     - 47.2
+     - code 2, 6.4 %
+     - 42.5
    * - ss_100C_1v60
-     - 85.34
-     - 46.41
-     - 32.12
-     - 19.12
-     - 14.88
-     - 7.88
-     - 4.00
+     - 71.77
+     - 38.67
+     - 27.68
+     - 16.13
+     - 13.38
+     - 6.91
+     - 3.75
      - 0
-     - code 4, 0.8 %
-     - 85.4
+     - code 3, 7.6 %
+     - 71.8
    * - ff_n40C_1v95
-     - 26.80
-     - 14.21
-     - 9.54
-     - 5.54
-     - 4.90
-     - 2.56
-     - 1.29
+     - 26.31
+     - 13.96
+     - 9.58
+     - 5.52
+     - 5.01
+     - 2.60
+     - 1.34
      - 0
-     - code 1, 5.3 %
-     - 26.8
+     - code 1, 6.9 %
+     - 26.3
 
-ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The tt figure leaves 9.3 % of margin to its row. Codes 3 and 4 lie close together (10.2 and 8.4 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
+ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The worse corner, ss, leaves 17.4 % of margin to its row. Codes 3 and 4 lie close together (9.3 and 8.0 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
 
-benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, and it takes the swing of n1 to vdd/2, while the high-Vt mp2 turns on only further down, so the transient difference is the larger and the ratio lies below 1. The band 0.45 to 0.85 was chosen after seeing the ratios of the pfet_01v8 stages (0.56, 0.67 and 0.69), and a factor of 2 either way falls outside it. ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail and does (ratio 0.24). The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
+benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, and it takes the swing of n1 to vdd/2, while mp2 turns on only further down, so the transient difference is the larger and the ratio lies below 1. The band 0.45 to 0.85 was chosen after seeing the ratios of the pfet_01v8 stages (0.56, 0.67 and 0.69), and a factor of 2 either way falls outside it. ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail and does (ratio 0.24). The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
 
-.. list-table:: Second check of the LSB, make lsb-check of 2026-12-20 (tt) and benches/lsb_check.py --corner (ss, ff), commit 41ca422
+.. list-table:: Second check of the LSB, benches/lsb_check.py --corner on the cells with pfet_01v8, runs of 2026-12-20
    :header-rows: 1
 
    * - Corner
@@ -280,27 +280,27 @@ benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb
      - rising / falling trim
    * - tt_025C_1v80 (codes 2, 3)
      - 163.4, 186.0
-     - 5.18
-     - 3.47
-     - 7.12
-     - 0.49, pass
-     - 47.2 / 3.9 ps, 12.3, pass
-   * - ss_100C_1v60 (codes 4, 5)
-     - 102.5, 111.5
-     - 4.87
-     - 3.05
-     - 7.01
-     - 0.44, fails the band
-     - 85.3 / 5.8 ps, 14.7, pass
+     - 5.48
+     - 3.67
+     - 6.67
+     - 0.55, pass
+     - 42.5 / 3.0 ps, 14.0, pass
+   * - ss_100C_1v60 (codes 3, 4)
+     - 97.1, 102.5
+     - 5.38
+     - 2.33
+     - 2.72
+     - 0.86, fails the band
+     - 71.9 / 4.1 ps, 17.6, pass
    * - ff_n40C_1v95 (codes 1, 2)
      - 243.4, 280.5
-     - 5.46
-     - 2.89
-     - 4.66
-     - 0.62, pass
-     - 26.8 / 2.9 ps, 9.4, fails the ratio of 10
+     - 5.67
+     - 3.01
+     - 4.38
+     - 0.69, pass
+     - 26.3 / 2.3 ps, 11.6, pass
 
-Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages, the ss ratio falls just under the band and the ff edge ratio under 10. Both are listed on signoff/pending as plan:miss:lsb_check_corners. The band is not widened: at ss the estimate misses more of the wait for mp2, and a better estimate (the current integrated over the fall of n1 to mp2's threshold) is the remedy.
+Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages the ss ratio fell under the band (0.44) and the ff edge ratio under 10 (9.4). With pfet_01v8 the ff row passes, and the ss ratio lies just above the band. At ss the code nearest 15 ps is now 3, and codes 3 and 4 differ by only 2.7 ps in the transient, so the estimate's fixed error is a large share of the difference. The miss is listed on signoff/pending as plan:miss:lsb_check_corners, and the band is not widened.
 
 
 Routed block tdc16_ans
@@ -310,25 +310,25 @@ tdc16_ans is the 16-slice converter placed and routed by the ORFS flow (sky130hd
 
 flow/tdc16_ans/config.mk skips synthesis (the netlist is made of library cells) and reads the committed LEF and Liberty and the rebuilt GDS. flow/tdc16_ans/keep.tcl joins the power pins with global_connect, then marks every instance and every signal net dont_touch before the floorplan. DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, the incremental, post-CTS and antenna repairs are off, and the SDC has no clock. The resize and clock-tree steps still run, and find nothing that they may change. flow/tdc16_ans/tapcell.tcl places ans_tap_1, whose LEF is CLASS CORE WELLTAP, at most 14 um from every cell. ``make instance-check`` then finds the netlist's 73 instances with their masters in the routed database.
 
-.. list-table:: tdc16_ans, make block of 2026-12-20 (8 threads, OR_SEED = 1), figures from the flow's 6_report and 5_2_route logs
+.. list-table:: tdc16_ans with the 18-site line stages, make block of 2026-12-20 (8 threads, OR_SEED = 1), figures from the flow's 6_report and 5_2_route logs
    :header-rows: 1
 
    * - Figure
      - Value
    * - die and core area
-     - 3628.3 um2 and 3027.9 um2 (core utilisation 40 %, aspect ratio 1, margin 2 um)
+     - 3869.5 um2 and 3284.4 um2 (core utilisation 40 %, aspect ratio 1, margin 2 um)
    * - cell area and utilisation
-     - 1320.0 um2 with the taps (1265.0 um2 before them), 43.6 % of the core
+     - 1412.6 um2 with the taps (1355.0 um2 before them), 43.0 % of the core
    * - instances
-     - 73 of the netlist, 44 ans_tap_1 and 287 fill cells
+     - 73 of the netlist, 46 ans_tap_1 and 301 fill cells
    * - wire length
-     - 1362 um (met1 583, met2 711, met3 66 um)
+     - 1418 um (met1 601, met2 699, met3 117 um)
    * - detailed router
-     - pin access for 59 groups of pins completed with no report of an unreachable pin; 9 violations after the first pass (met1: 7 spacing, 2 shorts), 2 after the second and 0 after the third; 0 antenna violations
+     - pin access for 57 groups of pins with no pin left without an access point; 8 violations after the first pass (met1: 3 spacing, 4 shorts; met2: 1 short), 1 after the second and 0 after the third; 0 antenna violations
    * - flow time
-     - 1.8 minutes
+     - 2.6 minutes with the instance check, while the study Mismatch budget ran on the same cores
 
-The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1082 devices. It does not judge the block's timing, antennas or density.
+The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20 12:23 UTC): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1154 devices. It does not judge the block's timing, antennas or density.
 
 
 Constraint graphs
@@ -339,6 +339,8 @@ All positions are in 5 nm units. G_x holds the x centre of every symbol and vert
 A candidate pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped. Candidates are taken in order of their gap on the grid, and a pair counts as held only through arcs kept before it, never through its own arc, so a pin fixed by its ``y`` field, whose arcs to the source form a cycle of weight 0, cannot hold its own pair. The first question about a node runs LEMON's Bellman-Ford from it on the arcs kept so far, and each arc kept afterwards updates every such row of longest paths from that arc alone. A unit test builds every cell and case with this test and with a fresh Bellman-Ford for every candidate, and compares the arcs kept.
 
 Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, when they lie on opposite sides of a wire that joins them, or when one of them does not stick out of that wire. A wire exactly as wide as the symbol it leaves (a gate stub as wide as the gate) counts as part of that symbol.
+
+In a cell with pfet_01v8 the lower edge of the HVTP collar is a node of G_y, between 1.25 um and the row top less hvtp.1. Every pfet gate has an arc of its half width plus hvtp.4 up to that node, and arcs of its half length plus hvtp.4 from the left side and to the right side of G_x. The longest path puts the edge at the least height that the gates allow, so the collar is as tall as it can be. A cell with pfet_01v8_hvt, and the tap, have no such node and carry the kit's band. The poly contact band's edges are nodes of G_y in the same way (Row cell floorplan).
 
 Branch and bound
 ----------------
@@ -352,7 +354,7 @@ compact/NAME.json holds the instance (both graphs with every arc, and the dual p
 
 ``make bench`` writes reports/compactor_bench.md. Besides the cells and the instance cases it compacts the inverter chains of 1 to 32 stages in tests/cases/chain_N.stk, which check/chain_cells.py generates (``make chains``), and compares the whole anstick run with CP-SAT's solve of the same instance.
 
-The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with pfet_01v8 for the kit's pfet_01v8_hvt and a hand-written schematic each, and four cases of the compactor's own (stack_unequal and stack_unequal_contact, a 0.65 um nfet in series with a 0.42 um one without and with a contact between them, band_two_heights, whose two poly contacts need two heights, and pad_stub). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
+The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with the kit's pfet_01v8_hvt under its full-width HVTP band and a hand-written schematic each, and four cases of the compactor's own (stack_unequal and stack_unequal_contact, a 0.65 um nfet in series with a 0.42 um one without and with a contact between them, band_two_heights, whose two poly contacts need two heights, and pad_stub). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
 
 .. list-table:: Kit widths in sites, make bench of 2026-12-20 09:02 UTC on commit 61e24cb (reports/compactor_bench.md)
    :header-rows: 1
@@ -379,7 +381,7 @@ The report ends with the kit-width table (``make stick-cases``, check/kit_bench.
      - 16
      - infeasible
 
-Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With 0.63 um pfets it now compacts to 5 sites, so the case was given 1.00 um pfets, which leave the upper contacts no room, to keep a cell with no feasible choice.
+Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With the band and 0.63 um pfets it compacted to 5 sites, so it was given 1.00 um pfets to keep a cell with no feasible choice. Under the HVTP collar a 1.00 um pfet_01v8 no longer fits the row, and the collar holds the pfets down, so with 0.63 um pfets again no choice is feasible. The stack, band and stub cases were redrawn with 0.63 um pfets for the same reason, at unchanged widths.
 
 Enumeration walks the tree of dual pairs. Each pair adds its x arcs or its y arcs, the longest paths of both axes are raised from each added arc and restored on the way back, and a subtree under a positive cycle is counted infeasible as a whole. The walk raises its longest paths with code of its own, apart from branch and bound's, and unit tests hold it to the older enumeration that solves every choice from scratch (Enumeration.TreeAgreesWithChoicesSolvedFromScratch, on cells and cases of 14 to 16 pairs). It takes at most 28 pairs, a count. The band's decisions raised both line stages from 14 and 13 pairs to 21, which it enumerates in under a second, and kit_nand2_1, at 28 pairs, in about two minutes. kit_o21ai_0 (61 pairs) and the chains of 4 or more stages are held against CP-SAT alone (plan:miss:enumeration_pairs).
 

@@ -21,7 +21,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - Jogs on met3 at the pin heights 0.85 and 1.87 um lie off the met3 track grid, so a via2 pad at 0.85 um breaks m3.2 against the track at 0.34 um.
      - Jogs are met1 at the pin heights, and cells keep met1 out of those rows. Met3 is used only for runs inside a slice.
-     - The .mag writer draws no met1 besides the rails unless a stick names it. ans_tap_1 carries none, and ans_delay_1 carries one jumper for node x whose mcons its sticks hold at 1.30 to 1.42 um, so that its met1 lies between 1.15 and 1.57 um. DRC of ans_tdc16 covers the jogs once the tiler exists.
+     - The plan has since moved the jogs to met3, reached by via stacks on each pin's met1 landing (R26, R29), and cell met1 may lie at any height between the rails. The .mag writer draws no met1 besides the rails unless a stick names it. ans_tap_1 carries none, and both line stages carry one jumper for node x, from 0.61 to 0.91 um, whose mcon mx2 an ``align`` line holds m1.2 in x from the 0.32 um landing of pin A. DRC of ans_tdc16 covers the jogs once the tiler exists.
    * - R3
      - high
      - Removing the T0 gate contact from the sticks makes the reader report an open and write no cell, so a fault planted there either crashes its build or leaves the clean layout in place.
@@ -31,7 +31,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - medium
      - A dropped dual pair that merely binds need not break a rule, because an arc of equal weight can hold the object, or the shapes merge and only LVS sees it.
      - The dropped pair is chosen so that the two shapes end with a gap strictly between zero and the rule on both axes, and a unit test computes that gap on the patched copy.
-     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the li.3 pair between contact cp2b and the n1 li1 wire in ans_delay_1, and drc of that cell must fail. test_patch_drops_exactly_one_pair checks that the patched builder loses that one pair and no other. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of cp2b 35 nm beside the wire and 5 nm above it, against 170 nm for li.3, so the gap lies between zero and the rule on both axes. Leaving out each of the 14 dual pairs of the 16-site cell in turn, on a copy of the builder, moved a shape only for this pair.
+     - The [[fault]] dropped_dual_arc: tests/faults/drop_dual_arc.patch leaves out the poly.2 pair between the gate of mb and the poly pad of pt2 (the T2 contact) in ans_trimdelay_1, and drc of that cell must fail. test_patch_drops_exactly_one_pair checks that the patched builder loses that one pair and no other. The gap test tests/python/test_fault_dropped_dual_arc.py builds the patched copy and finds the pad of pt2 200 nm beside the gate and 10 nm above it, against 210 nm for poly.2, so the gap lies between zero and the rule on both axes; KLayout and Magic both report poly.2 there. The pair moved from ans_delay_1 with the redraw on pfet_01v8 (S5). Leaving out each of the 21 dual pairs of the 18-site ans_delay_1 in turn, on a copy of the builder, moved shapes for three pairs and left none of them with a gap under the rule on both axes (mn1b and pn1 came 155 nm apart under licon.14 with their faces overlapping by 5 nm). In ans_trimdelay_1 three of its 21 pairs moved a shape, and this pair alone leaves such a gap.
    * - R5
      - high
      - Bisecting all 16 thresholds on the whole array costs about 150 transients a corner, hours against a one-hour CI run.
@@ -46,7 +46,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - With buf_1 as its fast stage the kit-cell converter misses lsb_ps at every code, and its three einvp_1 drivers give only four delays.
      - The kit-cell rows are recorded, not binding. Its trim drivers are einvp_1, einvp_2 and einvp_4, and its fast stage has every enable tied on. ans_delay_1 is likewise ans_trimdelay_1's circuit with every branch on.
-     - ans_delay_1's schematic and its LVS (11 devices, mp1, mn1 and mp2 in two fingers, all three trim branches with the gate on VPWR). The kit-cell side comes with tdc16_hd.
+     - ans_delay_1's schematic and its LVS (13 devices, mp1 and mn1 in two fingers and mp2 in four, all three trim branches with the gate on VPWR). The kit-cell side comes with tdc16_hd.
    * - R8
      - high
      - A configuration of kind analog with only tt and ss is refused by the sign-off command, so every landing would fail.
@@ -87,7 +87,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - A sampler offset sigma of 1.5 ps at ss gives a 95th-percentile DNL of 0.49 LSB, no margin against 0.5, and the best trial sampler (2.68 ps) gives 0.73 LSB.
      - The sampler's target is 1.0 ps at ss and 1.3 ps at tt. Where no sampler reaches it, the DNL row at ss stays pending with its value.
-     - The study Mismatch budget compared four circuits at two sizes and chose the transmission-gate flip-flop at scale 3 (2.58 ps at ss and 1.57 ps at tt with pfet_01v8, 3.22 and 1.92 ps with the pfet_01v8_hvt that the cells now use, 200 samples). Its lines give 1.11 LSB of DNL at ss and 0.60 LSB at tt, listed as plan:case:mismatch_dnl, and the missed target is plan:miss:sampler_sigma.
+     - The study Mismatch budget compared four circuits at two sizes and chose the transmission-gate flip-flop at scale 3. With pfet_01v8 and the line stages as now drawn its offset sigma is 2.97 ps at ss and 1.75 ps at tt (make mismatch of 2026-12-20 12:12 UTC, 200 samples), and its lines give 0.95 LSB of DNL at ss and 0.56 LSB at tt, listed as plan:case:mismatch_dnl. The missed target is plan:miss:sampler_sigma.
    * - R16
      - high
      - Sixteen offsets a line drawn in a fixed order from 200 samples repeat every 25 lines, so 200 lines are 25 distinct ones, and the percentile moves by about 0.06 LSB with the seed.
@@ -102,12 +102,12 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - With every instance dont_touch before the floorplan, the power-grid step skips them (ODB-0383), so instances keep unconnected power pins and only the taps inserted later are joined.
      - The power pins are joined with global_connect first, then every instance is marked dont_touch. The supply nets VDD and VSS stay free, because the grid adds their terminals (OpenROAD refuses a terminal on a dont_touch net, ODB-0376).
-     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1082 devices.
+     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1154 devices (signoff run of 2026-12-20 12:23 UTC, with the 18-site line stages).
    * - S2
      - high
      - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
-     - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them. Both spreads grew, and the DNL now misses 0.5 LSB at tt as well (plan:case:mismatch_dnl).
-     - abutment and drc of signoff pass with all three cells. Sticks.HighVtPfetsAreReadAndNotMixedWithStandardOnes (both orders of a mix) and test_line_stages_are_high_vt_under_full_width_hvtp in tests/python/test_stream.py.
+     - Every pfet of a leaf cell is pfet_01v8_hvt, under a full-width HVTP band from 1.25 um to 2.72 um, as in the kit's cells. The sticks reader refuses a cell that mixes pfet_01v8 and pfet_01v8_hvt, since the band would turn every pfet high-Vt. The architecture's statement that devices are nfet_01v8 and pfet_01v8 only gives way to this. The stages were re-centred on the new devices (mt2 0.65/0.25 um), and the study Mismatch budget was run again with them. Both spreads grew, and the DNL now misses 0.5 LSB at tt as well (plan:case:mismatch_dnl). This fix is superseded by S5 and R24: the library cells are pfet_01v8 under an HVTP collar again, and only the kit-function cases keep pfet_01v8_hvt.
+     - abutment and drc of signoff passed with all three cells at the time. Sticks.HighVtPfetsAreReadAndNotMixedWithStandardOnes (both orders of a mix) still holds the reader's refusal of a mix.
    * - R20
      - high
      - A 0.65 um nfet in series with a 0.42 um one at poly.2: where only the wide device has diffusion, the strip ends within 0.21 um of its gate, under poly.7's 0.25 um, and meets the narrow gate's end cap (poly.4).
@@ -117,7 +117,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - A band widened over the full width meets sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, whose NPC keeps to 0.975 to 1.345 um near their sides, with a notch under npc.2.
      - The band stays 0.975 to 1.345 um at both cell sides, and the widening starts npc.2 in from each side. A poly contact outside the common band must keep npc.2 and its NPC from both sides, a decision that branch and bound takes as a dual pair.
-     - tests/cases/band_two_heights.stk widens its band to 1.425 um and runs in the abutment rows of signoff/kit_functions.toml, where library.abuts names and2_0 and conb_1. No NPC rule fails there; the hvtp items that do fail come from the kit-function cases, which carry pfet_01v8 and no HVTP. tests/python/test_band.py checks every poly contact's NPC against the drawn band in every cell and case.
+     - tests/cases/band_two_heights.stk widens its band to 1.425 um and runs in the abutment rows of signoff/kit_functions.toml, where library.abuts names and2_0 and conb_1. No NPC rule fails there, and since the kit-function cases carry the kit's pfet_01v8_hvt under its band, no hvtp rule either. tests/python/test_band.py checks every poly contact's NPC against the drawn band in every cell and case.
    * - R22
      - medium
      - With free pin heights, nets that cross a slice boundary take different vertical lengths in R0 and MX slices, and the tiler's same-shape check stops the build.
@@ -138,6 +138,26 @@ The table holds the faults found in the plan of the converter and in the compact
      - Found by CI on a clean clone: with a LEFclass property in the tap's .mag, Magic 8.3.629 dropped the upper NSDM rectangle of the tap's mask hint in some build folders, so rows of taps broke nsdm.1 in signoff's abutment check. The same .mag streamed correctly in other folders.
      - The tap's class (CORE WELLTAP) is set by flow/magic/stream.tcl from the build, and the .mag carries no LEFclass.
      - test_tap_implant_hints_reach_the_gds_from_any_folder in tests/python/test_stream.py streams the tap in pytest's folder and reads its NSDM back; the abutment check of signoff.
+   * - R24
+     - high
+     - Every kit cell carries HVTP from 1.25 to 2.72 um over its full width. A pfet_01v8 cell without HVTP, placed in flipped rows with kit cells at its diagonal corners, leaves the kit's HVTP meeting at each corner (hvtp.1, hvtp.2). Signoff's sampled abutment rows met it only with three cells. Moving to pfet_01v8_hvt departs from the design's devices and doubled the stage's step sigma at ss.
+     - pfet_01v8 under a full-width HVTP collar from at most 2.34 um to the top edge. Its lower edge is a node of G_y, and every pfet gate keeps hvtp.4 (0.18 um) below it and from both cell sides, as arcs. The .mag writer draws the collar as a mask hint.
+     - Unit tests Collar.* (the arcs, a compacted gate hvtp.4 under the drawn collar, a 0.67 um finger that fits and a 0.68 um one that closes a cycle through hvtp.4 and hvtp.1, and the kit's band kept by a high-Vt cell and by the tap). check/gate_distance.py (``make gate-distance``, in CI) measures every pmos gate of the written layouts: 180 nm to the collar and at least 400 nm to the sides in both stages, whose collars are 0.395 um tall. tests/python/test_gate_distance.py runs it on a copy built with tests/faults/collar_gate_close.patch, where two gates lie 175 nm from the collar, and on missing, garbled and edge-case layouts, which must fail. The row array (check/row_array.py, judged by ``signoff run signoff/row_array.toml --only drc,faults`` in ``make row-array``, in CI) places the row cells in seven flipped rows of 674 sites with every end of a row cell at diagonal corners to sky130_fd_sc_hd__tapvpwrvgnd_1, __nand2_1, __fill_1 and __dfxtp_1, to the other row cells and to its own mirror. Its drc passes, and its [[fault]] no_collar (tests/faults/no_collar.patch, the .mag writer without the collar) fails hvtp.1 and hvtp.2 at 32 places each.
+   * - R31
+     - high
+     - hvtp.4 is a spacing, so it widens to 0.22 um in the relaxed table, and a 0.675 um finger sized for the default table closes a positive cycle in G_y under RULES=relaxed.
+     - pfet fingers are at most 0.635 um in both tables.
+     - Collar.RelaxedTableTakesFingersUpTo0635: with the relaxed table a 0.63 um finger compacts and a 0.64 um one is infeasible through hvtp.4. The line stages' pfet fingers are 0.42 and 0.50 um. ``make RULES=relaxed`` still fails on both stages, through the 0.65 um nfet mt2 and not through a pfet (plan:relaxed).
+   * - R33
+     - medium
+     - The plan let n diffusion start at -0.065 um, below the VGND edge. In MX rows a cell faces its own mirror, and diffusion and poly of two slices would overlap.
+     - n diffusion keeps at least half of difftap.3 and poly at least half of poly.2 from each row edge.
+     - The compactor already held both, as the boundary arcs "difftap.3 half to the row edge" and "poly.2 half to the row edge" of every diffusion and poly shape, so the fault was in the text. RowEdge.DiffusionAndPolyKeepHalfTheirSpacingFromBothEdges measures every diffusion and poly shape of both compacted stages against both row edges. Signoff's abutment rows and the row array, both with MX neighbours, pass.
+   * - S5
+     - high
+     - S2 revisited. The move of the line stages to pfet_01v8_hvt under the kit's band (S2) departed from the design's devices and slowed the trimmed edge. In 40 samples of the study's bench the stage pair's step sigma at ss was 0.245 LSB with pfet_01v8_hvt and 0.122 LSB with pfet_01v8 at the same sizes.
+     - Both stages are drawn on pfet_01v8 under the collar of R24, with mp2 as four fingers of 0.50 um at its total width of 2.00 um, so they grew from 16 to 18 sites. The kit-function cases keep the kit's pfet_01v8_hvt under its band so that their widths compare with the kit's, and no cell mixes the two.
+     - The signoff run of 2026-12-20 12:23 UTC: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt and the stage rows pass, and the extracted netlists hold nfet_01v8 and pfet_01v8 only. test_line_stages_are_regular_vt_under_a_full_width_collar in tests/python/test_stream.py. The study Mismatch budget ran again on the drawn sizes with pfet_01v8 (make mismatch of 2026-12-20 12:12 UTC, 200 samples a corner): step sigma 0.097 LSB at tt and 0.161 LSB at ss (0.113 and 0.212 with pfet_01v8_hvt), sampler offset sigma 1.75 and 2.97 ps, DNL 0.56 and 0.95 LSB, INL 0.64 and 1.07 LSB. Both DNL figures still miss 0.5 LSB (plan:case:mismatch_dnl).
 
 Cases from the second review
 ----------------------------
@@ -163,7 +183,7 @@ A second reading of the plan raised the cases below. Each held for the plan as i
    * - C3
      - All 18 slices are the same cells and the corners are plain tt and ss, so dnl_lsb and inl_lsb see wiring only. Threshold mismatch of small devices gives each Vernier step a spread that typically puts the largest of 15 steps above 0.5 LSB.
      - Shown by the study Stage mismatch (200 fixed-seed samples of one slow and one fast stage at each corner, kit mismatch models). The first sizes gave 0.34 LSB of step sigma at tt and 0.55 LSB at ss, so 99.9 % of 15-step lines exceeded 0.5 LSB of DNL at ss. The stages were resized (mn1 0.65 / 0.35 um, the starving strip at 0.65 um, mp2 at 1.00 um), which brings tt within the limits and ss to 0.19 LSB of sigma, with 7.6 % of lines above 0.5 LSB. The array's DNL and INL rows must include mismatch samples, with the sampler's own mismatch.
-     - still open at ss, listed as plan:case:mismatch_dnl. The study Mismatch budget gave mp1, mn1 and mp2 a second finger and shortened mb, and adds the sampler's mismatch.
+     - still open at both corners, listed as plan:case:mismatch_dnl (0.56 LSB at tt and 0.95 LSB at ss with the sampler's mismatch, make mismatch of 2026-12-20 12:12 UTC). The study Mismatch budget gave mp1 and mn1 a second finger and shortened mb, and mp2 is now four fingers of 0.50 um under the HVTP collar.
    * - C4
      - Outputs hold their last code, so latency shows only on outputs that change. From all samplers low at mid-scale the last edge is Q8, while from all samplers high (after power-up or an over-range conversion) code 15 waits for sampler 17 after 18 fast stages, about 6 ns at ss against the 5 ns promised.
      - At each corner the bench measures latency for code 15 starting with all 18 samplers high and for code 16 starting with all low, reports the greater, and fails if Q16 does not change.

@@ -6,7 +6,7 @@ The DNL of the converter is set by device mismatch. Every threshold t_k moves by
 Bench
 -----
 
-benches/mismatch_budget.py builds one slice in ngspice from the size table of the line stages and one sampler file of benches/samplers/. The slow line is four ans_trimdelay_1 stages and the fast line four ans_delay_1 stages, which give each tap the slope and load of a slice. The second stage of each line drives the tap under test (D on the slow line, CLK on the fast line). The third stage and the sampler load that tap, and a second sampler loads the tap before it. Each tap carries 2 fF of wire (the strap to the next slice and the run to the sampler).
+benches/mismatch_budget.py builds one slice in ngspice from the schematics of the line stages and one sampler file of benches/samplers/. The slow line is three ans_trimdelay_1 stages and the fast line three ans_delay_1 stages, which give each tap the slope and load of a slice. The second stage of each line drives the tap under test (D on the slow line, CLK on the fast line). The third stage and the sampler load that tap, and a second sampler loads the tap before it. Each tap carries 2 fF of wire (the strap to the next slice and the run to the sampler).
 
 .. list-table:: Load on each tap
    :header-rows: 1
@@ -59,7 +59,7 @@ The arbiters alone are not flip-flops, because a falling D while CLK is high fli
 Ranking
 -------
 
-The candidates were ranked on 40 samples a corner, with the stage sizes of the table in Line stages below except mb, which was still 0.65/0.70 um. Their runs were made with ``mismatch_budget.py rank`` on 2026-12-20 between 03:04 and 04:01 UTC, before this study was committed and before the bisection window learnt to move (it widened in place then). The circuits of benches/samplers/ are those of the runs. D / CLK gives the input load that the sampler puts on each tap.
+The candidates were ranked on 40 samples a corner, with pfet_01v8 and the stage sizes of the table in Line stages below except three devices: mb was still 0.65/0.70 um, mt2 was 0.65/0.15 um, and mp2 was two fingers of 1.00/0.15 um. Their runs were made with ``mismatch_budget.py rank`` on 2026-12-20 between 03:04 and 04:01 UTC, before this study was committed and before the bisection window learnt to move (it widened in place then). The circuits of benches/samplers/ are those of the runs. D / CLK gives the input load that the sampler puts on each tap.
 
 .. list-table:: Sampler offset and Vernier step, 40 samples
    :header-rows: 1
@@ -173,7 +173,7 @@ tgff at scale 3 is chosen. It is the best candidate within the budget of 4.5 fF 
 Line stages
 -----------
 
-The output inverter and the sampler share the tap, so both were sized against the same load. mp2 carries the rising edge of the tap. Two fingers of 1.00/0.15 um make the edge of the drawn stage, and a third gave no useful gain (Ranking). mp1, mn1 and mp2 have two fingers, as a trial at the review proposed. With the sampler's 4 fF on each tap the trim codes around 15 ps were too far apart: code 2 gave 18.6 ps at tt and code 3 gave 19.1 ps at ss, outside 11.25 to 18.75 ps. ``mismatch_budget.py trim`` gave the nominal LSB of every code for shorter base branches and weaker mt2.
+The output inverter and the sampler share the tap, so both were sized against the same load. mp2 carries the rising edge of the tap. A total width of 2.00 um makes the edge of the drawn stage, and a third finger of 1.00 um gave no useful gain (Ranking). mp1 and mn1 have two fingers, as a trial at the review proposed. With the sampler's 4 fF on each tap the trim codes around 15 ps were too far apart: code 2 gave 18.6 ps at tt and code 3 gave 19.1 ps at ss, outside 11.25 to 18.75 ps. ``mismatch_budget.py trim`` gave the nominal LSB of every code for shorter base branches and weaker mt2.
 
 .. list-table:: Nominal LSB per trim code (ps), tgff at scale 3, run of 2026-12-20 04:04 UTC
    :header-rows: 1
@@ -231,7 +231,9 @@ The output inverter and the sampler share the tap, so both were sized against th
 
 mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9 ps (ss), and keeps the codes in order at both corners. A weaker mt2 (0.25 um) also centres both corners and would have kept more area in mb, which carries part of the step's spread. It brings codes 3 and 4 within 1.1 ps of each other at tt. These runs used pfet_01v8.
 
-The leaf cells were later given pfet_01v8_hvt under a full-width HVTP band, because without it the kit's HVTP meets at corners where a leaf cell stands between kit cells of neighbouring rows (design review, row S2). The high-Vt mp2 delays the trimmed edge, every LSB grew, and the extracted stages had no code within 25 % of 15 ps at ss. mt2 was therefore lengthened to 0.25 um with mb kept at 0.50 um, and the study's bench now uses pfet_01v8_hvt for every pfet of the stages and of the sampler, since the sampler will be a library cell with the same band. The table of sizes below is the drawn one.
+The leaf cells were then given pfet_01v8_hvt under a full-width HVTP band, because without it the kit's HVTP meets at corners where a leaf cell stands between kit cells of neighbouring rows (design review, row S2). The high-Vt mp2 delayed the trimmed edge and every LSB grew, so mt2 was lengthened to 0.25 um with mb kept at 0.50 um. The cells have since returned to pfet_01v8 under an HVTP collar (anstick architecture, Leaf cells), with mt2 kept at 0.25 um. A pfet wider than 0.635 um is drawn as fingers, so mp2 is now four fingers of 0.50 um at the same total width. The sampler will be drawn on pfet_01v8 as well.
+
+The bench reads the devices of both stages from their schematics (cells/ans_trimdelay_1/ans_trimdelay_1.spice and cells/ans_delay_1/ans_delay_1.spice), so the schematic is the only place that holds each size. Every finger is a separate device with the junction area and perimeter of 0.26 um of diffusion on each side. The bench refuses a schematic whose devices are not nfet_01v8 or pfet_01v8. The table below gives the drawn sizes.
 
 .. list-table:: Sizes of both line stages (w and l in um)
    :header-rows: 1
@@ -265,8 +267,8 @@ The leaf cells were later given pfet_01v8_hvt under a full-width HVTP band, beca
      - 0.65
      - 0.25
    * - mp2
-     - 2
-     - 1.00
+     - 4
+     - 0.50
      - 0.15
    * - mn2
      - 1
@@ -276,59 +278,61 @@ The leaf cells were later given pfet_01v8_hvt under a full-width HVTP band, beca
 Results
 -------
 
-The chosen design ran with 200 samples a corner (``make mismatch``, run of 2026-12-20 07:35 UTC, 26.2 minutes on 8 cores, with pfet_01v8_hvt and mt2 at 0.25 um). The run started on commit 41ca422 and wrote commit 3f08f15 into the files, which it reads when it ends; the two commits hold the same benches and cells. The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead, in files that record the SHA-256 of each netlist.
+The chosen design ran with 200 samples a corner, with pfet_01v8 and mp2 in four fingers (``make mismatch``, started 2026-12-20 12:12 UTC, 29.1 minutes on 8 cores shared with other jobs). The run started on commit 57b110a with the regular-Vt schematics and this bench not yet committed, which the files record as uncommitted changes. The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead.
 
-.. list-table:: tgff at scale 3 with the line stages above, 200 samples (in brackets the run of 04:10 UTC with pfet_01v8 and mt2 at 0.15 um)
+The first line of each sample file is a comment that records the SHA-256 of every netlist that the samples came from, with its path: both stage schematics, benches/samplers/tgff.sp and benches/samplers/hold.sp (the deck includes hold.sp for every sampler). The bench hashes these files when it starts and again when it ends, and writes nothing if one of them has changed, because every ngspice process reads the sampler files again.
+
+.. list-table:: tgff at scale 3 with the line stages above, 200 samples, make mismatch of 2026-12-20 12:12 UTC
    :header-rows: 1
 
    * - Figure
      - tt_025C_1v80
      - ss_100C_1v60
    * - trim code
-     - 2 (2)
-     - 4 (3)
+     - 2
+     - 3
    * - nominal LSB (ps)
-     - 15.85 (15.77)
-     - 14.10 (16.89)
+     - 14.26
+     - 14.32
    * - trim span, code 0 less code 7 (ps)
-     - 43.3 (39.2)
-     - 77.6 (65.7)
+     - 38.0
+     - 64.3
    * - ans_delay_1 delay at the tap (ps)
-     - 107.1 (89.2)
-     - 165.9 (132.3)
+     - 91.1
+     - 139.2
    * - ans_trimdelay_1 delay at the tap (ps)
-     - 122.9 (105.0)
-     - 180.0 (149.2)
+     - 105.3
+     - 153.6
    * - input load of the sampler, D / CLK (fF)
-     - 3.95 / 3.95 (4.09 / 4.09)
-     - 3.84 / 3.45 (3.98 / 3.96)
-   * - input load of the next stage (fF)
-     - 4.45 (4.48)
-     - 4.21 (4.30)
+     - 4.09 / 4.09
+     - 3.97 / 3.96
+   * - input load of the next stage, slow / fast line (fF)
+     - 4.48 / 4.48
+     - 4.31 / 4.28
    * - mean sampler offset (ps)
-     - -38.9 (-34.3)
-     - -63.1 (-55.7)
+     - -34.4
+     - -56.3
    * - sampler offset sigma (ps)
-     - 1.92 (1.57)
-     - 3.22 (2.58)
+     - 1.75
+     - 2.97
    * - design target (ps)
      - 1.3
      - 1.0
    * - step sigma (ps)
-     - 1.79 (1.38)
-     - 2.99 (2.28)
+     - 1.39
+     - 2.30
    * - step sigma (LSB)
-     - 0.113 (0.088)
-     - 0.212 (0.135)
+     - 0.097
+     - 0.161
 
-The high-Vt devices made both spreads worse. The slower edges of the taps turn each millivolt of threshold spread in the sampler into more time, so the offset sigma grew by a fifth at tt and a quarter at ss. At ss the code nearest 15 ps is now code 4, at which the stage is starved through mb and mt2 alone, whose small areas carry the step's spread, so the step sigma rose to 0.21 LSB. The sampler misses its target at both corners, by 47 % at tt and by a factor of 3.2 at ss.
+The sampler misses its target at both corners, by 34 % at tt and by a factor of 3.0 at ss. The earlier run with pfet_01v8_hvt and mp2 in two fingers of 1.00 um (``make mismatch`` of 2026-12-20 07:35 UTC) gave offset sigmas of 1.92 and 3.22 ps, step sigmas of 0.113 and 0.212 LSB with code 4 at ss, and a DNL of 0.60 and 1.11 LSB. Against the pfet_01v8 run of 04:10 UTC, which had mt2 at 0.15 um and mp2 in two fingers of 1.00 um, the offset sigma is 11 % larger at tt and 15 % larger at ss, and this run does not separate the effect of mt2 from that of the fingers.
 
 Lines
 -----
 
-benches/mismatch_lines.py builds the lines as the converter's bench will. Each of 2,000 lines has 16 slices, and every slice draws its step error and its sampler offset independently, with replacement, from the 200 samples of a corner (Python ``random.Random(1)``). Threshold k is t_k = (k - 1) LSB plus the step errors of slices 2 to k plus the offset of slice k. Each line takes its own LSB, (t_16 - t_1) / 15. Its DNL is the largest abs((t_k+1 - t_k) / LSB - 1) and its INL the largest abs((t_k - t_1) / LSB - (k - 1)). dnl_lsb and inl_lsb are the 95th percentiles (nearest rank) of the lines' values. The spread comes from 20 pools of 200 samples, each drawn with replacement from the 200, and 2,000 lines from each pool.
+benches/mismatch_lines.py builds the lines as the converter's bench will. Each of 2,000 lines has 16 slices, and every slice draws its step error and its sampler offset independently, with replacement, from the 200 samples of a corner (Python ``random.Random(1)``). Threshold k is t_k = (k - 1) LSB plus the step errors of slices 2 to k plus the offset of slice k. Each line takes its own LSB, (t_16 - t_1) / 15. Its DNL is the largest abs((t_k+1 - t_k) / LSB - 1) and its INL the largest abs((t_k - t_1) / LSB - (k - 1)). dnl_lsb and inl_lsb are the 95th percentiles (nearest rank) of the lines' values. The spread comes from 20 pools of 200 samples, each drawn with replacement from the 200, and 2,000 lines from each pool. Comment lines of the sample files, the hash line among them, are skipped.
 
-.. list-table:: DNL and INL of 2,000 lines, in LSB (make mismatch of 2026-12-20 07:35 UTC on the committed samples)
+.. list-table:: DNL and INL of 2,000 lines, in LSB (make mismatch of 2026-12-20 12:12 UTC, lines built at 12:41 UTC)
    :header-rows: 1
 
    * - Corner
@@ -339,28 +343,28 @@ benches/mismatch_lines.py builds the lines as the converter's bench will. Each o
      - worst line
      - pools, lowest to highest
    * - tt_025C_1v80
-     - 0.599
-     - 0.890
-     - 0.518 to 0.646
-     - 0.678
-     - 0.980
-     - 0.627 to 0.710
+     - 0.558
+     - 0.758
+     - 0.506 to 0.602
+     - 0.637
+     - 0.894
+     - 0.577 to 0.681
    * - ss_100C_1v60
-     - 1.113
-     - 1.645
-     - 0.978 to 1.202
-     - 1.253
-     - 1.869
-     - 1.181 to 1.309
+     - 0.949
+     - 1.312
+     - 0.871 to 1.029
+     - 1.068
+     - 1.455
+     - 0.971 to 1.156
 
-The DNL limit of 0.5 LSB is now missed at both corners, and the INL limit of 1.0 LSB at ss. With pfet_01v8 and mt2 at 0.15 um the same lines gave 0.484 and 0.751 LSB of DNL and 0.56 and 0.86 LSB of INL. The misses stand in signoff/pending as plan:case:mismatch_dnl, and the missed sampler target as plan:miss:sampler_sigma.
+The DNL limit of 0.5 LSB is still missed at both corners, and every pool misses it as well. The INL limit of 1.0 LSB is met at tt and missed at ss, where only the lowest pools lie within it. ``make mismatch`` therefore ends with an error. The misses stand in signoff/pending as plan:case:mismatch_dnl, and the missed sampler target as plan:miss:sampler_sigma.
 
-A hand estimate agrees. Each step moves by its own step error and by the offsets of its two samplers, so its spread is sqrt(2.99² + 2 x 3.22²) = 5.45 ps at ss, or 0.386 LSB. For 15 independent normal steps the 95th percentile of the largest deviation lies at z = 2.93, where (2 Phi(z) - 1)^15 = 0.95, which gives 1.132 LSB against 1.113 from the lines. At tt the same estimate gives 3.25 ps, 0.205 LSB and 0.601 LSB, against 0.599. At ss the step spread alone gives 0.62 LSB, so no sampler can bring the ss DNL under 0.5 LSB with these stages. At tt the sampler sigma would have to fall to 1.43 ps. The next step of the study is the stage at ss: a code whose starving branches carry more area, or a larger mt2.
+The bench prints no hand estimate, so the following one was worked from the sigmas of Results. Each step moves by its own step error and by the offsets of its two samplers, so its spread is sqrt(2.30² + 2 x 2.97²) = 4.80 ps at ss, or 0.335 LSB. For 15 independent normal steps the 95th percentile of the largest deviation lies at z = 2.93, where (2 Phi(z) - 1)^15 = 0.95, which gives 0.981 LSB against 0.949 from the lines. At tt the same estimate gives 2.83 ps, 0.199 LSB and 0.582 LSB, against 0.558. The step spread alone gives 0.47 LSB at ss and 0.28 LSB at tt, so the sampler now takes the larger share at both corners. To meet 0.5 LSB with these stages the sampler's offset sigma would have to fall to 0.58 ps at ss and 1.42 ps at tt.
 
 Dominant devices
 ----------------
 
-``mismatch_budget.py groups`` switches the mismatch on in one group of devices at a time and holds every other device at its nominal threshold (``alter`` of delvto after each ``reset``). The groups are the comment blocks of the sampler file, the tap stages, the other line stages and the sampler of the tap before. The run of 2026-12-20 08:02 UTC took 40 samples a group at ss_100C_1v60, with the high-Vt stages and mt2 at 0.25 um (32.4 minutes, shared with other work on the machine). In brackets are the figures of the run of 04:44 UTC with pfet_01v8 and mt2 at 0.15 um.
+``mismatch_budget.py groups`` switches the mismatch on in one group of devices at a time and holds every other device at its nominal threshold (``alter`` of delvto after each ``reset``). The groups are the comment blocks of the sampler file, the tap stages, the other line stages and the sampler of the tap before. The run of 2026-12-20 08:02 UTC took 40 samples a group at ss_100C_1v60, with the high-Vt stages and mt2 at 0.25 um (32.4 minutes, shared with other work on the machine). In brackets are the figures of the run of 04:44 UTC with pfet_01v8 and mt2 at 0.15 um. The groups were not run again with pfet_01v8 and the four-finger mp2, because a groups run at one corner samples as many circuits as the run of Results at both corners.
 
 .. list-table:: Offset sigma of tgff at scale 3 by group, ss_100C_1v60
    :header-rows: 1
@@ -423,11 +427,11 @@ Second check
      - 0 +- 0.1 ps
      - -0.05 ps
 
-The ratio moved from 0.95 to 1.25 and stays inside its band. The sampled group sigma comes from 40 samples, so part of the move is the spread of that estimate.
+The ratio moved from 0.95 to 1.25 and stays inside its band. The sampled group sigma comes from 40 samples, so part of the move is the spread of that estimate. The check takes its largest group from the last groups run, so it was not run again with the current stages either.
 
-tests/python/test_mismatch_budget.py tests the bisection against a stand-in for ngspice whose threshold is known, the bands of the check just inside and just past each end, and the failures on a garbled, missing or unbracketed result.
+tests/python/test_mismatch_budget.py tests the bisection against a stand-in for ngspice whose threshold is known, the bands of the check just inside and just past each end, and the failures on a garbled, missing or unbracketed result. It also holds the bench's stages to the drawn schematics, and checks that the hash line comes first, names every netlist of the deck and changes with any of them.
 
 Open items
 ----------
 
-The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at both corners and the INL at ss (plan:case:mismatch_dnl). With the high-Vt stages the step spread at ss alone exceeds what the DNL limit allows, so the stage at ss comes before the sampler. The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.
+The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at both corners and the INL at ss (plan:case:mismatch_dnl). With pfet_01v8 the step spread at ss alone stays under the DNL limit, so the sampler's offset is now the larger share at both corners. The groups and the second check date from the high-Vt stages. The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.

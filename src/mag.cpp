@@ -259,10 +259,9 @@ std::string write_mag(const Model& model, const Placement& placement) {
             out << " " << margin << " " << band_bottom << " " << w - margin << " " << band_top;
         }
         out << "\n";
-        // full width as in the kit's cells, so that the HVTP of neighbouring rows never meets at a corner
-        const auto& devices = model.cell().devices;
-        if (std::any_of(devices.begin(), devices.end(), [](const Device& d) { return d.is_hvt(); }))
-            out << "string MASKHINTS_HVTP 0 " << plan.hvtp_bottom << " " << w << " " << plan.height << "\n";
+        // full width, so that the HVTP of neighbouring rows never meets at a corner
+        Coord hvtp_bottom = model.collar_node() < 0 ? plan.hvtp_bottom : placement.y[model.collar_node()];
+        out << "string MASKHINTS_HVTP 0 " << hvtp_bottom << " " << w << " " << plan.height << "\n";
     }
     out << "<< end >>\n";
     return out.str();

@@ -91,6 +91,7 @@ Model::Model(const StickCell& cell, const RuleTable& rules) : cell_(cell), rules
     build_adjacency();
     check_nets();
     add_floorplan_arcs();
+    add_collar_arcs();
     add_align_arcs();
 }
 
@@ -791,6 +792,23 @@ void Model::add_floorplan_arcs() {
         if (!p.fixed_y) continue;
         add_arc(Axis::Y, kSource, o.y_node, p.y, "pin height", "pitch");
         add_arc(Axis::Y, o.y_node, kSource, -p.y, "pin height", "pitch");
+    }
+}
+
+// pfet_01v8 under a full-width HVTP collar: its lower edge is a node, and every gate keeps hvtp.4 from it and the sides
+void Model::add_collar_arcs() {
+    const auto& devices = cell_.devices;
+    if (tap_cell_ || std::any_of(devices.begin(), devices.end(), [](const Device& d) { return d.is_hvt(); })) return;
+    collar_node_ = add_node(Axis::Y, "HVTP collar bottom");
+    add_arc(Axis::Y, kSource, collar_node_, plan_.hvtp_bottom, "HVTP collar", "pitch");
+    add_arc(Axis::Y, collar_node_, kSource, rules_.get("hvtp.1") - plan_.height, "hvtp.1", "pitch");
+    const Coord space = rules_.get("hvtp.4");
+    for (const auto& o : objects_) {
+        if (o.kind != ObjectKind::Device || !cell_.devices[o.source_index].is_pfet()) continue;
+        const Shape* gate = shape_on(o, Layer::PGate);
+        add_arc(Axis::Y, o.top, collar_node_, gate->top + space, "hvtp.4", "simple");
+        add_arc(Axis::X, kSource, o.left, space - gate->left, "hvtp.4 to the cell side", "boundary");
+        add_arc(Axis::X, o.right, kSink, gate->right + space, "hvtp.4 to the cell side", "boundary");
     }
 }
 

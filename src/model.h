@@ -79,7 +79,7 @@ struct Floorplan {
     Coord implant_bloat = 25;  // Magic grows implants 0.125 um around diffusion
     Coord nsdm_top = 203;
     Coord psdm_bottom = 271;
-    Coord hvtp_bottom = 250;
+    Coord hvtp_bottom = 250;  // the kit's full band, in the tap and in cells with pfet_01v8_hvt
     Coord tap_psdm_bottom = 38, tap_psdm_top = 195, tap_nsdm_bottom = 279, tap_nsdm_top = 506;
 };
 
@@ -96,6 +96,8 @@ public:
     const std::vector<Attachment>& attachments() const { return attachments_; }
     const std::vector<Choice>& choices() const { return choices_; }
     bool is_tap_cell() const { return tap_cell_; }
+    // the G_y node of the HVTP collar's lower edge, or -1 where the cell carries the kit's band
+    int collar_node() const { return collar_node_; }
     int top_row() const { return top_row_; }
     bool attached(int a, int b) const;
     bool share_symbol(int a, int b) const;
@@ -118,6 +120,7 @@ private:
     void build_adjacency();
     void check_nets();
     void add_floorplan_arcs();
+    void add_collar_arcs();
     void add_align_arcs();
     void attach(int a, int b);
     [[noreturn]] void fail(int line, const std::string& field, const std::string& what) const;
@@ -139,6 +142,7 @@ private:
     int rail_vgnd_ = -1, rail_vpwr_ = -1;
     int top_row_ = 0;
     bool tap_cell_ = false;
+    int collar_node_ = -1;
 };
 
 Layer wire_shape_layer(WireLayer layer);

@@ -1,7 +1,7 @@
-* kit_nand2_1: sky130_fd_sc_hd__nand2_1 drawn as sticks, pfet_01v8 for the kit's pfet_01v8_hvt
+* kit_nand2_1: sky130_fd_sc_hd__nand2_1 drawn as sticks, with the kit's pfet_01v8_hvt
 .subckt kit_nand2_1 A B VGND VNB VPB VPWR Y
-XMPA VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XMPA VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 XMNB x B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNA Y A x VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

@@ -7,25 +7,27 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 PATCH = ROOT / "tests" / "faults" / "drop_dual_arc.patch"
-CELL = ROOT / "cells" / "ans_delay_1" / "ans_delay_1.stk"
+CELL = ROOT / "cells" / "ans_trimdelay_1" / "ans_trimdelay_1.stk"
 RULES = ROOT / "rules" / "sky130.rules"
-# the n1 li1 wire that the planted fault separates from contact cp2b
-CONTACT = "cp2b"
-WIRE_LINE = 36
+# the gate of mb and the poly pad of the T2 contact, which the planted fault lets come too close
+GATE = "mb"
+PAD = "pt2"
+LAYER = "poly"
+RULE = "poly.2"
 
 
-def li_space():
+def poly_space():
     for line in RULES.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0] == "li.3":
+        if fields and fields[0] == RULE:
             return int(fields[3]) // 5
-    raise AssertionError("li.3 is missing from the rule table")
+    raise AssertionError(f"{RULE} is missing from the rule table")
 
 
-def gap(shapes, first, second_line, layer):
-    """Least x and y gaps between the li1 of an object and the li1 of a stick line's wire."""
+def gap(shapes, first, second, layer):
+    """Least x and y gaps between the shapes of two objects on one layer."""
     mine = [s["rect"] for s in shapes if s["object"] == first and s["layer"] == layer]
-    theirs = [s["rect"] for s in shapes if s["line"] == second_line and s["layer"] == layer and s["object"] != first]
+    theirs = [s["rect"] for s in shapes if s["object"] == second and s["layer"] == layer]
     assert mine and theirs, "shapes not found"
     best = None
     for a in mine:
@@ -68,22 +70,22 @@ def patched_anstick(tmp_path_factory):
 
 def test_clean_build_keeps_the_pair_apart(tmp_path):
     data = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")
-    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
-    assert max(dx, dy) >= li_space()
+    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
+    assert max(dx, dy) >= poly_space()
 
 
 def test_dropped_pair_breaks_li3_without_merging(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
-    space = li_space()
+    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
+    space = poly_space()
     assert max(dx, dy) > 0, "the pads merge, which only LVS would see"
     assert max(dx, 0) ** 2 + max(dy, 0) ** 2 < space * space
 
 
 def test_dropped_pair_leaves_a_gap_under_the_rule_on_both_axes(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], CONTACT, WIRE_LINE, "li1")
-    space = li_space()
+    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
+    space = poly_space()
     assert 0 < dx < space, dx
     assert 0 < dy < space, dy
 
@@ -92,5 +94,5 @@ def test_patch_drops_exactly_one_pair(patched_anstick, tmp_path):
     clean = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")["instance"]["duals"]
     patched = compact(patched_anstick, tmp_path / "patched.json")["instance"]["duals"]
     dropped = {pair["name"] for pair in clean} - {pair["name"] for pair in patched}
-    assert dropped == {"cp2b / li1 n1 (line 36) li.3"}
+    assert dropped == {f"{GATE} / {PAD} {RULE}"}
     assert len(patched) == len(clean) - 1

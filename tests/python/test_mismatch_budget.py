@@ -1,3 +1,4 @@
+import hashlib
 import importlib.util
 import re
 from pathlib import Path
@@ -105,10 +106,51 @@ def test_input_charge_in_femtofarads():
 # decks and groups
 
 def test_stage_fingers_are_separate_devices():
-    text = budget.stage_subckt("ans_delay_1", False)
-    assert len(re.findall(r"^xmp2[ab] Y n1 VPWR VPB pfet width=1.0 length=0.15$", text, re.M)) == 2
+    text = budget.stage_subckt("ans_delay_1")
+    assert len(re.findall(r"^xmp2[abcd] Y n1 VPWR VPB pfet width=0.5 length=0.15$", text, re.M)) == 4
+    assert len(re.findall(r"^xmp1[ab] n1 A VPWR VPB pfet width=0.42 length=0.15$", text, re.M)) == 2
+    assert re.search(r"^xmb x VPWR VGND VNB nfet width=0.65 length=0.5$", text, re.M)
     assert "T0" not in text
-    assert "xmt0 x T0 VGND" in budget.stage_subckt("ans_trimdelay_1", True)
+    assert "xmt0 x T0 VGND" in budget.stage_subckt("ans_trimdelay_1")
+
+
+def test_stage_pfets_are_regular_vt(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    assert budget.MODELS == {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+    deck = budget.deck(budget.corners()["tt_025C_1v80"], "tgff", 3, 2)
+    assert "pfet_01v8_hvt" not in deck
+    assert "sky130_fd_pr__pfet_01v8 w={width} l={length}" in deck
+
+
+SCHEMATIC = """* test stage
+.subckt stage A VGND VNB VPB VPWR Y
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15
+{second}
+XMB Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+
+@pytest.mark.parametrize("second, message", [
+    ("XMPC Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15", "not lettered"),
+    ("XMPB Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15", "differ in size"),
+    ("XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15", "differ in size or nets"),
+    ("XMPB Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15", "not a device of"),
+])
+def test_bad_schematic_fails(tmp_path, second, message):
+    path = tmp_path / "stage.spice"
+    path.write_text(SCHEMATIC.format(second=second))
+    with pytest.raises(ValueError, match=message):
+        budget.read_stage("stage", path)
+
+
+def test_schematic_fingers_gathered(tmp_path):
+    path = tmp_path / "stage.spice"
+    path.write_text(SCHEMATIC.format(second="XMPB Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15"))
+    stage = budget.read_stage("stage", path)
+    assert stage.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert stage.devices == [("mp", "pfet", 2, 0.5, 0.15, "Y", "A", "VPWR"),
+                             ("mb", "nfet", 1, 0.42, 0.15, "Y", "A", "VGND")]
 
 
 def test_groups_cover_every_sampler_device():
@@ -133,24 +175,87 @@ def test_empty_sampler_fails(tmp_path):
         budget.subckt_devices(path, "empty")
 
 
-def test_bench_stage_matches_the_drawn_schematic():
-    bench = sorted(line.split()[1:] for line in budget.stage_subckt("ans_delay_1", False).splitlines()
-                   if line.startswith("x"))
+@pytest.mark.parametrize("cell", ["ans_delay_1", "ans_trimdelay_1"])
+def test_bench_stage_matches_the_drawn_schematic(cell):
+    text = budget.stage_subckt(cell)
+    bench = sorted(line.split()[1:] for line in text.splitlines() if line.startswith("x"))
     drawn = []
-    for line in (ROOT / "cells/ans_delay_1/ans_delay_1.spice").read_text().splitlines():
+    for line in (ROOT / f"cells/{cell}/{cell}.spice").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].upper().startswith("X"):
             kind = {f"sky130_fd_pr__{model}": kind for kind, model in budget.MODELS.items()}[fields[5]]
             size = dict(field.split("=") for field in fields[6:])
             drawn.append([*fields[1:5], kind, f"width={float(size['w'])}", f"length={float(size['l'])}"])
     assert bench == sorted(drawn)
+    ports = next(line.split()[2:] for line in (ROOT / f"cells/{cell}/{cell}.spice").read_text().splitlines()
+                 if line.startswith(".subckt"))
+    assert text.splitlines()[0].split()[2:] == ports
 
 
 def test_sizes_follow_the_scale():
     sizes = budget.device_sizes("tgff", 3)
     assert sizes["m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", pytest.approx(1.26), 0.15)
     assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15)
-    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8_hvt"][1:] == (pytest.approx(1.28), 0.30)
+    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8"][1:] == (pytest.approx(1.28), 0.30)
+
+
+# netlist hashes
+
+RESULT = {"corner": "tt_025C_1v80", "sampler": "tgff", "scale": 3, "code": 2, "lsb_ps": 15.8,
+          "rows": [{"seed": 1, "step_error_ps": -0.5, "offset_ps": -38.0, "slow_ps": 120.0, "fast_ps": 104.7}]}
+
+
+def included_netlists(deck):
+    """The files of the deck's .include lines, and the stage schematics that its subcircuits come from."""
+    included = [Path(line.split()[1]) for line in deck.splitlines() if line.startswith(".include")]
+    return {str(path.relative_to(ROOT)) for path in included + [budget.schematic(cell) for cell in budget.STAGE_CELLS]}
+
+
+def test_hash_line_first_and_names_every_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    hashes = budget.netlist_hashes("tgff")
+    path = tmp_path / "samples.csv"
+    budget.write_samples(RESULT, path, budget.sample_header(RESULT, hashes, "run of a test"))
+    first, second = path.read_text().splitlines()[:2]
+
+    assert first.startswith("# sha256 ")
+    named = dict(item.split() for item in first.removeprefix("# sha256 ").split(", "))
+    assert set(named) == included_netlists(budget.deck(budget.corners()["tt_025C_1v80"], "tgff", 3, 2))
+    assert set(named) == {"cells/ans_trimdelay_1/ans_trimdelay_1.spice", "cells/ans_delay_1/ans_delay_1.spice",
+                          "benches/samplers/hold.sp", "benches/samplers/tgff.sp"}
+    for name, digest in named.items():
+        assert digest == hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+    assert second.startswith("# mismatch budget, corner tt_025C_1v80, sampler tgff at scale 3")
+
+
+def test_changed_netlist_changes_its_hash(tmp_path, monkeypatch):
+    for path in budget.netlists("tgff"):
+        copy = tmp_path / path.relative_to(ROOT)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_bytes(path.read_bytes())
+    monkeypatch.setattr(budget, "ROOT", tmp_path)
+    monkeypatch.setattr(budget, "CELLS", tmp_path / "cells")
+    monkeypatch.setattr(budget, "SAMPLERS", tmp_path / "benches" / "samplers")
+    before = budget.netlist_hashes("tgff")
+
+    for name in before:
+        path = tmp_path / name
+        text = path.read_text()
+        path.write_text(text.replace("w=0.42", "w=0.43", 1).replace("width=0.42", "width=0.43", 1))
+        after = budget.netlist_hashes("tgff")
+        assert after[name] != before[name]
+        assert all(after[other] == before[other] for other in before if other != name)
+        path.write_text(text)
+    assert budget.netlist_hashes("tgff") == before
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_samples_name_their_netlists(corner):
+    first = (ROOT / f"reports/mismatch_budget_{corner}.csv").read_text().splitlines()[0]
+    assert first.startswith("# sha256 ")
+    named = dict(item.split() for item in first.removeprefix("# sha256 ").split(", "))
+    assert set(named) == {str(path.relative_to(ROOT)) for path in budget.netlists("tgff")}
+    assert all(re.fullmatch(r"[0-9a-f]{64}", digest) for digest in named.values())
 
 
 # bands of the second check

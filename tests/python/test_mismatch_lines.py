@@ -140,6 +140,21 @@ def test_bad_input_fails(tmp_path, text, where):
     assert result.stdout == ""
 
 
+def test_hash_line_is_a_comment(tmp_path):
+    digest = "0" * 64
+    path = tmp_path / "samples.csv"
+    path.write_text(f"# sha256 cells/ans_trimdelay_1/ans_trimdelay_1.spice {digest}, benches/samplers/tgff.sp {digest}\n"
+                    + GOOD)
+    assert lines.read_samples(path) == lines.Samples(15.0, [0.1, -0.2], [-12.0, -11.5])
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_samples_read(corner):
+    samples = lines.read_samples(ROOT / f"reports/mismatch_budget_{corner}.csv")
+    assert len(samples.steps) == len(samples.offsets) == 200
+    assert samples.lsb_ps > 0
+
+
 def test_limits_come_from_the_signoff_file(tmp_path):
     assert lines.read_limits() == {"dnl_lsb": 0.5, "inl_lsb": 1.0}
     partial = tmp_path / "limits.toml"

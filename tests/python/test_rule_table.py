@@ -50,13 +50,40 @@ def magic_values(name):
     return numbers
 
 
+def magic_grow(layer):
+    """The first grow of a CIF output layer in the Magic technology file, in nm."""
+    lines = MAGIC_TECH.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:2] == ["layer", layer]:
+            for text in lines[index + 1:]:
+                words = text.split()
+                if words and words[0] == "layer":
+                    break
+                if words and words[0] == "grow":
+                    return int(words[1])
+    raise AssertionError(f"{layer} has no grow in the Magic technology file")
+
+
+# Magic writes these rules between device types, across the layer that it grows around one of them
+DEVICE_SPACING = {"hvtp.4": "HVTP"}
+
+
 @pytest.mark.parametrize("row", rules(), ids=lambda row: row[0])
 def test_value_is_the_kits(row):
     name, default, source = row[0], int(row[3]), row[5]
     if source == "klayout":
         assert klayout_value(name) == default
+    elif name in DEVICE_SPACING:
+        assert {value - magic_grow(DEVICE_SPACING[name]) for value in magic_values(name)} == {default}
     else:
         assert default in magic_values(name)
+
+
+def test_hvtp4_is_the_device_spacing_less_the_hvtp_grown_around_a_high_vt_gate():
+    assert magic_values("hvtp.4") == {360}
+    assert magic_grow("HVTP") == 180
+    with pytest.raises(AssertionError):
+        magic_grow("NOKIT")
 
 
 def test_an_unknown_name_is_not_found():

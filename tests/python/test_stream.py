@@ -56,15 +56,17 @@ def test_magic_warning_on_a_loaded_subcell_fails(tap):
     assert "magic warned: Mask-hint" in run.stderr
 
 
-def test_line_stages_are_high_vt_under_full_width_hvtp():
+def test_line_stages_are_regular_vt_under_a_full_width_collar():
     for cell in ("ans_delay_1", "ans_trimdelay_1"):
         mag = ROOT / "build" / "mag" / f"{cell}.mag"
         assert mag.is_file(), "make cells first"
         text = mag.read_text()
-        assert "<< pfethvt >>" in text and "<< pmos >>" not in text
+        assert "<< pmos >>" in text and "<< pfethvt >>" not in text
         width = next(line.split()[4] for line in text.splitlines() if line.startswith("string FIXED_BBOX"))
-        # the kit's band: 1.25 um to the top of the row, over the whole width
-        assert f"string MASKHINTS_HVTP 0 250 {width} 544" in text.splitlines()
+        hint = next(line.split()[2:] for line in text.splitlines() if line.startswith("string MASKHINTS_HVTP "))
+        assert len(hint) == 4 and hint[0] == "0" and hint[2] == width and hint[3] == "544"
+        # above the kit's band edge at 1.25 um, at least hvtp.1 under the top of the row
+        assert 250 < int(hint[1]) <= 544 - 76
 
 
 def test_tap_implant_hints_reach_the_gds_from_any_folder(tap):
