@@ -90,7 +90,8 @@ tap-original: cells
 # the kit-width bench: kit functions and the stack, band and stub cases compacted, judged by the sign-off command
 KIT_FUNCTIONS := inv_1 inv_2 nand2_1 nor2_1 nand3_1 a21oi_1 o21ai_0 mux2i_1 maj3_1 dfxtp_1
 KIT_CASES := $(KIT_FUNCTIONS:%=tests/cases/kit_%.stk) \
-	$(foreach case,stack_unequal stack_unequal_contact band_two_heights pad_stub,tests/cases/$(case).stk)
+	$(foreach case,stack_unequal stack_unequal_contact band_two_heights pad_stub stack2 jog2 pad_between_gates \
+		met1_two_heights,tests/cases/$(case).stk)
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 stick-cases: cells

@@ -138,8 +138,9 @@ def main(argv=None):
                   f"Made by `make bench` (check/kit_bench.py) in the same run. Each kit function is drawn as sticks in the "
                   "kit's device order with the kit's pfet_01v8_hvt under its full-width HVTP band, compacted, and judged by "
                   "`signoff run signoff/kit_functions.toml --only drc,lvs,abutment`. Kit widths are the SIZE of the kit's "
-                  "LEF. The last four rows are the stick cases of unequal stacks, a widened poly contact band and a pad "
-                  "stub, drawn with pfet_01v8 under the HVTP collar.", "",
+                  "LEF. The last eight rows are the stick cases of unequal stacks, a widened poly contact band, a pad "
+                  "stub, an mcon above a diffusion contact, a jogged gate, a gate contact between two gates and met1 "
+                  "at two heights, drawn with pfet_01v8 under the HVTP collar.", "",
                   table.read_text().rstrip("\n")]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

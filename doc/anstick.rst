@@ -67,7 +67,7 @@ Row 0 carries the VGND rail and the row above the highest symbol carries the VPW
 
 Two devices of one type on neighbouring columns of one row, with no contact between them, share their diffusion when their facing terminals are on one net. A contact is needed only where a node leaves the diffusion. Gates of equal width stand at least poly.2 apart. Where the widths differ, the narrower device lies within the wider one in y, the wider diffusion steps down poly.7 past its gate, and the gates stand at least poly.7 plus poly.4 (0.325 um) apart, so the narrower gate's end cap keeps poly.4 from the step. Each diffusion runs poly.7 past its gate towards the other, so the two gates may stand up to twice poly.7 apart. A contact between devices of unequal widths is held licon.11 from the narrower gate and as far from the wider gate as the same step needs. The reader refuses a device with neither a contact nor a series device on one side, devices of two types on one diffusion, and facing terminals on different nets, naming the file, the line and the field.
 
-A poly contact and the gate that one poly wire joins it to count as one shape, so the pad gets no poly.2 arc to its own gate (tests/cases/pad_stub.stk, a 0.15 um stub beside the gate).
+A poly contact and the gate that one poly wire joins it to count as one shape, so the pad gets no poly.2 arc to its own gate (tests/cases/pad_stub.stk, a 0.15 um stub beside the gate). The gate's own wire beside the pad keeps poly.2 where the stub is narrower than the pad, because the notch between them remains (Constraint graphs).
 
 The reader refuses a garbled line, an unknown element or field, a repeated name, and a net that is drawn in two pieces which no wire joins (an open) or two nets that touch (a short). Each message names the file, the line and the field.
 
@@ -99,7 +99,7 @@ Row cell floorplan
    * - Diffusion
      - n diffusion at most 0.89 um and p diffusion from 1.485 um. Every layer keeps half its spacing from the cell sides, and diffusion and poly keep half of difftap.3 and half of poly.2 from both row edges, so that a cell meets its own mirror in MX rows
    * - met1
-     - the rails, and met1 inside a cell at any height between them, declared OBS. anstick does not yet keep met1 from the 0.32 um landing of each pin or an mcon off a licon, so the line stages hold their jumper's mcons with ``align`` lines
+     - the rails, and met1 inside a cell at any height between them, declared OBS. Every pin carries a 0.32 um square landing centred on it, which the cell's met1 of other nets keeps m1.2 from and which keeps half of m1.2 from both cell sides. The landing is not drawn
 
 Cells
 -----
@@ -205,9 +205,9 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - n1
      - n1
 
-From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the four fingers of mp2, with VPWR at both ends and between the two pairs and Y between the fingers of each pair, and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper from 0.61 to 0.91 um. Its mcons are held by ``align`` lines licon.2 above the diffusion contacts under them, because anstick does not yet keep an mcon off a licon, and mx2 keeps m1.2 in x from the 0.32 um met1 landing of pin A. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 8.085 um.
+From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the four fingers of mp2, with VPWR at both ends and between the two pairs and Y between the fingers of each pair, and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper between 0.99 and 1.45 um. Its mcons keep ct.2 from the diffusion contacts under them, and mx2 keeps m1.2 from the met1 landing of pin A, both as arcs of the compaction. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 8.000 um.
 
-ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 8.085 um and 18 sites. Its search has 21 dual pairs, as that of ans_delay_1.
+ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 8.000 um and 18 sites. Its search has 28 dual pairs, as that of ans_delay_1.
 
 Every pfet is pfet_01v8 under a full-width HVTP collar. The kit's cells carry HVTP from 1.25 um to the top of the row over their whole width, so a cell without HVTP among them lets the HVTP of two flipped rows meet at a corner (hvtp.1 and hvtp.2). For one release the stages used pfet_01v8_hvt under the kit's band instead (design review, rows S2 and S5), which slowed the trimmed edge and doubled the stage's step spread at ss. The collar keeps HVTP continuous along the top of every row while no pfet_01v8 gate lies under it. Its lower edge is a node of G_y that every pfet gate pushes up by hvtp.4, and it stands at 2.325 um in both stages (0.395 um tall, against hvtp.1 of 0.38 um). p diffusion starts at 1.485 um, so a pfet finger is at most 0.675 um wide with the default table and 0.635 um with the relaxed one. mp2 is therefore drawn as four fingers of 0.50 um at its former total width, which costs two sites. Neither deck checks hvtp.4 against drawn HVTP, so check/gate_distance.py (``make gate-distance``, in CI) measures every pfet gate of the written layouts against the collar and both cell sides, and fails on a layout whose gate lies 5 nm too close (tests/faults/collar_gate_close.patch, applied to a copy by tests/python/test_gate_distance.py). mt2 stays at 0.65/0.25 um, the length chosen for the high-Vt stages. With pfet_01v8 the code nearest 15 ps moves from 4 to 3 at ss.
 
@@ -216,7 +216,7 @@ Line stage bench
 
 benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it on the extracted ans_delay_1 and ans_trimdelay_1 at each corner. A fast line of four ans_delay_1 and eight slow lines of four ans_trimdelay_1, one at each trim code, are driven by one input edge. Every tap carries the next stage, 4.1 fF for the sampler's input (the study Mismatch budget) and 2 fF of wire. The LSB of code c is the rising delay (A at 50 % to Y at 50 %) of the second slow stage at code c less that of the second fast stage. Two rows hold it: the code nearest 15 ps lies within 25 % of it (stage_lsb_error), and code 0 less code 7 is at least 10 ps (stage_trim_span).
 
-.. list-table:: LSB per trim code (ps), extracted cells with pfet_01v8; tt and ss from the signoff run of 2026-12-20 12:23 UTC, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
+.. list-table:: LSB per trim code (ps), extracted cells with pfet_01v8; tt and ss from the signoff run of 2026-12-20 13:11 UTC, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
    :header-rows: 1
 
    * - Corner
@@ -231,44 +231,44 @@ benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it
      - nearest 15 ps
      - span
    * - tt_025C_1v80
-     - 42.53
-     - 22.81
-     - 15.95
-     - 9.28
-     - 7.97
-     - 4.14
-     - 2.18
+     - 42.99
+     - 23.07
+     - 16.11
+     - 9.38
+     - 8.04
+     - 4.18
+     - 2.19
      - 0
-     - code 2, 6.4 %
-     - 42.5
+     - code 2, 7.4 %
+     - 43.0
    * - ss_100C_1v60
-     - 71.77
-     - 38.67
-     - 27.68
-     - 16.13
-     - 13.38
-     - 6.91
-     - 3.75
+     - 72.59
+     - 39.13
+     - 27.97
+     - 16.32
+     - 13.51
+     - 6.98
+     - 3.78
      - 0
-     - code 3, 7.6 %
-     - 71.8
+     - code 3, 8.8 %
+     - 72.6
    * - ff_n40C_1v95
-     - 26.31
-     - 13.96
-     - 9.58
-     - 5.52
-     - 5.01
-     - 2.60
-     - 1.34
+     - 26.58
+     - 14.11
+     - 9.67
+     - 5.58
+     - 5.06
+     - 2.63
+     - 1.35
      - 0
-     - code 1, 6.9 %
-     - 26.3
+     - code 1, 5.9 %
+     - 26.6
 
-ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The worse corner, ss, leaves 17.4 % of margin to its row. Codes 3 and 4 lie close together (9.3 and 8.0 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
+ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The worse corner, ss, leaves 16.2 % of margin to its row. Codes 3 and 4 lie close together (9.4 and 8.0 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
 
 benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, and it takes the swing of n1 to vdd/2, while mp2 turns on only further down, so the transient difference is the larger and the ratio lies below 1. The band 0.45 to 0.85 was chosen after seeing the ratios of the pfet_01v8 stages (0.56, 0.67 and 0.69), and a factor of 2 either way falls outside it. ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail and does (ratio 0.24). The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
 
-.. list-table:: Second check of the LSB, benches/lsb_check.py --corner on the cells with pfet_01v8, runs of 2026-12-20
+.. list-table:: Second check of the LSB, benches/lsb_check.py --corner on the cells with pfet_01v8, runs of 2026-12-20 13:12 UTC
    :header-rows: 1
 
    * - Corner
@@ -280,27 +280,27 @@ benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb
      - rising / falling trim
    * - tt_025C_1v80 (codes 2, 3)
      - 163.4, 186.0
-     - 5.48
-     - 3.67
-     - 6.67
+     - 5.55
+     - 3.72
+     - 6.74
      - 0.55, pass
-     - 42.5 / 3.0 ps, 14.0, pass
+     - 43.0 / 3.1 ps, 14.1, pass
    * - ss_100C_1v60 (codes 3, 4)
      - 97.1, 102.5
-     - 5.38
-     - 2.33
-     - 2.72
-     - 0.86, fails the band
-     - 71.9 / 4.1 ps, 17.6, pass
+     - 5.45
+     - 2.37
+     - 2.78
+     - 0.85 (above the band's end), fails the band
+     - 72.7 / 4.1 ps, 17.7, pass
    * - ff_n40C_1v95 (codes 1, 2)
      - 243.4, 280.5
-     - 5.67
-     - 3.01
-     - 4.38
+     - 5.75
+     - 3.05
+     - 4.44
      - 0.69, pass
-     - 26.3 / 2.3 ps, 11.6, pass
+     - 26.6 / 2.3 ps, 11.6, pass
 
-Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages the ss ratio fell under the band (0.44) and the ff edge ratio under 10 (9.4). With pfet_01v8 the ff row passes, and the ss ratio lies just above the band. At ss the code nearest 15 ps is now 3, and codes 3 and 4 differ by only 2.7 ps in the transient, so the estimate's fixed error is a large share of the difference. The miss is listed on signoff/pending as plan:miss:lsb_check_corners, and the band is not widened.
+Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages the ss ratio fell under the band (0.44) and the ff edge ratio under 10 (9.4). With pfet_01v8 the ff row passes, and the ss ratio lies just above the band. At ss the code nearest 15 ps is now 3, and codes 3 and 4 differ by only 2.8 ps in the transient, so the estimate's fixed error is a large share of the difference. The miss is listed on signoff/pending as plan:miss:lsb_check_corners, and the band is not widened.
 
 
 Routed block tdc16_ans
@@ -320,15 +320,15 @@ flow/tdc16_ans/config.mk skips synthesis (the netlist is made of library cells) 
    * - cell area and utilisation
      - 1412.6 um2 with the taps (1355.0 um2 before them), 43.0 % of the core
    * - instances
-     - 73 of the netlist, 46 ans_tap_1 and 301 fill cells
+     - 73 of the netlist, 46 ans_tap_1 and 292 fill cells
    * - wire length
-     - 1418 um (met1 601, met2 699, met3 117 um)
+     - 1375 um (met1 606, met2 659, met3 109 um)
    * - detailed router
-     - pin access for 57 groups of pins with no pin left without an access point; 8 violations after the first pass (met1: 3 spacing, 4 shorts; met2: 1 short), 1 after the second and 0 after the third; 0 antenna violations
+     - pin access for 60 groups of pins with no pin left without an access point; 11 violations after the first pass (met1: 9 spacing, 1 short, 1 recheck), 1 after the second and third and 0 after the fourth; 0 antenna violations
    * - flow time
-     - 2.6 minutes with the instance check, while the study Mismatch budget ran on the same cores
+     - 1.3 minutes with the instance check
 
-The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20 12:23 UTC): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1154 devices. It does not judge the block's timing, antennas or density.
+The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20 13:11 UTC): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1154 devices. It does not judge the block's timing, antennas or density.
 
 
 Constraint graphs
@@ -338,7 +338,11 @@ All positions are in 5 nm units. G_x holds the x centre of every symbol and vert
 
 A candidate pair whose constraint already follows from the arcs through the objects between them (the walls of their compartment) is dropped. Candidates are taken in order of their gap on the grid, and a pair counts as held only through arcs kept before it, never through its own arc, so a pin fixed by its ``y`` field, whose arcs to the source form a cycle of weight 0, cannot hold its own pair. The first question about a node runs LEMON's Bellman-Ford from it on the arcs kept so far, and each arc kept afterwards updates every such row of longest paths from that arc alone. A unit test builds every cell and case with this test and with a fresh Bellman-Ford for every candidate, and compares the arcs kept.
 
-Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, when they lie on opposite sides of a wire that joins them, or when one of them does not stick out of that wire. A wire exactly as wide as the symbol it leaves (a gate stub as wide as the gate) counts as part of that symbol.
+Same-net shapes of one layer get a spacing arc unless they join without a notch: when one is attached to the other, when they share a symbol, when they lie on opposite sides of a wire that joins them, or when one of them does not stick out of that wire. A wire exactly as wide as the symbol it leaves (a gate stub as wide as the gate) counts as part of that symbol. A wire's end reaches the far edge of the wire it lands on, so an object that lies beyond that wire faces the end only where it faces the landing wire, and the pair is decided as the pair of the object and the landing wire. The two legs of a jogged gate therefore get no spacing arc, because the jog fills the gap between their facing edges (tests/cases/jog2.stk, which compacted to 1.63 um with a poly.2 arc between a leg and the strap that leaves the jog, and compacts to 1.39 um without it). Two legs that leave their strap on one side keep the layer's spacing, because the notch between them remains (JoinedShapes.LegsOnOneSideOfTheirStrapKeepTheLayersSpacing). A poly contact joined to its gates through a strap as wide as its pad meets them without a notch, on each side of a contact between two gates (tests/cases/pad_between_gates.stk). Through a narrower strap the pad keeps poly.2 from the gate wire: KLayout's poly.2 reports the notch that is left when that arc is dropped (pad_stub, 25 nm, found while this rule was written).
+
+An mcon keeps its own spacing, ct.2 (0.19 um), from every licon. Magic treats an mcon over a licon as one stacked contact only where the two coincide, and a cut that partly covers the one below breaks both in the written layout (m1.1, m1.2 and m1.7 in KLayout, and an extra device in LVS). The sticks give every contact a grid point of its own and every wire a drawn direction, so an exact stack would need a symbol of its own, while the spacing needs no choice and lets the .mag writer draw every cut whole. tests/cases/stack2.stk, whose mcon stands one grid row above a diffusion contact of its net, compacts to 4 sites with the two cuts exactly ct.2 apart.
+
+Every pin carries a met1 landing, a 0.32 um square centred on it, where a router or the tiler drops its via: as wide as OpenROAD's M1M2_PR via and above m1.6's area. The landing is a shape of the graphs and is never drawn. Met1 of other nets, and the landings of other pins, keep m1.2 from it, and it keeps half of m1.2 from both cell sides. Two pins on one grid row therefore stand at least 0.46 um apart, where li.3 alone allowed 0.34 um (tests/cases/li_spacing.stk). Met1 inside a cell may run at any height between the rails (tests/cases/met1_two_heights.stk, two runs overlapping in x at two heights).
 
 In a cell with pfet_01v8 the lower edge of the HVTP collar is a node of G_y, between 1.25 um and the row top less hvtp.1. Every pfet gate has an arc of its half width plus hvtp.4 up to that node, and arcs of its half length plus hvtp.4 from the left side and to the right side of G_x. The longest path puts the edge at the least height that the gates allow, so the collar is as tall as it can be. A cell with pfet_01v8_hvt, and the tap, have no such node and carry the kit's band. The poly contact band's edges are nodes of G_y in the same way (Row cell floorplan).
 
@@ -354,24 +358,30 @@ compact/NAME.json holds the instance (both graphs with every arc, and the dual p
 
 ``make bench`` writes reports/compactor_bench.md. Besides the cells and the instance cases it compacts the inverter chains of 1 to 32 stages in tests/cases/chain_N.stk, which check/chain_cells.py generates (``make chains``), and compares the whole anstick run with CP-SAT's solve of the same instance.
 
-The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with the kit's pfet_01v8_hvt under its full-width HVTP band and a hand-written schematic each, and four cases of the compactor's own (stack_unequal and stack_unequal_contact, a 0.65 um nfet in series with a 0.42 um one without and with a contact between them, band_two_heights, whose two poly contacts need two heights, and pad_stub). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
+The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with the kit's pfet_01v8_hvt under its full-width HVTP band and a hand-written schematic each, and eight cases of the compactor's own: stack_unequal and stack_unequal_contact (a 0.65 um nfet in series with a 0.42 um one without and with a contact between them), band_two_heights (two poly contacts at two heights), pad_stub, stack2 (an mcon one grid row above a diffusion contact), jog2 (a jogged gate), pad_between_gates (a gate contact between two gates of its net) and met1_two_heights (met1 runs of two nets at two heights). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
 
-.. list-table:: Kit widths in sites, make bench of 2026-12-20 12:52 UTC on commit 2538ac6 (reports/compactor_bench.md)
+.. list-table:: Kit widths in sites, make bench of BENCH_RUN (reports/compactor_bench.md)
    :header-rows: 1
 
    * - Function
      - kit
      - anstick
-   * - inv_1, inv_2, nand2_1, nor2_1
+   * - inv_1, inv_2, nand2_1
      - 3 each
      - 3 each
+   * - nor2_1
+     - 3
+     - 4
    * - maj3_1
      - 8
      - 8
    * - o21ai_0
      - 4
      - 5
-   * - nand3_1, a21oi_1
+   * - nand3_1
+     - 4
+     - 5
+   * - a21oi_1
      - 4
      - infeasible
    * - mux2i_1
@@ -381,9 +391,9 @@ The report ends with the kit-width table (``make stick-cases``, check/kit_bench.
      - 16
      - infeasible
 
-Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With the band and 0.63 um pfets it compacted to 5 sites, so it was given 1.00 um pfets to keep a cell with no feasible choice. Under the HVTP collar a 1.00 um pfet_01v8 no longer fits the row, and the collar holds the pfets down, so with 0.63 um pfets again no choice is feasible. The stack, band and stub cases were redrawn with 0.63 um pfets for the same reason, at unchanged widths.
+Every case that compacts passes DRC and LVS. The misses and their causes, read from the cycles that anstick prints, stand in signoff/pending (plan:kit_width rows). The stack cases compact to 4 sites, band_two_heights to 5 and pad_stub to 3, stack2 and jog2 to 4, pad_between_gates to 3 and met1_two_heights to 7. The wire-end rule of Constraint graphs made nand3_1 feasible, whose C and A gates jog between the rows, and the landings made nor2_1 one site wider, because its pins B, Y and A stand on one grid row and their landings keep m1.2 from each other (0.46 um between centres, 20 nm more than three sites hold). The chains gained 60 nm from the landings of their end pins, which put chain_8 at 18 sites instead of 17. Every other cell and case kept its number of sites. Before the variable band, tests/cases/fingers4.stk, whose poly contacts are staggered on two grid rows, had no feasible choice. With the band and 0.63 um pfets it compacted to 5 sites, so it was given 1.00 um pfets to keep a cell with no feasible choice. Under the HVTP collar a 1.00 um pfet_01v8 no longer fits the row, and the collar holds the pfets down, so with 0.63 um pfets again no choice is feasible. The stack, band and stub cases were redrawn with 0.63 um pfets for the same reason, at unchanged widths.
 
-Enumeration walks the tree of dual pairs. Each pair adds its x arcs or its y arcs, the longest paths of both axes are raised from each added arc and restored on the way back, and a subtree under a positive cycle is counted infeasible as a whole. The walk raises its longest paths with code of its own, apart from branch and bound's, and unit tests hold it to the older enumeration that solves every choice from scratch (Enumeration.TreeAgreesWithChoicesSolvedFromScratch, on cells and cases of 14 to 16 pairs). It takes at most 28 pairs, a count. The band's decisions raised both line stages from 14 and 13 pairs to 21, which it enumerates in under a second, and kit_nand2_1, at 28 pairs, in about two minutes. kit_o21ai_0 (61 pairs) and the chains of 4 or more stages are held against CP-SAT alone (plan:miss:enumeration_pairs).
+Enumeration walks the tree of dual pairs. Each pair adds its x arcs or its y arcs, the longest paths of both axes are raised from each added arc and restored on the way back, and a subtree under a positive cycle is counted infeasible as a whole. The walk raises its longest paths with code of its own, apart from branch and bound's, and unit tests hold it to the older enumeration that solves every choice from scratch (Enumeration.TreeAgreesWithChoicesSolvedFromScratch, on cells and cases of 14 to 16 pairs). It takes at most 28 pairs, a count. The band's decisions raised both line stages from 14 and 13 pairs to 21, and the four-finger mp2 and the landings to 28, as many as kit_nand2_1. kit_nand3_1 (42 pairs), kit_o21ai_0 (61 pairs) and the chains of 4 or more stages are held against CP-SAT alone (plan:miss:enumeration_pairs).
 
 Stream out
 ----------

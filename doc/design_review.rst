@@ -66,7 +66,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - medium
      - Pin centres on the routing grid are no difference constraints. Snapping them after the solve lets an independent solver find a smaller width whenever the shift crosses a site boundary.
      - The pin's x is left to the compactor, and every pin is large enough for an mcon landing.
-     - Pins are free in x in the compactor (tests/cases/li_spacing.stk compacts two pins to exactly li.3 apart). check/optimality.py, run by ``make check``, holds branch and bound, CP-SAT and enumeration to one optimum on every cell and every case in tests/cases/. The routed check comes with tdc16_ans.
+     - Pins are free in x in the compactor (tests/cases/li_spacing.stk compacts two pins to exactly m1.2 between their met1 landings, 0.46 um between centres). check/optimality.py, run by ``make check``, holds branch and bound, CP-SAT and enumeration to one optimum on every cell and every case in tests/cases/. The routed check comes with tdc16_ans.
    * - R12
      - medium
      - Fault builds that run plain ``make cells`` under the relaxed table rewrite the default build, and one set of committed views is compared with two builds.
@@ -102,7 +102,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - With every instance dont_touch before the floorplan, the power-grid step skips them (ODB-0383), so instances keep unconnected power pins and only the taps inserted later are joined.
      - The power pins are joined with global_connect first, then every instance is marked dont_touch. The supply nets VDD and VSS stay free, because the grid adds their terminals (OpenROAD refuses a terminal on a dont_touch net, ODB-0376).
-     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1154 devices (signoff run of 2026-12-20 12:23 UTC, with the 18-site line stages).
+     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1154 devices (signoff run of 2026-12-20 13:11 UTC, with the 18-site line stages).
    * - S2
      - high
      - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
@@ -157,7 +157,32 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - S2 revisited. The move of the line stages to pfet_01v8_hvt under the kit's band (S2) departed from the design's devices and slowed the trimmed edge. In 40 samples of the study's bench the stage pair's step sigma at ss was 0.245 LSB with pfet_01v8_hvt and 0.122 LSB with pfet_01v8 at the same sizes.
      - Both stages are drawn on pfet_01v8 under the collar of R24, with mp2 as four fingers of 0.50 um at its total width of 2.00 um, so they grew from 16 to 18 sites. The kit-function cases keep the kit's pfet_01v8_hvt under its band so that their widths compare with the kit's, and no cell mixes the two.
-     - The signoff run of 2026-12-20 12:23 UTC: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt and the stage rows pass, and the extracted netlists hold nfet_01v8 and pfet_01v8 only. test_line_stages_are_regular_vt_under_a_full_width_collar in tests/python/test_stream.py. The study Mismatch budget ran again on the drawn sizes with pfet_01v8 (make mismatch of 2026-12-20 12:12 UTC, 200 samples a corner): step sigma 0.097 LSB at tt and 0.161 LSB at ss (0.113 and 0.212 with pfet_01v8_hvt), sampler offset sigma 1.75 and 2.97 ps, DNL 0.56 and 0.95 LSB, INL 0.64 and 1.07 LSB. Both DNL figures still miss 0.5 LSB (plan:case:mismatch_dnl).
+     - The signoff runs of 2026-12-20 12:23 and 13:11 UTC: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt and the stage rows pass, and the extracted netlists hold nfet_01v8 and pfet_01v8 only. test_line_stages_are_regular_vt_under_a_full_width_collar in tests/python/test_stream.py. The study Mismatch budget ran again on the drawn sizes with pfet_01v8 (make mismatch of 2026-12-20 12:12 UTC, 200 samples a corner): step sigma 0.097 LSB at tt and 0.161 LSB at ss (0.113 and 0.212 with pfet_01v8_hvt), sampler offset sigma 1.75 and 2.97 ps, DNL 0.56 and 0.95 LSB, INL 0.64 and 1.07 LSB. Both DNL figures still miss 0.5 LSB (plan:case:mismatch_dnl).
+   * - R26
+     - high
+     - The sampler at scale 3 in sticks needs met1 at four heights (0.38 to 1.86 um), as dfxtp_1 runs its clocks at 1.53 and 1.87 um. Held to one met1 band it is infeasible by 600 nm.
+     - met1 runs free inside cells between the rails and is declared OBS. The tiler uses via stacks on the pins' landings, met2 columns and met3 jogs.
+     - tests/cases/met1_two_heights.stk runs n1 and Y on met1 at two heights that overlap in x, and passes signoff's drc and lvs in ``make stick-cases``. The line stages' x jumper lies between 0.99 and 1.45 um with no ``align`` line. The sampler's own sign-off comes with ans_sampler_1.
+   * - R27
+     - high
+     - A 4-site cell with an mcon joined to a diffusion contact by one grid unit of li1 compacted to a proven optimum with the mcon half over the licon. The written layout failed m1.1, m1.2 and m1.7 in KLayout and met1.1 and met1.2 in Magic, and the trial sampler met it six times, with 24 nets in the layout against 18.
+     - A cut never partly covers the cut of the layer below. An mcon keeps its own spacing (ct.2) from every licon, and the reference manual gives the reason for spacing rather than an exact stack.
+     - tests/cases/stack2.stk (the failing case) compacts to 4 sites and passes signoff's drc and lvs in ``make stick-cases``. StackedCuts.AnMconKeepsItsOwnSpacingFromEveryLicon (both orders of every licon layer) and StackedCuts.McontOneGridRowAboveItsContactEndsExactlyCt2Away. The line stages lost their ``align`` lines for this and still pass every check. The same fault, found when the stages were redrawn before this rule, split node x in LVS.
+   * - R28
+     - medium
+     - The two legs of one jogged poly gate got a poly.2 arc (360 nm) between a leg and the strap that leaves the jog, though the jog fills the gap between their facing edges. Four of twelve held-out kit functions were infeasible for it, and a poly contact between two gates of its net gets poly.2 to both.
+     - A wire's end reaches the far edge of the wire it lands on, so an object beyond that wire is decided against the landing wire, and the jog joins the two without a notch. The layer's spacing stays where a notch remains. A contact between two gates of its net meets them without a notch through straps as wide as its pad.
+     - tests/cases/jog2.stk (the failing case) has no spacing arc between its legs (JoinedShapes.LegsOfAJoggedGateGetNoSpacingArc), compacts from 1.63 to 1.39 um and passes drc and lvs. JoinedShapes.LegsOnOneSideOfTheirStrapKeepTheLayersSpacing keeps the arc of a U-shaped notch, and Spacing.ContactsJoinedOnAnotherLayerKeepTheirSpacing the li1 pads of two poly contacts on one poly wire. tests/cases/pad_between_gates.stk compacts to 3 sites and passes drc and lvs. kit_nand3_1, whose C and A gates jog, compacts for the first time (5 sites against 4) and passes drc, lvs and abutment.
+   * - R29
+     - high
+     - A 0.26 um met1 landing (0.068 um2) is below m1.6 (0.083 um2), and OpenROAD's M1M2_PR via (0.32 x 0.26 um of met1) centred on it lies 0.11 to 0.125 um from cell met1 held m1.2 from the square.
+     - Every pin carries a 0.32 um square landing centred on it, an arc source in both graphs that is not drawn. Met1 of other nets and other pins' landings keep m1.2 from it, and it keeps half of m1.2 from both cell sides.
+     - Landing.EveryPinCarriesOneThatIsNeverDrawn and Landing.OtherNetsMet1KeepsM12FromItAndItsOwnNetNeedNot. Spacing.PadsEndExactlyAtTheRule holds tests/cases/li_spacing.stk at exactly m1.2 between landings, and li_spacing_under.stk, one grid step closer, is infeasible through m1.2. The line stages keep their jumper m1.2 from the landing of A without an ``align`` line. tdc16_ans routes with 0 violations and no pin without an access point. kit_nor2_1 grew from 3 to 4 sites and chain_8 from 17 to 18 for it (plan:kit_width:nor2_1).
+   * - S6
+     - high
+     - Found while R28 was built: a first rule that also took a gate's own wire for part of the gate, so that a poly contact joined to it by a narrower stub got no poly.2 arc to it, put the pad of tests/cases/pad_stub.stk 25 nm from the gate wire. KLayout's poly.2 reported the notch left above and below the stub, and Magic's poly.2 failed in the abutment rows. The earlier reading, that pad and stub count as one shape, had held only because the gate wire kept its arc.
+     - The rule was taken back. A pad gets no poly.2 arc to its own gate device, while the gate's wire keeps poly.2 wherever the stub is narrower than the pad.
+     - pad_stub passes drc and lvs again in ``make stick-cases``; the reference manual says where the notch remains.
 
 Cases from the second review
 ----------------------------

@@ -27,7 +27,7 @@ struct LayerPair {
     Coord space;
 };
 
-constexpr int kLayers = int(Layer::M1) + 1;
+constexpr int kLayers = int(Layer::Landing) + 1;
 
 // the spacing rule of every pair of layers, looked up once for a build
 class SpacingTable {
@@ -98,10 +98,31 @@ std::vector<int> continued(const Model& model, int object, Layer layer) {
     return result;
 }
 
+// A wire's end reaches the far edge of the wire it lands on, so an object beyond that wire faces the end only
+// where it faces the landing wire, and the two make one decision.
+std::vector<int> landed_on(const Model& model, int wire, int other, Layer layer) {
+    std::vector<int> result;
+    const Object& w = model.objects()[wire];
+    if (w.kind != ObjectKind::Wire) return result;
+    const Object& o = model.objects()[other];
+    for (int target : model.attached_to(wire)) {
+        const Object& c = model.objects()[target];
+        if (c.kind != ObjectKind::Wire || wire_shape_layer(c.wire_layer) != layer || c.vertical == w.vertical) continue;
+        int line = w.vertical ? c.gy1 : c.gx1;
+        int low = w.vertical ? w.gy1 : w.gx1, high = w.vertical ? w.gy2 : w.gx2;
+        int other_low = w.vertical ? o.gy1 : o.gx1, other_high = w.vertical ? o.gy2 : o.gx2;
+        if ((line == low && other_high < line) || (line == high && other_low > line)) result.push_back(target);
+    }
+    return result;
+}
+
 // same-net shapes of one layer that meet without leaving a notch between them
 bool merge_cleanly(const Model& model, int a, int b, Layer layer) {
-    for (int x : continued(model, a, layer))
-        for (int y : continued(model, b, layer))
+    std::vector<int> from_a = continued(model, a, layer), from_b = continued(model, b, layer);
+    for (int c : landed_on(model, a, b, layer)) from_a.push_back(c);
+    for (int c : landed_on(model, b, a, layer)) from_b.push_back(c);
+    for (int x : from_a)
+        for (int y : from_b)
             if (x == y || model.attached(x, y) || model.share_symbol(x, y) || notch_free(model, x, y, layer)) return true;
     return false;
 }
@@ -164,9 +185,12 @@ std::pair<std::string, Coord> spacing_rule(const RuleTable& rules, Layer a, Laye
     if ((a == Layer::PolyLicon && diffusion(b)) || (b == Layer::PolyLicon && diffusion(a)))
         return {"licon.14", rules.get("licon.14")};
     if (licon(a) && licon(b)) return {"licon.2", rules.get("licon.2")};
+    // a cut partly over the cut below breaks both in Magic, so an mcon keeps its own spacing from a licon
+    if ((a == Layer::Mcon && licon(b)) || (b == Layer::Mcon && licon(a))) return {"ct.2", rules.get("ct.2")};
     if (a == Layer::Li && b == Layer::Li) return {"li.3", rules.get("li.3")};
     if (a == Layer::Mcon && b == Layer::Mcon) return {"ct.2", rules.get("ct.2")};
-    if (a == Layer::M1 && b == Layer::M1) return {"m1.2", rules.get("m1.2")};
+    if ((a == Layer::M1 || a == Layer::Landing) && (b == Layer::M1 || b == Layer::Landing))
+        return {"m1.2", rules.get("m1.2")};
     return {"", 0};
 }
 
@@ -318,6 +342,9 @@ Instance build_instance(const Model& model, HeldTest test) {
                     if (rule.first.empty()) continue;
                     if (same_island && (rule.first == "difftap.3" || rule.first == "poly.4")) continue;
                     if (one_poly_shape && rule.first == "poly.2") continue;
+                    // a pin's landing keeps clear of other nets' met1 only
+                    bool landing = sa.layer == Layer::Landing || sb.layer == Layer::Landing;
+                    if (landing && !sa.net.empty() && sa.net == sb.net) continue;
                     bool same_net = !sa.net.empty() && sa.net == sb.net && sa.layer == sb.layer;
                     if (same_net && merge_cleanly(model, int(i), int(j), sa.layer)) continue;
                     pairs.push_back({&sa, &sb, &rule.first, rule.second});

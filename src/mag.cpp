@@ -139,6 +139,7 @@ std::vector<Paint> paint_layout(const Model& model, const Placement& placement) 
     for (const auto& p : place_shapes(model, placement)) {
         const Object& o = model.objects()[p.object];
         const Shape& s = *p.shape;
+        if (s.layer == Layer::Landing) continue;
         std::string type;
         if (s.layer == Layer::DiffLicon || s.layer == Layer::TapLicon || s.layer == Layer::PolyLicon ||
             (s.layer == Layer::Mcon && o.kind == ObjectKind::Contact))

@@ -26,6 +26,7 @@ const char* layer_label(Layer layer) {
         case Layer::Li: return "li1";
         case Layer::Mcon: return "mcon";
         case Layer::M1: return "met1";
+        case Layer::Landing: return "landing";
     }
     return "?";
 }
@@ -250,6 +251,8 @@ void Model::build_symbols() {
         Coord half = rules_.get("li.1") / 2;
         Coord li_half = pad_half_height(2 * half, li_area, half);
         o.shapes.push_back({Layer::Li, -half, half, -li_half, li_half, p.name});
+        const Coord landing = plan_.landing / 2;
+        o.shapes.push_back({Layer::Landing, -landing, landing, -landing, landing, p.name});
         place(o, p.at, p.line);
         objects_.push_back(o);
     }
@@ -705,7 +708,7 @@ void Model::add_floorplan_arcs() {
                 return {ceil_div(rules_.get("licon.2"), 2), "licon.2"};
             case Layer::Li: return {ceil_div(rules_.get("li.3"), 2), "li.3"};
             case Layer::Mcon: return {ceil_div(rules_.get("ct.2"), 2), "ct.2"};
-            case Layer::M1: return {ceil_div(rules_.get("m1.2"), 2), "m1.2"};
+            case Layer::M1: case Layer::Landing: return {ceil_div(rules_.get("m1.2"), 2), "m1.2"};
             default: return {-1, ""};
         }
     };
@@ -727,7 +730,7 @@ void Model::add_floorplan_arcs() {
             if (space.first < 0) continue;
             add_arc(Axis::X, kSource, o.left, space.first - s.left, space.second + " half to the cell side", "boundary");
             add_arc(Axis::X, o.right, kSink, s.right + space.first, space.second + " half to the cell side", "boundary");
-            if (s.layer == Layer::Li || s.layer == Layer::M1) continue;
+            if (s.layer == Layer::Li || s.layer == Layer::M1 || s.layer == Layer::Landing) continue;
             add_arc(Axis::Y, kSource, o.bottom, space.first - s.bottom, space.second + " half to the row edge", "boundary");
             add_arc(Axis::Y, o.top, kSink, s.top + space.first, space.second + " half to the row edge", "boundary");
         }

@@ -10,7 +10,8 @@
 namespace anstick {
 
 // layers that rules are written between
-enum class Layer { NDiff, PDiff, NTap, PTap, NGate, PGate, Poly, DiffLicon, TapLicon, PolyLicon, Li, Mcon, M1 };
+// Landing is the met1 a router drops on a pin: an arc source, never drawn
+enum class Layer { NDiff, PDiff, NTap, PTap, NGate, PGate, Poly, DiffLicon, TapLicon, PolyLicon, Li, Mcon, M1, Landing };
 
 const char* layer_label(Layer layer);
 
@@ -80,6 +81,7 @@ struct Floorplan {
     Coord nsdm_top = 203;
     Coord psdm_bottom = 271;
     Coord hvtp_bottom = 250;  // the kit's full band, in the tap and in cells with pfet_01v8_hvt
+    Coord landing = 64;  // met1 square on each pin, as wide as OpenROAD's M1M2_PR via and above m1.6
     Coord tap_psdm_bottom = 38, tap_psdm_top = 195, tap_nsdm_bottom = 279, tap_nsdm_top = 506;
 };
 

@@ -40,7 +40,7 @@ expect 1 unknown "$cases/unknown_field.stk" "$rules" "unknown_field.stk:3: field
 expect 1 missing "$cases/no_such_cell.stk" "$rules" "no_such_cell.stk:0: field 'file'"
 expect 1 open "$cases/open_net.stk" "$rules" "open_net.stk:10: field 'net': open: net n1"
 expect 1 no_rules "$cases/site_round.stk" "$root/rules/nokit.rules" "nokit.rules:0: field 'file'"
-expect 2 infeasible "$cases/li_spacing_under.stk" "$rules" "li.3"
+expect 2 infeasible "$cases/li_spacing_under.stk" "$rules" "m1.2"
 expect 2 wire_order "$cases/wire_order_above.stk" "$rules" "positive cycle in G_y" "li1 drawn order" "pin height" \
     "NPC band"
 expect 2 fingers4 "$cases/fingers4.stk" "$rules" "no choice of corners is feasible" \

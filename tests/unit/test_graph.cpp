@@ -63,13 +63,13 @@ TEST(Spacing, PadsEndExactlyAtTheRule) {
     Search search = compact("tests/cases/li_spacing.stk", &model);
     ASSERT_TRUE(search.proven);
     RuleTable rules = RuleTable::read(source("rules/sky130.rules"), false);
-    Coord pad = rules.get("li.1");
-    EXPECT_EQ(x_of(*model, search, "B") - x_of(*model, search, "A") - pad, rules.get("li.3"));
+    Coord landing = model->floorplan().landing;
+    EXPECT_EQ(x_of(*model, search, "B") - x_of(*model, search, "A") - landing, rules.get("m1.2"));
     delete model;
 }
 
 TEST(Spacing, OneGridStepUnderTheRuleIsInfeasible) {
-    expect_infeasible("tests/cases/li_spacing_under.stk", {"li.3", "sum 5 nm"});
+    expect_infeasible("tests/cases/li_spacing_under.stk", {"m1.2", "sum 5 nm"});
 }
 
 TEST(Spacing, RuleTableSetsEveryLayerPair) {
@@ -95,8 +95,9 @@ TEST(Sites, WidthOneGridUnitOverASiteRoundsUp) {
 }
 
 TEST(Sites, CompactedPadTakesOneSite) {
+    // the landing, 0.32 um, and half of m1.2 on each side make exactly one site
     Search search = compact("tests/cases/site_round.stk");
-    EXPECT_EQ(search.optimum, 68);
+    EXPECT_EQ(search.optimum, 92);
     EXPECT_EQ(round_up_to_sites(search.optimum, 92), 92);
 }
 
