@@ -360,7 +360,7 @@ compact/NAME.json holds the instance (both graphs with every arc, and the dual p
 
 The report ends with the kit-width table (``make stick-cases``, check/kit_bench.py, also run by ``make check``). tests/cases/kit_NAME.stk holds ten functions of sky130_fd_sc_hd drawn in the kit's device order, with the kit's pfet_01v8_hvt under its full-width HVTP band and a hand-written schematic each, and eight cases of the compactor's own: stack_unequal and stack_unequal_contact (a 0.65 um nfet in series with a 0.42 um one without and with a contact between them), band_two_heights (two poly contacts at two heights), pad_stub, stack2 (an mcon one grid row above a diffusion contact), jog2 (a jogged gate), pad_between_gates (a gate contact between two gates of its net) and met1_two_heights (met1 runs of two nets at two heights). Each is compacted, and ``signoff run signoff/kit_functions.toml --only drc,lvs,abutment`` judges its DRC and LVS and its rows beside every other cell and the kit's cells, among them sky130_fd_sc_hd__and2_0 and sky130_fd_sc_hd__conb_1, which ``library.abuts`` names. tests/cases/widths.tsv holds the width of every case that compacts, which ``make optimality`` checks, and tests/cases/misses.tsv the cases that do not compact yet, each also a row of signoff/pending.
 
-.. list-table:: Kit widths in sites, make bench of BENCH_RUN (reports/compactor_bench.md)
+.. list-table:: Kit widths in sites, make bench of 2026-12-20 13:22 UTC on commit 15f45fd (reports/compactor_bench.md)
    :header-rows: 1
 
    * - Function
