@@ -1,9 +1,10 @@
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from patched_build import build_patched_anstick
 
 ROOT = Path(__file__).resolve().parents[2]
 PATCH = ROOT / "tests" / "faults" / "drop_dual_arc.patch"
@@ -48,24 +49,7 @@ def compact(anstick, out):
 
 @pytest.fixture(scope="module")
 def patched_anstick(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("fault") / "tree"
-    copy.mkdir()
-    for part in ["CMakeLists.txt", "src", "tests/unit", "tests/cli_errors.sh"]:
-        source = ROOT / part
-        target = copy / part
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, target)
-        else:
-            shutil.copy2(source, target)
-    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    build = copy / "build"
-    for command in (["cmake", "-S", str(copy), "-B", str(build), "-DCMAKE_BUILD_TYPE=Release"],
-                    ["cmake", "--build", str(build), "--target", "anstick", "-j", "4"]):
-        run = subprocess.run(command, capture_output=True, text=True)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return build / "anstick"
+    return build_patched_anstick(PATCH, tmp_path_factory.mktemp("fault"))
 
 
 def test_clean_build_keeps_the_pair_apart(tmp_path):
