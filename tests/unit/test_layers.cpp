@@ -94,28 +94,22 @@ TEST(JoinedShapes, LegsOfAJoggedGateGetNoSpacingArc) {
     for (const auto& pair : instance.duals) EXPECT_EQ(pair.name.find("poly A"), std::string::npos) << pair.name;
 }
 
-// two legs of one net that leave their strap on one side leave a notch between them, which keeps li.3
-TEST(JoinedShapes, LegsOnOneSideOfTheirStrapKeepTheLayersSpacing) {
-    StickCell cell = parse_sticks("cell u sites\n"
+// a strap from 1 1 to 3 1, its left leg down to the rail and its right leg as given, then one more line
+bool legs_keep_li3(const std::string& right_leg, const std::string& last) {
+    StickCell cell = parse_sticks("cell legs sites\n"
                                   "wire li1 VGND 1 1 3 1\n"
                                   "wire li1 VGND 1 1 1 0\n"
-                                  "wire li1 VGND 3 1 3 0\n"
-                                  "pin Z input li1 at 5 3\n",
+                                  "wire li1 VGND " + right_leg + "\n" + last + "\n",
                                   "inline");
     Model model(cell, rules());
-    Instance instance = build_instance(model);
-    EXPECT_TRUE(has_arc(instance, Axis::X, "x(li1 VGND (line 3))", "x(li1 VGND (line 4))", "li.3"));
+    return has_arc(build_instance(model), Axis::X, "x(li1 VGND (line 3))", "x(li1 VGND (line 4))", "li.3");
+}
 
+// two legs of one net that leave their strap on one side leave a notch between them, which keeps li.3
+TEST(JoinedShapes, LegsOnOneSideOfTheirStrapKeepTheLayersSpacing) {
+    EXPECT_TRUE(legs_keep_li3("3 1 3 0", "pin Z input li1 at 5 3"));
     // a leg on each side of the strap leaves no notch
-    StickCell jog = parse_sticks("cell j sites\n"
-                                 "wire li1 VGND 1 1 3 1\n"
-                                 "wire li1 VGND 1 1 1 0\n"
-                                 "wire li1 VGND 3 1 3 2\n"
-                                 "pin VGND inout li1 at 3 2\n",
-                                 "inline");
-    Model joined(jog, rules());
-    Instance other = build_instance(joined);
-    EXPECT_FALSE(has_arc(other, Axis::X, "x(li1 VGND (line 3))", "x(li1 VGND (line 4))", "li.3"));
+    EXPECT_FALSE(legs_keep_li3("3 1 3 2", "pin VGND inout li1 at 3 2"));
 }
 
 TEST(Landing, EveryPinCarriesOneThatIsNeverDrawn) {
