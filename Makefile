@@ -22,7 +22,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality gate-distance tap-original bench stick-cases chains check sizing mismatch lsb-check block instance-check row-array clean
+.PHONY: all deps tool cells views unit optimality gate-distance tap-original bench stick-cases chains check sizing mismatch mismatch-scales lsb-check block instance-check row-array clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -109,12 +109,21 @@ chains:
 sizing:
 	python3 benches/delay_sizing.py
 
-# the study Mismatch budget: 200 samples of the chosen sampler and the line stages at each corner, then the lines
+# the study Mismatch budget: 200 samples of the chosen sampler and the line stages at each corner, then the lines;
+# mismatch runs the drawn scale, mismatch-scales every scale of SCALES (second round), each after the last
 SAMPLER ?= tgff:3
+SCALES ?= 2 2.5 3
 mismatch:
 	$(PYTHON) benches/mismatch_budget.py run --sampler $(SAMPLER)
-	$(PYTHON) benches/mismatch_lines.py reports/mismatch_budget_tt_025C_1v80.csv reports/mismatch_budget_ss_100C_1v60.csv \
-		--json reports/mismatch_lines.json
+	$(PYTHON) benches/mismatch_lines.py $$($(PYTHON) benches/mismatch_budget.py files) \
+		--json reports/mismatch_lines_x$$($(PYTHON) benches/mismatch_budget.py files --scale-only).json
+
+mismatch-scales:
+	status=0; for scale in $(SCALES); do \
+		$(PYTHON) benches/mismatch_budget.py run --sampler $(SAMPLER) --scale $$scale || exit 1; \
+		$(PYTHON) benches/mismatch_lines.py reports/mismatch_budget_x$${scale}_*.csv \
+			--json reports/mismatch_lines_x$$scale.json || status=1; \
+	done; exit $$status
 
 # netlists from signoff extract, as the sign-off simulates them, for char/ and the second check of the LSB
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

@@ -81,6 +81,44 @@ def read_stage(cell, path=None):
 
 STAGES = {cell: read_stage(cell) for cell in STAGE_CELLS}
 
+# the widest finger of each type: pfets under the HVTP collar, nfets as wide as the drawn stages' n band holds
+FINGER_LIMIT = {"pfet": 0.635, "nfet": 0.65}
+MIN_FINGER = 0.42
+GRID = 0.005
+DRAWN_SCALE = re.compile(r"^\*.*\bdrawn at scale (\d+(?:\.\d+)?) of the study Mismatch budget\b", re.M)
+
+
+def drawn_scale(cell, path=None):
+    """The common scale at which the schematic of a line stage is drawn, from its header."""
+    path = path or schematic(cell)
+    found = DRAWN_SCALE.findall(path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one line '* drawn at scale N of the study Mismatch budget'")
+    return float(found[0])
+
+
+def fingers_of(kind, total):
+    """The fewest fingers of equal width, on the grid, that hold a device of this total width.
+
+    A device just over one finger's limit (the sampler's 0.64 um pfets at scale 1) would split into fingers narrower
+    than the narrowest that the stages draw, so it is cut to whole fingers at the limit instead.
+    """
+    count = math.ceil(round(total / FINGER_LIMIT[kind], 6))
+    width = round(round(total / count / GRID) * GRID, 3)
+    if count > 1 and width < MIN_FINGER:
+        count, width = count - 1, FINGER_LIMIT[kind]
+    return count, width
+
+
+def scaled_stages(scale, stages=STAGES):
+    """Every device of both line stages at a common scale, in fingers of equal width."""
+    scaled = {}
+    for cell, stage in stages.items():
+        factor = scale / drawn_scale(cell)
+        scaled[cell] = stage._replace(devices=[(name, kind, *fingers_of(kind, fingers * width * factor), *rest)
+                                               for name, kind, fingers, width, *rest in stage.devices])
+    return scaled
+
 # wire of one tap: the strap to the next slice and the run to the sampler
 WIRE_FF = 2.0
 TARGET_LSB = 15.0
@@ -120,6 +158,51 @@ def stage_subckt(cell, stages=STAGES):
     return "\n".join(lines)
 
 
+def drawn_common():
+    """The common scale of the drawn stages, at which the sampler is drawn too."""
+    scales = {drawn_scale(cell) for cell in STAGE_CELLS}
+    if len(scales) != 1:
+        raise ValueError(f"the line stages are drawn at different scales: {sorted(scales)}")
+    return scales.pop()
+
+
+def design(variant):
+    """Stages and common scale of a variant: drawn, xN (both stages and the sampler at scale N) or a first-round
+    output inverter of the drawn stages."""
+    if variant.startswith("x"):
+        scale = float(variant[1:])
+        return scaled_stages(scale), scale
+    return VARIANTS[variant], drawn_common()
+
+
+TRANSISTOR = re.compile(r"^(x\S+)((?:\s+\S+){4})\s+(nfet|pfet)\b(.*)$")
+
+
+def sampler_netlist(sampler, size, common):
+    """The sampler's subcircuits with every width at its size, times the common scale, in fingers of equal width."""
+    lines = []
+    for path in (SAMPLERS / "hold.sp", SAMPLERS / f"{sampler}.sp"):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields[:1] == [".subckt"]:
+                lines.append(" ".join(field for field in fields if "=" not in field))
+                continue
+            found = TRANSISTOR.match(line)
+            if not found:
+                lines.append(line)
+                continue
+            name, nets, kind, rest = found.groups()
+            values = {"width": "0.42", "length": "0.15"}
+            values.update(field.split("=", 1) for field in rest.split())
+            number = {key: eval(values[key].strip("{}"), {"__builtins__": {}}, {"scale": size})
+                      for key in ("width", "length")}
+            count, width = fingers_of(kind, number["width"] * common)
+            for finger in range(count):
+                label = name + (chr(ord("a") + finger) if count > 1 else "")
+                lines.append(f"{label}{nets} {kind} width={width:g} length={number['length']:g}")
+    return "\n".join(lines)
+
+
 def netlists(sampler):
     """Every netlist file that the deck of a sampler is built from."""
     return [schematic(cell) for cell in STAGE_CELLS] + [SAMPLERS / "hold.sp", SAMPLERS / f"{sampler}.sp"]
@@ -133,10 +216,9 @@ def hash_line(hashes):
     return "sha256 " + ", ".join(f"{name} {digest}" for name, digest in hashes.items())
 
 
-def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF):
+def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF, common=1.0):
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    end = START + SETTLE
-    return f"""mismatch budget, sampler {sampler} at scale {scale}, driven by the line stages
+    return f"""mismatch budget, sampler {sampler} at scale {scale}, common scale {common:g}, driven by the line stages
 
 .lib {pdk} {corner['process']}_mm
 .param vdd={corner['vdd']:.2f}
@@ -161,8 +243,7 @@ xm d g s b sky130_fd_pr__{MODELS['pfet']} w={{width}} l={{length}}
 
 {stage_subckt("ans_delay_1", stages)}
 
-.include {SAMPLERS / "hold.sp"}
-.include {SAMPLERS / (sampler + ".sp")}
+{sampler_netlist(sampler, scale, common)}
 
 vpwr vpwr 0 {{vdd}}
 vt0 t0 0 {{vdd*(code-2*floor(code/2))}}
@@ -193,10 +274,10 @@ ccn cn 0 {wire + 2}f
 
 * the samplers of the tap and of the tap before it
 * zero-volt sources count the charge that each input draws from its tap
-xsampler clk_pin d_pin q 0 0 vpwr vpwr {sampler} scale={scale}
+xsampler clk_pin d_pin q 0 0 vpwr vpwr {sampler}
 vd_pin d d_pin 0
 vclk_pin clk clk_pin 0
-xds cs ds qs 0 0 vpwr vpwr {sampler} scale={scale}
+xds cs ds qs 0 0 vpwr vpwr {sampler}
 
 .end
 """
@@ -298,10 +379,12 @@ def job_folder(*parts):
     return BUILD / "_".join(str(part) for part in parts)
 
 
-def nominal(corner_name, sampler, scale, stages=STAGES, wire=WIRE_FF, variant="drawn"):
+def nominal(corner_name, sampler, scale, variant="drawn", stages=None, common=None, wire=WIRE_FF):
     """LSB and threshold at every trim code with mismatch off, and the code nearest the target LSB."""
     corner = corners()[corner_name]
-    spice = Spice(deck(corner, sampler, scale, 0, stages, wire),
+    own_stages, own_common = design(variant.split("_")[0])
+    stages, common = stages or own_stages, common or own_common
+    spice = Spice(deck(corner, sampler, scale, 0, stages, wire, common),
                   job_folder(sampler, scale, corner_name, variant, "nominal"), corner["vdd"])
     try:
         codes = {}
@@ -314,16 +397,18 @@ def nominal(corner_name, sampler, scale, stages=STAGES, wire=WIRE_FF, variant="d
         spice.close()
     lsb = {code: point["slow"] - point["fast"] for code, point in codes.items()}
     selected = min(lsb, key=lambda code: (abs(lsb[code] - TARGET_LSB), code))
-    return {"corner": corner_name, "sampler": sampler, "scale": scale, "variant": variant, "code": selected, "lsb": lsb,
+    return {"corner": corner_name, "sampler": sampler, "scale": scale, "variant": variant, "common": common,
+            "code": selected, "lsb": lsb,
             "span": lsb[0] - lsb[7], "fast": codes[selected]["fast"], "slow": codes[selected]["slow"],
             "offset": codes[selected]["offset"], "skew": codes[selected]["skew"], "loads": codes[selected]["loads"]}
 
 
-def samples(corner_name, sampler, scale, reference, seeds, stages=STAGES, wire=WIRE_FF, fixed=None, label="samples",
-            variant="drawn"):
+def samples(corner_name, sampler, scale, reference, seeds, wire=WIRE_FF, fixed=None, label="samples"):
     corner = corners()[corner_name]
+    variant = reference["variant"]
+    stages, common = design(variant)
     folder = job_folder(sampler, scale, corner_name, variant, label, seeds[0])
-    spice = Spice(deck(corner, sampler, scale, reference["code"], stages, wire), folder, corner["vdd"])
+    spice = Spice(deck(corner, sampler, scale, reference["code"], stages, wire, common), folder, corner["vdd"])
     rows = []
     try:
         extra = ()
@@ -339,9 +424,9 @@ def samples(corner_name, sampler, scale, reference, seeds, stages=STAGES, wire=W
     return rows
 
 
-def subckt_body(path, name):
+def subckt_body(text, name):
     inside = False
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if fields[:2] == [".subckt", name]:
             inside = True
@@ -351,10 +436,10 @@ def subckt_body(path, name):
             yield line, fields
 
 
-def subckt_devices(path, name):
+def subckt_devices(text, name, where="sampler netlist"):
     """(instance, type, group) of every transistor in subcircuit name, groups named by the comment above them."""
     devices, group, comment = [], "", False
-    for line, fields in subckt_body(path, name):
+    for line, fields in subckt_body(text, name):
         if line.startswith("*"):
             # a comment block names the group below it by its first line
             if not comment:
@@ -363,21 +448,22 @@ def subckt_devices(path, name):
             model = next((field for field in fields[1:] if field in ("nfet", "pfet", "hold")), "")
             if model == "hold":
                 devices += [(f"{fields[0]}.{instance}", kind, f"hold, {label}")
-                            for instance, kind, label in subckt_devices(SAMPLERS / "hold.sp", "hold")]
+                            for instance, kind, label in subckt_devices(text, "hold", where)]
             elif model:
                 devices.append((fields[0], model, group))
             else:
-                raise ValueError(f"{path}: no transistor type in '{line}'")
+                raise ValueError(f"{where}: no transistor type in '{line}'")
         comment = line.startswith("*")
     if not devices:
-        raise ValueError(f"{path}: no transistors in {name}")
+        raise ValueError(f"{where}: no transistors in {name}")
     return devices
 
 
-def device_groups(sampler, stages=STAGES):
+def device_groups(sampler, scale, variant="drawn"):
     """Model path of every transistor in the bench, by group."""
+    stages, common = design(variant)
     groups = {}
-    for instance, kind, group in subckt_devices(SAMPLERS / f"{sampler}.sp", sampler):
+    for instance, kind, group in subckt_devices(sampler_netlist(sampler, scale, common), sampler):
         groups.setdefault(f"sampler, {group}", []).append(f"m.xsampler.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
         groups.setdefault("sampler of the tap before", []).append(f"m.xds.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
     for line, prefix, cell in (("slow", "xs", "ans_trimdelay_1"), ("fast", "xf", "ans_delay_1")):
@@ -431,13 +517,12 @@ def parallel(function, jobs, workers):
 
 def sample_runs(designs, count, workers, chunk=10):
     """Nominal runs first, then the samples of every design in chunks of seeds, one ngspice process a chunk."""
-    references = parallel(lambda corner, sampler, scale, variant: nominal(corner, sampler, scale, VARIANTS[variant],
-                                                                          variant=variant), designs, workers)
+    references = parallel(lambda corner, sampler, scale, variant: nominal(corner, sampler, scale, variant),
+                          designs, workers)
     seeds = list(range(1, count + 1))
     jobs = [(reference, seeds[first:first + chunk]) for reference in references for first in range(0, count, chunk)]
     chunks = parallel(lambda reference, part: samples(reference["corner"], reference["sampler"], reference["scale"],
-                                                      reference, part, VARIANTS[reference["variant"]],
-                                                      variant=reference["variant"]), jobs, workers)
+                                                      reference, part), jobs, workers)
     results = []
     for reference in references:
         rows = [row for (owner, _), part in zip(jobs, chunks) if owner is reference for row in part]
@@ -454,13 +539,14 @@ def summarise(reference, rows):
             "step_sigma": statistics.stdev(steps), "step_sigma_lsb": statistics.stdev(steps) / lsb}
 
 
-def group_runs(corner_name, sampler, scale, count, workers, chunk=10):
+def group_runs(corner_name, sampler, scale, count, workers, chunk=10, variant="drawn"):
     """Offset spread with mismatch on only in one group of transistors at a time."""
-    reference = nominal(corner_name, sampler, scale)
+    reference = nominal(corner_name, sampler, scale, variant)
     corner = corners()[corner_name]
-    groups = device_groups(sampler)
-    spice = Spice(deck(corner, sampler, scale, reference["code"]),
-                  job_folder(sampler, scale, corner_name, "drawn", "delvto"), corner["vdd"])
+    groups = device_groups(sampler, scale, variant)
+    stages, common = design(variant)
+    spice = Spice(deck(corner, sampler, scale, reference["code"], stages, common=common),
+                  job_folder(sampler, scale, corner_name, variant, "delvto"), corner["vdd"])
     try:
         values = nominal_thresholds(spice, [path for paths in groups.values() for path in paths])
     finally:
@@ -481,36 +567,35 @@ def group_runs(corner_name, sampler, scale, count, workers, chunk=10):
     return reference, results
 
 
-def device_sizes(sampler, scale):
+def device_sizes(sampler, scale, common=1.0):
     """w and l in um of every transistor of the sampler, by model path."""
     sizes = {}
-    for path, name, prefix in ((SAMPLERS / f"{sampler}.sp", sampler, "xsampler."),
-                               (SAMPLERS / "hold.sp", "hold", "xsampler.xhold.")):
-        for line, fields in subckt_body(path, name):
+    text = sampler_netlist(sampler, scale, common)
+    for name, prefix in ((sampler, "xsampler."), ("hold", "xsampler.xhold.")):
+        for line, fields in subckt_body(text, name):
             kind = next((field for field in fields if field in ("nfet", "pfet")), None)
             if not fields or not fields[0].startswith("x") or kind is None:
                 continue
-            values = {"width": "0.42", "length": "0.15"}
-            values.update(field.split("=", 1) for field in fields if "=" in field)
-            number = {key: eval(values[key].strip("{}"), {"__builtins__": {}}, {"scale": scale})
-                      for key in ("width", "length")}
-            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{MODELS[kind]}"] = (kind, number["width"], number["length"])
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{MODELS[kind]}"] = (kind, float(values["width"]),
+                                                                                 float(values["length"]))
     return sizes
 
 
-def hand_check(corner_name, sampler, scale, group, shift_mv=10.0):
+def hand_check(corner_name, sampler, scale, group, shift_mv=10.0, variant="drawn"):
     """Offset sigma of one group from each device's sensitivity and the kit's threshold sigma."""
     mismatch = importlib.util.spec_from_file_location("stage_mismatch", ROOT / "benches" / "stage_mismatch.py")
     module = importlib.util.module_from_spec(mismatch)
     mismatch.loader.exec_module(module)
     constants = module.matching_constants(MODELS)
 
-    reference = nominal(corner_name, sampler, scale)
+    reference = nominal(corner_name, sampler, scale, variant)
     corner = corners()[corner_name]
-    groups = device_groups(sampler)
-    sizes = device_sizes(sampler, scale)
-    spice = Spice(deck(corner, sampler, scale, reference["code"]),
-                  job_folder(sampler, scale, corner_name, "drawn", "hand"), corner["vdd"])
+    groups = device_groups(sampler, scale, variant)
+    stages, common = design(variant)
+    sizes = device_sizes(sampler, scale, common)
+    spice = Spice(deck(corner, sampler, scale, reference["code"], stages, common=common),
+                  job_folder(sampler, scale, corner_name, variant, "hand"), corner["vdd"])
     rows = []
     try:
         values = nominal_thresholds(spice, groups[group])
@@ -536,21 +621,37 @@ def hand_check(corner_name, sampler, scale, group, shift_mv=10.0):
             "offset_moved": later["offset"] - plain["offset"]}
 
 
-def trim(designs, lengths, workers):
-    """Nominal LSB of every trim code with other branch lengths, without mismatch."""
-    variants = {"drawn": STAGES}
-    for item in lengths:
-        stages = STAGES
-        for change in item.split(","):
-            device, length = change.split("=")
-            stages = with_length(stages, device, float(length))
-        variants[item] = stages
-    jobs = [(corner, sampler, scale, name) for corner, sampler, scale, _ in designs for name in variants]
-    results = parallel(lambda corner, sampler, scale, name: nominal(corner, sampler, scale, variants[name],
-                                                                    variant=name.replace(",", "_")), jobs, workers)
-    for (corner, sampler, scale, name), result in zip(jobs, results):
+def with_width(stages, device, width):
+    """A device of both stages at this total width, in fingers of equal width."""
+    return {cell: stage._replace(devices=[(row[0], row[1], *fingers_of(row[1], width), *row[4:]) if row[0] == device
+                                          else row for row in stage.devices])
+            for cell, stage in stages.items()}
+
+
+def changed(stages, item):
+    """Stages with the changes of one item, 'DEVICE.l=L' or 'DEVICE.w=W' (total width) joined by commas."""
+    for change in item.split(","):
+        found = re.fullmatch(r"(\w+)\.([lw])=(\d+(?:\.\d+)?)", change)
+        if not found or not any(row[0] == found[1] for stage in stages.values() for row in stage.devices):
+            raise ValueError(f"'{change}' is not DEVICE.l=L or DEVICE.w=W of a stage device")
+        device, size, value = found[1], found[2], float(found[3])
+        stages = with_length(stages, device, value) if size == "l" else with_width(stages, device, value)
+    return stages
+
+
+def trim(designs, items, workers):
+    """Nominal LSB of every trim code with other branch sizes, without mismatch."""
+    jobs = []
+    for corner, sampler, scale, variant in designs:
+        base, common = design(variant)
+        for item in ["", *items]:
+            name = f"{variant}_{item.replace(',', '_')}" if item else variant
+            jobs.append((corner, sampler, scale, name, changed(base, item) if item else base, common))
+    results = parallel(lambda corner, sampler, scale, name, stages, common: nominal(corner, sampler, scale, name,
+                                                                                     stages, common), jobs, workers)
+    for (corner, sampler, scale, name, *_), result in zip(jobs, results):
         window = [code for code, lsb in result["lsb"].items() if abs(lsb - TARGET_LSB) <= 0.25 * TARGET_LSB]
-        print(f"{name:22} {corner:14} fast {result['fast']:6.1f} ps  LSB " +
+        print(f"{name:30} {corner:14} fast {result['fast']:6.1f} ps  LSB " +
               " ".join(f"{result['lsb'][code]:5.1f}" for code in range(8)) +
               f"  span {result['span']:5.1f}  in the window: {window or 'none'}")
     return 0
@@ -574,18 +675,18 @@ def judge(predicted, sampled, skew_moved, offset_moved):
     ]
 
 
-def check(corner_name, sampler, scale):
+def check(corner_name, sampler, scale, variant="drawn"):
     """The largest group of the last groups run, predicted from its devices' sensitivities."""
     path = BUILD / "groups.json"
     if not path.is_file():
         sys.exit(f"mismatch_budget: {path} not found, run groups first")
     results = json.loads(path.read_text())["results"]
-    results = [result for result in results if (result["corner"], result["sampler"], result["scale"]) ==
-               (corner_name, sampler, scale)]
+    results = [result for result in results if (result["corner"], result["sampler"], result["scale"],
+                                                result["variant"]) == (corner_name, sampler, scale, variant)]
     if not results:
-        sys.exit(f"mismatch_budget: {path} holds no groups of {sampler} at scale {scale:g} at {corner_name}")
+        sys.exit(f"mismatch_budget: {path} holds no groups of {sampler} at scale {scale:g}, {variant}, at {corner_name}")
     largest = max(results, key=lambda result: result["offset_sigma"])
-    hand = hand_check(corner_name, sampler, scale, largest["group"])
+    hand = hand_check(corner_name, sampler, scale, largest["group"], variant=variant)
 
     print(f"group '{largest['group']}' at {corner_name}, {largest['samples']} samples")
     for row in hand["rows"]:
@@ -596,25 +697,46 @@ def check(corner_name, sampler, scale):
     return 0 if all(passed for passed, _ in checks) else 1
 
 
+# the sampler's input load on each tap at common scale 1; the budget grows with the stages that drive it
+LOAD_BUDGET_FF = 4.5
+
+
+def over_budget(result):
+    """Inputs whose load on the tap exceeds the budget at the result's common scale."""
+    budget = LOAD_BUDGET_FF * result["common"]
+    return [pin for pin in ("d_pin", "clk_pin") if result["loads"][pin] > budget]
+
+
 def table(results):
-    lines = [f"{'sampler':8} {'scale':>5} {'stage':6} {'corner':14} {'code':>4} {'LSB':>6} {'span':>6} {'fast':>6} {'D':>5} {'CLK':>5} "
-             f"{'offset':>7} {'sigma':>6} {'step':>6} {'step':>6}",
-             f"{'':8} {'':5} {'':6} {'':14} {'':4} {'ps':>6} {'ps':>6} {'ps':>6} {'fF':>5} {'fF':>5} "
+    lines = [f"{'sampler':8} {'scale':>5} {'stage':8} {'corner':14} {'code':>4} {'LSB':>6} {'span':>6} {'fast':>6} "
+             f"{'D':>5} {'CLK':>5} {'budget':>6} {'offset':>7} {'sigma':>6} {'step':>6} {'step':>6}",
+             f"{'':8} {'':5} {'':8} {'':14} {'':4} {'ps':>6} {'ps':>6} {'ps':>6} {'fF':>5} {'fF':>5} {'fF':>6} "
              f"{'ps':>7} {'ps':>6} {'ps':>6} {'LSB':>6}"]
     for result in results:
         loads = result["loads"]
-        lines.append(f"{result['sampler']:8} {result['scale']:5g} {result['variant']:6} {result['corner']:14} {result['code']:4d} "
-                     f"{result['lsb_ps']:6.2f} {result['span']:6.2f} {result['fast']:6.1f} {loads['d_pin']:5.2f} "
-                     f"{loads['clk_pin']:5.2f} {result['offset_mean']:7.2f} {result['offset_sigma']:6.2f} "
-                     f"{result['step_sigma']:6.2f} {result['step_sigma_lsb']:6.3f}")
+        lines.append(f"{result['sampler']:8} {result['scale']:5g} {result['variant']:8} {result['corner']:14} "
+                     f"{result['code']:4d} {result['lsb_ps']:6.2f} {result['span']:6.2f} {result['fast']:6.1f} "
+                     f"{loads['d_pin']:5.2f} {loads['clk_pin']:5.2f} {LOAD_BUDGET_FF * result['common']:6.2f} "
+                     f"{result['offset_mean']:7.2f} {result['offset_sigma']:6.2f} "
+                     f"{result['step_sigma']:6.2f} {result['step_sigma_lsb']:6.3f}"
+                     + (" over budget" if over_budget(result) else ""))
     return "\n".join(lines)
 
 
 def sample_header(result, hashes, run):
     return [hash_line(hashes),
             f"mismatch budget, corner {result['corner']}, sampler {result['sampler']} at scale {result['scale']:g}, "
-            f"trim code {result['code']}, schematic level",
+            f"stages and sampler at common scale {result['common']:g}, trim code {result['code']}, schematic level",
             f"written by benches/mismatch_budget.py run, {run}"]
+
+
+def sample_file(common, corner):
+    return f"mismatch_budget_x{common:g}_{corner}.csv"
+
+
+def committed_files():
+    """The sample files of the drawn design at every corner, from the project's root."""
+    return [str((REPORTS / sample_file(drawn_common(), corner)).relative_to(ROOT)) for corner in corners()]
 
 
 def write_samples(result, path, header):
@@ -630,14 +752,21 @@ def write_samples(result, path, header):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("command", choices=["rank", "run", "groups", "check", "trim"])
-    parser.add_argument("--length", action="append", metavar="DEVICE=L", help="trim: a length to try, repeatable")
+    parser.add_argument("command", choices=["rank", "run", "groups", "check", "trim", "files"])
+    parser.add_argument("--change", action="append", metavar="DEVICE.l=L,DEVICE.w=W",
+                        help="trim: branch sizes to try, repeatable")
     parser.add_argument("--variant", action="append", choices=list(VARIANTS))
+    parser.add_argument("--scale", action="append", type=float,
+                        help="common scale of both stages and the sampler, repeatable (default: as drawn)")
     parser.add_argument("--sampler", action="append", help="name or name:scale, repeatable")
     parser.add_argument("--samples", type=int)
     parser.add_argument("--corner", action="append")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--scale-only", action="store_true", help="files: the drawn scale alone")
     arguments = parser.parse_args()
+    if arguments.command == "files":
+        print(f"{drawn_common():g}" if arguments.scale_only else " ".join(committed_files()))
+        return 0
     if "PDK_ROOT" not in os.environ:
         sys.exit("mismatch_budget: PDK_ROOT is not set")
 
@@ -647,17 +776,18 @@ def main():
         chosen = [(item.split(":")[0], float(item.split(":")[1]) if ":" in item else 1) for item in arguments.sampler]
     names = arguments.corner or list(corners())
     count = arguments.samples or (SAMPLES if arguments.command == "run" else RANKING_SAMPLES)
+    variants = (arguments.variant or []) + [f"x{scale:g}" for scale in arguments.scale or []]
     designs = [(corner, sampler, scale, variant) for sampler, scale in chosen for corner in names
-               for variant in arguments.variant or ["drawn"]]
+               for variant in variants or ["drawn"]]
     if arguments.command in ("groups", "check") and len(designs) != 1:
-        sys.exit(f"mismatch_budget: {arguments.command} takes one sampler and one corner")
+        sys.exit(f"mismatch_budget: {arguments.command} takes one sampler, one corner and one scale")
     if arguments.command == "check":
-        return check(*designs[0][:3])
+        return check(*designs[0])
     if arguments.command == "trim":
-        return trim(designs, arguments.length or [], arguments.workers)
+        return trim(designs, arguments.change or [], arguments.workers)
     hashes = {sampler: netlist_hashes(sampler) for _, sampler, _, _ in designs}
     if arguments.command == "groups":
-        reference, results = group_runs(*designs[0][:3], count, arguments.workers)
+        reference, results = group_runs(*designs[0][:3], count, arguments.workers, variant=designs[0][3])
     else:
         results = sample_runs(designs, count, arguments.workers)
     minutes = (datetime.now(timezone.utc) - started).total_seconds() / 60
@@ -690,7 +820,7 @@ def main():
     (BUILD / f"{arguments.command}.json").write_text(json.dumps({"run": run, "results": results}, indent=1))
     if arguments.command == "run":
         for result in results:
-            path = REPORTS / f"mismatch_budget_{result['corner']}.csv"
+            path = REPORTS / sample_file(result["common"], result["corner"])
             write_samples(result, path, sample_header(result, hashes[result["sampler"]], run))
             print(f"wrote {path.relative_to(ROOT)}")
     return 0

@@ -1,5 +1,6 @@
 * ans_delay_1: fast-line stage, ans_trimdelay_1 with every starving branch on
 * sizes from the study Delay stage sizing, mp1 and mn1 in two fingers and mp2 in four
+* drawn at scale 1 of the study Mismatch budget
 .subckt ans_delay_1 A VGND VNB VPB VPWR Y
 XMP1A n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP1B n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -1,5 +1,6 @@
 * ans_trimdelay_1: slow-line stage, the starving branches mt0 to mt2 switched by T0 to T2
 * sizes as ans_delay_1, mp1 and mn1 in two fingers and mp2 in four
+* drawn at scale 1 of the study Mismatch budget
 .subckt ans_trimdelay_1 A T0 T1 T2 VGND VNB VPB VPWR Y
 XMP1A n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP1B n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

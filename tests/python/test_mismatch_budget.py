@@ -155,24 +155,21 @@ def test_schematic_fingers_gathered(tmp_path):
 
 def test_groups_cover_every_sampler_device():
     for sampler in ("tgff", "saff", "arbiter", "arbinv"):
-        groups = budget.device_groups(sampler)
+        groups = budget.device_groups(sampler, 1)
         own = [path for name, paths in groups.items() if name.startswith("sampler,") for path in paths]
         assert len(own) == len(groups["sampler of the tap before"])
         assert len(set(own)) == len(own)
 
 
-def test_device_without_type_fails(tmp_path):
-    path = tmp_path / "broken.sp"
-    path.write_text(".subckt broken CLK D Q VGND VNB VPB VPWR\nxa a D VGND VNB resistor\n.ends\n")
+def test_device_without_type_fails():
+    text = ".subckt broken CLK D Q VGND VNB VPB VPWR\nxa a D VGND VNB resistor\n.ends\n"
     with pytest.raises(ValueError, match="no transistor type"):
-        budget.subckt_devices(path, "broken")
+        budget.subckt_devices(text, "broken")
 
 
-def test_empty_sampler_fails(tmp_path):
-    path = tmp_path / "empty.sp"
-    path.write_text(".subckt empty CLK D Q VGND VNB VPB VPWR\n.ends\n")
+def test_empty_sampler_fails():
     with pytest.raises(ValueError, match="no transistors"):
-        budget.subckt_devices(path, "empty")
+        budget.subckt_devices(".subckt empty CLK D Q VGND VNB VPB VPWR\n.ends\n", "empty")
 
 
 @pytest.mark.parametrize("cell", ["ans_delay_1", "ans_trimdelay_1"])
@@ -193,22 +190,88 @@ def test_bench_stage_matches_the_drawn_schematic(cell):
 
 
 def test_sizes_follow_the_scale():
+    # 1.26 um of nfet in two fingers, 1.28 um of pfet in three (0.635 um at most)
     sizes = budget.device_sizes("tgff", 3)
-    assert sizes["m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", pytest.approx(1.26), 0.15)
+    assert sizes["m.xsampler.xdi1a.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.63, 0.15)
+    assert sizes["m.xsampler.xdi1b.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.63, 0.15)
+    assert "m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8" not in sizes
     assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15)
-    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8"][1:] == (pytest.approx(1.28), 0.30)
+    tgffl = budget.device_sizes("tgffl", 2)
+    assert [tgffl[f"m.xsampler.xdi2{letter}.xm.msky130_fd_pr__pfet_01v8"][1:] for letter in "abc"] == [(0.425, 0.30)] * 3
+
+
+# common scale
+
+@pytest.mark.parametrize("kind, total, fingers, width", [
+    ("pfet", 0.635, 1, 0.635), ("pfet", 0.64, 1, 0.635), ("pfet", 0.84, 2, 0.42), ("pfet", 0.83, 1, 0.635),
+    ("pfet", 1.28, 3, 0.425), ("pfet", 2.0, 4, 0.5), ("pfet", 4.0, 7, 0.57),
+    ("nfet", 0.65, 1, 0.65), ("nfet", 0.655, 1, 0.65), ("nfet", 0.85, 2, 0.425), ("nfet", 1.3, 2, 0.65), ("nfet", 2.52, 4, 0.63),
+])
+def test_fingers_just_past_each_limit(kind, total, fingers, width):
+    assert budget.fingers_of(kind, total) == (fingers, pytest.approx(width))
+
+
+def test_drawn_stages_are_their_own_scale():
+    scale = budget.drawn_common()
+    assert budget.design(f"x{scale:g}")[0] == budget.STAGES
+
+
+def test_common_scale_grows_both_stages_and_sampler():
+    stages, common = budget.design("x2")
+    assert common == 2
+    drawn = budget.drawn_common()
+    for cell in budget.STAGE_CELLS:
+        for before, after in zip(budget.STAGES[cell].devices, stages[cell].devices):
+            assert after[2] * after[3] == pytest.approx(before[2] * before[3] * 2 / drawn, abs=after[2] * budget.GRID)
+            assert after[3] <= budget.FINGER_LIMIT[after[1]]
+            assert after[4:] == before[4:]
+    one = budget.device_sizes("tgff", 3, 1)
+    two = budget.device_sizes("tgff", 3, 2)
+    total = lambda sizes, name: sum(width for path, (_, width, _) in sizes.items() if f".{name}" in path)
+    assert total(two, "xmi2") == pytest.approx(2 * total(one, "xmi2"), abs=0.01)
+    assert total(two, "xsf1") == pytest.approx(2 * 0.42)
+
+
+def test_schematic_without_its_scale_fails(tmp_path):
+    path = tmp_path / "stage.spice"
+    path.write_text(SCHEMATIC.format(second=""))
+    with pytest.raises(ValueError, match="drawn at scale N"):
+        budget.drawn_scale("stage", path)
+
+
+@pytest.mark.parametrize("item, message", [("mt0.l=", "is not"), ("mq.w=1.0", "is not"), ("mt0.x=1.0", "is not")])
+def test_garbled_branch_change_fails(item, message):
+    with pytest.raises(ValueError, match=message):
+        budget.changed(budget.STAGES, item)
+
+
+def test_branch_change_refingers():
+    stages = budget.changed(budget.STAGES, "mt0.w=1.3,mt1.l=0.6")
+    row = {device[0]: device for device in stages["ans_trimdelay_1"].devices}
+    assert row["mt0"][2:5] == (2, 0.65, 1.0)
+    assert row["mt1"][4] == 0.6
+
+
+@pytest.mark.parametrize("loads, over", [((4.4, 4.6), ["clk_pin"]), ((4.6, 4.4), ["d_pin"]), ((4.5, 4.5), [])])
+def test_load_budget_scales_with_the_stages(loads, over):
+    result = {"common": 1.0, "loads": {"d_pin": loads[0], "clk_pin": loads[1]}}
+    assert budget.over_budget(result) == over
+    result = {"common": 2.0, "loads": {"d_pin": 2 * loads[0], "clk_pin": 2 * loads[1]}}
+    assert budget.over_budget(result) == over
 
 
 # netlist hashes
 
-RESULT = {"corner": "tt_025C_1v80", "sampler": "tgff", "scale": 3, "code": 2, "lsb_ps": 15.8,
+RESULT = {"corner": "tt_025C_1v80", "sampler": "tgff", "scale": 3, "common": 2, "code": 2, "lsb_ps": 15.8,
           "rows": [{"seed": 1, "step_error_ps": -0.5, "offset_ps": -38.0, "slow_ps": 120.0, "fast_ps": 104.7}]}
 
 
-def included_netlists(deck):
-    """The files of the deck's .include lines, and the stage schematics that its subcircuits come from."""
-    included = [Path(line.split()[1]) for line in deck.splitlines() if line.startswith(".include")]
-    return {str(path.relative_to(ROOT)) for path in included + [budget.schematic(cell) for cell in budget.STAGE_CELLS]}
+def deck_netlists(deck):
+    """The files whose subcircuits the deck holds: the stage schematics and the sampler files."""
+    names = {line.split()[1] for line in deck.splitlines() if line.startswith(".subckt")}
+    paths = [budget.schematic(cell) for cell in budget.STAGE_CELLS if cell in names]
+    paths += [budget.SAMPLERS / f"{name}.sp" for name in names if (budget.SAMPLERS / f"{name}.sp").is_file()]
+    return {str(path.relative_to(ROOT)) for path in paths}
 
 
 def test_hash_line_first_and_names_every_netlist(tmp_path, monkeypatch):
@@ -220,12 +283,13 @@ def test_hash_line_first_and_names_every_netlist(tmp_path, monkeypatch):
 
     assert first.startswith("# sha256 ")
     named = dict(item.split() for item in first.removeprefix("# sha256 ").split(", "))
-    assert set(named) == included_netlists(budget.deck(budget.corners()["tt_025C_1v80"], "tgff", 3, 2))
+    assert set(named) == deck_netlists(budget.deck(budget.corners()["tt_025C_1v80"], "tgff", 3, 2))
     assert set(named) == {"cells/ans_trimdelay_1/ans_trimdelay_1.spice", "cells/ans_delay_1/ans_delay_1.spice",
                           "benches/samplers/hold.sp", "benches/samplers/tgff.sp"}
     for name, digest in named.items():
         assert digest == hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
-    assert second.startswith("# mismatch budget, corner tt_025C_1v80, sampler tgff at scale 3")
+    assert second.startswith("# mismatch budget, corner tt_025C_1v80, sampler tgff at scale 3, "
+                             "stages and sampler at common scale 2")
 
 
 def test_changed_netlist_changes_its_hash(tmp_path, monkeypatch):
@@ -249,9 +313,18 @@ def test_changed_netlist_changes_its_hash(tmp_path, monkeypatch):
     assert budget.netlist_hashes("tgff") == before
 
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_committed_samples_name_their_netlists(corner):
-    first = (ROOT / f"reports/mismatch_budget_{corner}.csv").read_text().splitlines()[0]
+COMMITTED = sorted((ROOT / "reports").glob("mismatch_budget_x*_*.csv"))
+
+
+def test_drawn_scale_has_committed_samples():
+    assert {Path(name).name for name in budget.committed_files()} <= {path.name for path in COMMITTED}
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.name)
+def test_committed_samples_name_their_netlists(path):
+    lines = path.read_text().splitlines()
+    first = lines[0]
+    assert sum(1 for line in lines if line[:1].isdigit()) == budget.SAMPLES
     assert first.startswith("# sha256 ")
     named = dict(item.split() for item in first.removeprefix("# sha256 ").split(", "))
     assert set(named) == {str(path.relative_to(ROOT)) for path in budget.netlists("tgff")}
