@@ -151,9 +151,7 @@ def stage_subckt(cell, stages=STAGES):
     lines = [f".subckt {cell} {' '.join(ports)}"]
     for device, kind, fingers, width, length, drain, gate, source in devices:
         bulk = "VPB" if kind == "pfet" else "VNB"
-        for finger in range(fingers):
-            label = f"x{device}" + (chr(ord("a") + finger) if fingers > 1 else "")
-            lines.append(f"{label} {drain} {gate} {source} {bulk} {kind} width={width} length={length}")
+        lines.append(f"x{device} {drain} {gate} {source} {bulk} {kind} width={width} length={length} fingers={fingers}")
     lines.append(".ends")
     return "\n".join(lines)
 
@@ -197,9 +195,7 @@ def sampler_netlist(sampler, size, common):
             number = {key: eval(values[key].strip("{}"), {"__builtins__": {}}, {"scale": size})
                       for key in ("width", "length")}
             count, width = fingers_of(kind, number["width"] * common)
-            for finger in range(count):
-                label = name + (chr(ord("a") + finger) if count > 1 else "")
-                lines.append(f"{label}{nets} {kind} width={width:g} length={number['length']:g}")
+            lines.append(f"{name}{nets} {kind} width={width:g} length={number['length']:g} fingers={count}")
     return "\n".join(lines)
 
 
@@ -229,13 +225,15 @@ def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF, common=1.0):
 * junction area and perimeter of a finger with 0.26 um of diffusion each side
 .param diffusion=0.26
 
-.subckt nfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__{MODELS['nfet']} w={{width}} l={{length}}
+* The fingers of a device are one instance with m and the kit's mult, which scale its current and its mismatch
+* spread as that many fingers of the same bin would, at the cost of one device in the simulation.
+.subckt nfet d g s b width=0.42 length=0.15 fingers=1
+xm d g s b sky130_fd_pr__{MODELS['nfet']} w={{width}} l={{length}} mult={{fingers}} m={{fingers}}
 + ad={{width*diffusion}} as={{width*diffusion}} pd={{2*(width+diffusion)}} ps={{2*(width+diffusion)}}
 .ends
 
-.subckt pfet d g s b width=0.42 length=0.15
-xm d g s b sky130_fd_pr__{MODELS['pfet']} w={{width}} l={{length}}
+.subckt pfet d g s b width=0.42 length=0.15 fingers=1
+xm d g s b sky130_fd_pr__{MODELS['pfet']} w={{width}} l={{length}} mult={{fingers}} m={{fingers}}
 + ad={{width*diffusion}} as={{width*diffusion}} pd={{2*(width+diffusion)}} ps={{2*(width+diffusion)}}
 .ends
 
@@ -468,11 +466,9 @@ def device_groups(sampler, scale, variant="drawn"):
         groups.setdefault("sampler of the tap before", []).append(f"m.xds.{instance}.xm.msky130_fd_pr__{MODELS[kind]}")
     for line, prefix, cell in (("slow", "xs", "ans_trimdelay_1"), ("fast", "xf", "ans_delay_1")):
         for index in range(3):
-            for device, kind, fingers, *_ in stages[cell].devices:
-                for finger in range(fingers):
-                    label = f"x{device}" + (chr(ord("a") + finger) if fingers > 1 else "")
-                    key = f"{line} line, tap stage" if index == 1 else f"{line} line, other stages"
-                    groups.setdefault(key, []).append(f"m.{prefix}{index}.{label}.xm.msky130_fd_pr__{MODELS[kind]}")
+            for device, kind, *_ in stages[cell].devices:
+                key = f"{line} line, tap stage" if index == 1 else f"{line} line, other stages"
+                groups.setdefault(key, []).append(f"m.{prefix}{index}.x{device}.xm.msky130_fd_pr__{MODELS[kind]}")
     return groups
 
 
@@ -568,7 +564,7 @@ def group_runs(corner_name, sampler, scale, count, workers, chunk=10, variant="d
 
 
 def device_sizes(sampler, scale, common=1.0):
-    """w and l in um of every transistor of the sampler, by model path."""
+    """Finger width, length and fingers in um of every transistor of the sampler, by model path."""
     sizes = {}
     text = sampler_netlist(sampler, scale, common)
     for name, prefix in ((sampler, "xsampler."), ("hold", "xsampler.xhold.")):
@@ -577,8 +573,8 @@ def device_sizes(sampler, scale, common=1.0):
             if not fields or not fields[0].startswith("x") or kind is None:
                 continue
             values = dict(field.split("=", 1) for field in fields if "=" in field)
-            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{MODELS[kind]}"] = (kind, float(values["width"]),
-                                                                                 float(values["length"]))
+            sizes[f"m.{prefix}{fields[0]}.xm.msky130_fd_pr__{MODELS[kind]}"] = (
+                kind, float(values["width"]), float(values["length"]), int(values["fingers"]))
     return sizes
 
 
@@ -600,8 +596,8 @@ def hand_check(corner_name, sampler, scale, group, shift_mv=10.0, variant="drawn
     try:
         values = nominal_thresholds(spice, groups[group])
         for path in groups[group]:
-            kind, width, length = sizes[path]
-            sigma = constants[kind] / math.sqrt(width * length) * 1000
+            kind, width, length, fingers = sizes[path]
+            sigma = constants[kind] / math.sqrt(width * length * fingers) * 1000
             if kind == "nfet":
                 sigma *= module.nfet_factor(width, length)
             moved = []

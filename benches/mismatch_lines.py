@@ -183,6 +183,23 @@ def study(samples, lines=LINES, pools=POOLS, seed=SEED, q=PERCENTILE):
     return figures
 
 
+def spread_factor(slices=SLICES, q=PERCENTILE):
+    """The q-th percentile of the largest of slices - 1 independent unit normal step errors, in sigmas."""
+    return statistics.NormalDist().inv_cdf((1 + (q / 100) ** (1 / (slices - 1))) / 2)
+
+
+def shares(samples, budget):
+    """Step and offset sigma in LSB, the DNL that they predict, and both scaled to spend the whole budget.
+
+    A threshold moves by its own sampler offset and its neighbour's, so the offset counts twice in every step.
+    """
+    step = statistics.stdev(samples.steps) / samples.lsb_ps
+    offset = statistics.stdev(samples.offsets) / samples.lsb_ps
+    predicted = spread_factor() * math.sqrt(step ** 2 + 2 * offset ** 2)
+    return {"step_sigma_lsb": step, "offset_sigma_lsb": offset, "predicted_dnl_lsb": predicted,
+            "step_share_lsb": step * budget / predicted, "offset_share_lsb": offset * budget / predicted}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DNL and INL of converter lines built from mismatch samples")
     parser.add_argument("files", nargs="+", metavar="FILE")
@@ -220,7 +237,8 @@ def main(argv=None):
         for figure, row in figures.items():
             row["limit"] = limits[figure]
             row["pass"] = row["value"] <= limits[figure]
-        results.append({"path": str(path), "lsb_ps": samples.lsb_ps, "samples": len(samples.steps), **figures})
+        results.append({"path": str(path), "lsb_ps": samples.lsb_ps, "samples": len(samples.steps), **figures,
+                        "shares": shares(samples, limits["dnl_lsb"])})
     passed = all(result[figure]["pass"] for result in results for figure in FIGURES)
 
     # report
@@ -235,6 +253,12 @@ def main(argv=None):
             row = result[figure]
             print(f"  {figure:8} {row['limit']:6.2f} {row['nominal']:8.3f} {row['value']:7.3f} {row['worst']:7.3f} "
                   f"{row['pool_min']:9.3f} {row['pool_max']:9.3f} {row['pool_sd']:8.3f}  {'pass' if row['pass'] else 'FAIL'}")
+        share = result["shares"]
+        print(f"  sigma of step {share['step_sigma_lsb']:.4f} LSB, of offset {share['offset_sigma_lsb']:.4f} LSB, "
+              f"{spread_factor():.3f} x sqrt(step^2 + 2 offset^2) = {share['predicted_dnl_lsb']:.3f} LSB")
+        print(f"  shares of the {limits['dnl_lsb']:g} LSB budget: step {share['step_share_lsb']:.4f} LSB "
+              f"({share['step_share_lsb'] * result['lsb_ps']:.3f} ps), offset {share['offset_share_lsb']:.4f} LSB "
+              f"({share['offset_share_lsb'] * result['lsb_ps']:.3f} ps)")
 
     if arguments.json:
         report = {"written_by": "benches/mismatch_lines.py", "lines": arguments.lines, "slices": SLICES, "pools": arguments.pools, "seed": arguments.seed,

@@ -105,11 +105,11 @@ def test_input_charge_in_femtofarads():
 
 # decks and groups
 
-def test_stage_fingers_are_separate_devices():
+def test_stage_fingers_are_one_instance_each():
     text = budget.stage_subckt("ans_delay_1")
-    assert len(re.findall(r"^xmp2[abcd] Y n1 VPWR VPB pfet width=0.5 length=0.15$", text, re.M)) == 4
-    assert len(re.findall(r"^xmp1[ab] n1 A VPWR VPB pfet width=0.42 length=0.15$", text, re.M)) == 2
-    assert re.search(r"^xmb x VPWR VGND VNB nfet width=0.65 length=0.5$", text, re.M)
+    assert re.search(r"^xmp2 Y n1 VPWR VPB pfet width=0.5 length=0.15 fingers=4$", text, re.M)
+    assert re.search(r"^xmp1 n1 A VPWR VPB pfet width=0.42 length=0.15 fingers=2$", text, re.M)
+    assert re.search(r"^xmb x VPWR VGND VNB nfet width=0.65 length=0.5 fingers=1$", text, re.M)
     assert "T0" not in text
     assert "xmt0 x T0 VGND" in budget.stage_subckt("ans_trimdelay_1")
 
@@ -176,6 +176,7 @@ def test_empty_sampler_fails():
 def test_bench_stage_matches_the_drawn_schematic(cell):
     text = budget.stage_subckt(cell)
     bench = sorted(line.split()[1:] for line in text.splitlines() if line.startswith("x"))
+    bench = sorted(fields[:-1] for fields in bench for _ in range(int(fields[-1].removeprefix("fingers="))))
     drawn = []
     for line in (ROOT / f"cells/{cell}/{cell}.spice").read_text().splitlines():
         fields = line.split()
@@ -192,12 +193,9 @@ def test_bench_stage_matches_the_drawn_schematic(cell):
 def test_sizes_follow_the_scale():
     # 1.26 um of nfet in two fingers, 1.28 um of pfet in three (0.635 um at most)
     sizes = budget.device_sizes("tgff", 3)
-    assert sizes["m.xsampler.xdi1a.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.63, 0.15)
-    assert sizes["m.xsampler.xdi1b.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.63, 0.15)
-    assert "m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8" not in sizes
-    assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15)
-    tgffl = budget.device_sizes("tgffl", 2)
-    assert [tgffl[f"m.xsampler.xdi2{letter}.xm.msky130_fd_pr__pfet_01v8"][1:] for letter in "abc"] == [(0.425, 0.30)] * 3
+    assert sizes["m.xsampler.xdi1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.63, 0.15, 2)
+    assert sizes["m.xsampler.xsf1.xm.msky130_fd_pr__nfet_01v8"] == ("nfet", 0.42, 0.15, 1)
+    assert budget.device_sizes("tgffl", 2)["m.xsampler.xdi2.xm.msky130_fd_pr__pfet_01v8"][1:] == (0.425, 0.30, 3)
 
 
 # common scale
@@ -227,8 +225,9 @@ def test_common_scale_grows_both_stages_and_sampler():
             assert after[4:] == before[4:]
     one = budget.device_sizes("tgff", 3, 1)
     two = budget.device_sizes("tgff", 3, 2)
-    total = lambda sizes, name: sum(width for path, (_, width, _) in sizes.items() if f".{name}" in path)
-    assert total(two, "xmi2") == pytest.approx(2 * total(one, "xmi2"), abs=0.01)
+    total = lambda sizes, name: sum(width * fingers for path, (_, width, _, fingers) in sizes.items()
+                                    if f".{name}." in path)
+    assert total(two, "xmi2") == pytest.approx(2 * total(one, "xmi2"), abs=7 * budget.GRID)
     assert total(two, "xsf1") == pytest.approx(2 * 0.42)
 
 

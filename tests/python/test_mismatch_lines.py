@@ -2,6 +2,7 @@ import importlib.util
 import json
 import math
 import random
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -148,11 +149,37 @@ def test_hash_line_is_a_comment(tmp_path):
     assert lines.read_samples(path) == lines.Samples(15.0, [0.1, -0.2], [-12.0, -11.5])
 
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_committed_samples_read(corner):
-    samples = lines.read_samples(ROOT / f"reports/mismatch_budget_{corner}.csv")
+@pytest.mark.parametrize("path", sorted((ROOT / "reports").glob("mismatch_budget_x*_*.csv")), ids=lambda path: path.name)
+def test_committed_samples_read(path):
+    samples = lines.read_samples(path)
     assert len(samples.steps) == len(samples.offsets) == 200
     assert samples.lsb_ps > 0
+
+
+# the largest of 15 unit normals stays under x in 95 % of lines where (2 Phi(x) - 1)^15 = 0.95
+def test_spread_factor_by_hand():
+    factor = lines.spread_factor()
+    assert factor == pytest.approx(2.93, abs=0.005)
+    assert (2 * statistics.NormalDist().cdf(factor) - 1) ** 15 == pytest.approx(0.95, rel=1e-9)
+    assert lines.spread_factor(slices=2) == pytest.approx(1.96, abs=0.005)
+
+
+# step sigma 0.3 ps and offset sigma 0.4 ps on a 10 ps LSB: 2.93 x sqrt(0.03^2 + 2 x 0.04^2) = 0.1793 LSB
+def test_shares_by_hand():
+    steps = [0.3, -0.3] * 50
+    offsets = [0.4, -0.4] * 50
+    scale = math.sqrt(100 / 99)
+    share = lines.shares(lines.Samples(10.0, steps, offsets), 0.5)
+    assert share["step_sigma_lsb"] == pytest.approx(0.03 * scale)
+    assert share["offset_sigma_lsb"] == pytest.approx(0.04 * scale)
+    assert share["predicted_dnl_lsb"] == pytest.approx(lines.spread_factor() * math.sqrt(0.0009 + 0.0032) * scale)
+    assert lines.spread_factor() * math.hypot(share["step_share_lsb"], math.sqrt(2) * share["offset_share_lsb"]) == \
+        pytest.approx(0.5)
+    assert share["step_share_lsb"] / share["offset_share_lsb"] == pytest.approx(0.75)
+
+    # the offset counts twice: the same spread on the other column predicts a smaller DNL
+    swapped = lines.shares(lines.Samples(10.0, offsets, steps), 0.5)
+    assert swapped["predicted_dnl_lsb"] < share["predicted_dnl_lsb"]
 
 
 def test_limits_come_from_the_signoff_file(tmp_path):
