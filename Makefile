@@ -22,7 +22,7 @@ MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps tool cells views unit optimality gate-distance tap-original bench stick-cases chains check sizing mismatch mismatch-scales lsb-check block instance-check row-array clean
+.PHONY: all deps tool cells views unit optimality gate-distance tap-original bench stick-cases kit-layouts chains check sizing mismatch mismatch-scales lsb-check block instance-check row-array clean
 
 # a recipe that fails part way leaves no target that a later run would take as made
 .DELETE_ON_ERROR:
@@ -96,7 +96,12 @@ KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 stick-cases: cells
 	$(PYTHON) check/kit_bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --config signoff/kit_functions.toml \
-		--kit-lef $(KIT_LEF) --checks drc,lvs --also abutment --out build/kit/kit_table.md $(KIT_CASES)
+		--kit-lef $(KIT_LEF) --checks drc,lvs --also abutment,faults --out build/kit/kit_table.md $(KIT_CASES)
+
+# the cases' layouts alone, for the build of a fault
+kit-layouts: tool
+	$(PYTHON) check/kit_bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --config signoff/kit_functions.toml \
+		--kit-lef $(KIT_LEF) --layouts-only $(KIT_CASES)
 
 bench: stick-cases
 	$(PYTHON) check/bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --cells $(CELLS) --cases $(CASES) \

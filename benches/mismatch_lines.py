@@ -188,16 +188,26 @@ def spread_factor(slices=SLICES, q=PERCENTILE):
     return statistics.NormalDist().inv_cdf((1 + (q / 100) ** (1 / (slices - 1))) / 2)
 
 
-def shares(samples, budget):
-    """Step and offset sigma in LSB, the DNL that they predict, and both scaled to spend the whole budget.
+# the stage's share of the budget over its sampled step sigma, for the spread of signoff's own smaller samples
+STAGE_MARGIN = 1.1
 
+
+def shares(samples, budget, margin=STAGE_MARGIN):
+    """Step and offset sigma in LSB, the DNL that they predict, and the shares of the budget.
+
+    The stages are drawn, so the step takes its sampled sigma with a margin and the sampler's offset the rest.
     A threshold moves by its own sampler offset and its neighbour's, so the offset counts twice in every step.
     """
     step = statistics.stdev(samples.steps) / samples.lsb_ps
     offset = statistics.stdev(samples.offsets) / samples.lsb_ps
-    predicted = spread_factor() * math.sqrt(step ** 2 + 2 * offset ** 2)
-    return {"step_sigma_lsb": step, "offset_sigma_lsb": offset, "predicted_dnl_lsb": predicted,
-            "step_share_lsb": step * budget / predicted, "offset_share_lsb": offset * budget / predicted}
+    factor = spread_factor()
+    step_share = step * margin
+    left = (budget / factor) ** 2 - step_share ** 2
+    if left <= 0:
+        raise InputError(f"the step alone, {step_share:.4f} LSB with its margin, spends the {budget:g} LSB budget")
+    return {"step_sigma_lsb": step, "offset_sigma_lsb": offset,
+            "predicted_dnl_lsb": factor * math.sqrt(step ** 2 + 2 * offset ** 2),
+            "step_share_lsb": step_share, "offset_share_lsb": math.sqrt(left / 2)}
 
 
 def main(argv=None):
@@ -237,8 +247,13 @@ def main(argv=None):
         for figure, row in figures.items():
             row["limit"] = limits[figure]
             row["pass"] = row["value"] <= limits[figure]
+        try:
+            share = shares(samples, limits["dnl_lsb"])
+        except InputError as error:
+            print(f"mismatch_lines: {path}: {error}", file=sys.stderr)
+            return 1
         results.append({"path": str(path), "lsb_ps": samples.lsb_ps, "samples": len(samples.steps), **figures,
-                        "shares": shares(samples, limits["dnl_lsb"])})
+                        "shares": share})
     passed = all(result[figure]["pass"] for result in results for figure in FIGURES)
 
     # report
@@ -256,7 +271,8 @@ def main(argv=None):
         share = result["shares"]
         print(f"  sigma of step {share['step_sigma_lsb']:.4f} LSB, of offset {share['offset_sigma_lsb']:.4f} LSB, "
               f"{spread_factor():.3f} x sqrt(step^2 + 2 offset^2) = {share['predicted_dnl_lsb']:.3f} LSB")
-        print(f"  shares of the {limits['dnl_lsb']:g} LSB budget: step {share['step_share_lsb']:.4f} LSB "
+        print(f"  shares of the {limits['dnl_lsb']:g} LSB budget, the step's with a margin of {STAGE_MARGIN:g}: "
+              f"step {share['step_share_lsb']:.4f} LSB "
               f"({share['step_share_lsb'] * result['lsb_ps']:.3f} ps), offset {share['offset_share_lsb']:.4f} LSB "
               f"({share['offset_share_lsb'] * result['lsb_ps']:.3f} ps)")
 

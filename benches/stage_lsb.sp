@@ -1,7 +1,7 @@
 stage_lsb: Vernier LSB of every trim code, ans_trimdelay_1 against ans_delay_1 loaded as in a slice
 
-* each tap carries the next stage, the sampler's input (4.1 fF, from the study Mismatch budget) and 2 fF of wire
-.param tap_load=6.1f
+* each tap carries the next stage, the sampler's input (8.2 fF at scale 2, from the study Mismatch budget) and 2 fF of wire
+.param tap_load=10.2f
 .csparam vdd={vdd}
 
 vpwr vpwr 0 {vdd}

@@ -92,7 +92,8 @@ def main():
     parser.add_argument("--kit-lef", type=Path, required=True)
     parser.add_argument("--checks", default="drc,lvs", help="checks that judge each cell, one column each")
     parser.add_argument("--also", default="", help="checks of the same run that judge the cells together")
-    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--layouts-only", action="store_true", help="compact and stream the cases, and judge nothing")
     parser.add_argument("cases", type=Path, nargs="+")
     arguments = parser.parse_args()
     magicrc = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -109,6 +110,10 @@ def main():
             function = stick.stem.removeprefix("kit_")
             rows.append({"case": stick.stem, "kit": kit.get(f"sky130_fd_sc_hd__{function}"), "sites": sites,
                          "refusal": refusal})
+        if arguments.layouts_only:
+            return 0
+        if arguments.out is None:
+            raise BenchError("--out is needed unless --layouts-only")
         run = subprocess.run(["signoff", "run", str(arguments.config), "--only", ",".join(checks + also)],
                              capture_output=True, text=True)
         last = (run.stdout.strip().splitlines() or ["(no output)"])[-1]

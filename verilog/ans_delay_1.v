@@ -12,6 +12,6 @@ module ans_delay_1 (A, VGND, VNB, VPB, VPWR, Y);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.076, 0.126);
+    (A => Y) = (0.069, 0.113);
   endspecify
 endmodule

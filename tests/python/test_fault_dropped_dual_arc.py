@@ -8,16 +8,16 @@ from patched_build import build_patched_anstick
 
 ROOT = Path(__file__).resolve().parents[2]
 PATCH = ROOT / "tests" / "faults" / "drop_dual_arc.patch"
-CELL = ROOT / "cells" / "ans_trimdelay_1" / "ans_trimdelay_1.stk"
+CELL = ROOT / "tests" / "cases" / "stack2.stk"
 RULES = ROOT / "rules" / "sky130.rules"
-# the gate of mb and the poly pad of the T2 contact, which the planted fault lets come too close
-GATE = "mb"
-PAD = "pt2"
-LAYER = "poly"
-RULE = "poly.2"
+# the li1 pads of a diffusion contact and of the poly contact beside it, which the planted fault lets come too close
+FIRST = "cp0"
+SECOND = "pa"
+LAYER = "li1"
+RULE = "li.3"
 
 
-def poly_space():
+def rule_space():
     for line in RULES.read_text().splitlines():
         fields = line.split()
         if fields and fields[0] == RULE:
@@ -54,22 +54,22 @@ def patched_anstick(tmp_path_factory):
 
 def test_clean_build_keeps_the_pair_apart(tmp_path):
     data = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")
-    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
-    assert max(dx, dy) >= poly_space()
+    dx, dy = gap(data["shapes"], FIRST, SECOND, LAYER)
+    assert max(dx, dy) >= rule_space()
 
 
-def test_dropped_pair_breaks_li3_without_merging(patched_anstick, tmp_path):
+def test_dropped_pair_breaks_the_rule_without_merging(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
-    space = poly_space()
+    dx, dy = gap(data["shapes"], FIRST, SECOND, LAYER)
+    space = rule_space()
     assert max(dx, dy) > 0, "the pads merge, which only LVS would see"
     assert max(dx, 0) ** 2 + max(dy, 0) ** 2 < space * space
 
 
 def test_dropped_pair_leaves_a_gap_under_the_rule_on_both_axes(patched_anstick, tmp_path):
     data = compact(patched_anstick, tmp_path / "patched.json")
-    dx, dy = gap(data["shapes"], GATE, PAD, LAYER)
-    space = poly_space()
+    dx, dy = gap(data["shapes"], FIRST, SECOND, LAYER)
+    space = rule_space()
     assert 0 < dx < space, dx
     assert 0 < dy < space, dy
 
@@ -78,5 +78,5 @@ def test_patch_drops_exactly_one_pair(patched_anstick, tmp_path):
     clean = compact(ROOT / "build" / "cmake" / "anstick", tmp_path / "clean.json")["instance"]["duals"]
     patched = compact(patched_anstick, tmp_path / "patched.json")["instance"]["duals"]
     dropped = {pair["name"] for pair in clean} - {pair["name"] for pair in patched}
-    assert dropped == {f"{GATE} / {PAD} {RULE}"}
+    assert dropped == {f"{FIRST} / {SECOND} {RULE}"}
     assert len(patched) == len(clean) - 1

@@ -107,9 +107,9 @@ def test_input_charge_in_femtofarads():
 
 def test_stage_fingers_are_one_instance_each():
     text = budget.stage_subckt("ans_delay_1")
-    assert re.search(r"^xmp2 Y n1 VPWR VPB pfet width=0.5 length=0.15 fingers=4$", text, re.M)
-    assert re.search(r"^xmp1 n1 A VPWR VPB pfet width=0.42 length=0.15 fingers=2$", text, re.M)
-    assert re.search(r"^xmb x VPWR VGND VNB nfet width=0.65 length=0.5 fingers=1$", text, re.M)
+    assert re.search(r"^xmp2 Y n1 VPWR VPB pfet width=0.57 length=0.15 fingers=7$", text, re.M)
+    assert re.search(r"^xmp1 n1 A VPWR VPB pfet width=0.56 length=0.15 fingers=3$", text, re.M)
+    assert re.search(r"^xmb x VPWR VGND VNB nfet width=0.65 length=0.5 fingers=2$", text, re.M)
     assert "T0" not in text
     assert "xmt0 x T0 VGND" in budget.stage_subckt("ans_trimdelay_1")
 

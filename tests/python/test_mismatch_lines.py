@@ -164,27 +164,33 @@ def test_spread_factor_by_hand():
     assert lines.spread_factor(slices=2) == pytest.approx(1.96, abs=0.005)
 
 
-# step sigma 0.3 ps and offset sigma 0.4 ps on a 10 ps LSB: 2.93 x sqrt(0.03^2 + 2 x 0.04^2) = 0.1793 LSB
+# step sigma 0.3 ps and offset sigma 0.4 ps on a 10 ps LSB: 2.93 x sqrt(0.03^2 + 2 x 0.04^2) = 0.1793 LSB; the
+# step's share is 0.033 LSB with the margin, which leaves sqrt((0.5 / 2.928)^2 - 0.033^2) / sqrt(2) = 0.1185 LSB
 def test_shares_by_hand():
     steps = [0.3, -0.3] * 50
     offsets = [0.4, -0.4] * 50
     scale = math.sqrt(100 / 99)
-    share = lines.shares(lines.Samples(10.0, steps, offsets), 0.5)
+    share = lines.shares(lines.Samples(10.0, steps, offsets), 0.5, margin=1.1)
     assert share["step_sigma_lsb"] == pytest.approx(0.03 * scale)
     assert share["offset_sigma_lsb"] == pytest.approx(0.04 * scale)
     assert share["predicted_dnl_lsb"] == pytest.approx(lines.spread_factor() * math.sqrt(0.0009 + 0.0032) * scale)
+    assert share["step_share_lsb"] == pytest.approx(0.033 * scale)
+    assert share["offset_share_lsb"] == pytest.approx(0.1185, abs=2e-4)
     assert lines.spread_factor() * math.hypot(share["step_share_lsb"], math.sqrt(2) * share["offset_share_lsb"]) == \
         pytest.approx(0.5)
-    assert share["step_share_lsb"] / share["offset_share_lsb"] == pytest.approx(0.75)
 
     # the offset counts twice: the same spread on the other column predicts a smaller DNL
-    swapped = lines.shares(lines.Samples(10.0, offsets, steps), 0.5)
+    swapped = lines.shares(lines.Samples(10.0, offsets, steps), 0.5, margin=1.1)
     assert swapped["predicted_dnl_lsb"] < share["predicted_dnl_lsb"]
 
 
-def test_limits_come_from_the_signoff_file(tmp_path):
-    assert lines.read_limits() == {"dnl_lsb": 0.5, "inl_lsb": 1.0}
-    partial = tmp_path / "limits.toml"
-    partial.write_text('[[spec]]\nname = "tdc_dnl"\nmax = 0.5\n')
-    with pytest.raises(lines.InputError, match="tdc_inl"):
-        lines.read_limits(partial)
+# a step whose share alone reaches 0.5 / 2.928 = 0.1708 LSB leaves the sampler nothing
+@pytest.mark.parametrize("sigma, fails", [(1.54, False), (1.55, True)])
+def test_step_that_spends_the_budget_fails(sigma, fails):
+    steps = [sigma, -sigma] * 50
+    samples = lines.Samples(10.0, steps, [0.1, -0.1] * 50)
+    if fails:
+        with pytest.raises(lines.InputError, match="spends"):
+            lines.shares(samples, 0.5, margin=1.1)
+    else:
+        assert lines.shares(samples, 0.5, margin=1.1)["offset_share_lsb"] > 0

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <gtest/gtest.h>
 
 #include <sstream>
@@ -156,7 +157,10 @@ TEST(Collar, TapKeepsTheKitTapBand) {
 
 TEST(Collar, LineStagesHoldEveryGateUnderTheCollar) {
     for (const std::string cell : {"ans_delay_1", "ans_trimdelay_1"}) {
-        Model model(read_sticks(source("cells/" + cell + "/" + cell + ".stk")), table(false));
+        StickCell sticks = read_sticks(source("cells/" + cell + "/" + cell + ".stk"));
+        const int pfets = std::count_if(sticks.devices.begin(), sticks.devices.end(),
+                                        [](const Device& device) { return device.is_pfet(); });
+        Model model(sticks, table(false));
         ASSERT_GE(model.collar_node(), 0) << cell;
         Search search = branch_and_bound(build_instance(model), 200000);
         ASSERT_TRUE(search.proven) << cell;
@@ -170,7 +174,8 @@ TEST(Collar, LineStagesHoldEveryGateUnderTheCollar) {
             EXPECT_GE(shape.rect.x1, 36) << cell;
             EXPECT_GE(placement.width - shape.rect.x2, 36) << cell;
         }
-        EXPECT_EQ(gates, 6) << cell;
+        EXPECT_EQ(pfets, 10) << cell;
+        EXPECT_EQ(gates, pfets) << cell;
     }
 }
 

@@ -203,7 +203,7 @@ TEST(DualPairs, OneForEachRuleHoweverManySegmentsFaceTheObject) {
     Instance instance = build_instance(model);
     std::set<std::string> names;
     for (const auto& pair : instance.duals) EXPECT_TRUE(names.insert(pair.name).second) << pair.name;
-    EXPECT_TRUE(names.count("cp2c / li1 n1 (line 44) li.3"));
+    EXPECT_TRUE(names.count("mx3 / li1 VPWR (line 147) li.3"));
 }
 
 namespace {

@@ -32,7 +32,7 @@ void expect_error(const std::function<void()>& run, const std::string& file, int
 TEST(Sticks, ReadsTheDelayCell) {
     StickCell cell = read_sticks(source("cells/ans_delay_1/ans_delay_1.stk"));
     EXPECT_EQ(cell.name, "ans_delay_1");
-    EXPECT_EQ(cell.devices.size(), 13u);
+    EXPECT_EQ(cell.devices.size(), 24u);
     EXPECT_EQ(cell.pins.size(), 2u);
 }
 
