@@ -15,8 +15,8 @@ XMT0A x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.00
 XMT0B x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.00
 XMT1A x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.52
 XMT1B x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.52
-XMT2A x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.20
-XMT2B x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.20
+XMT2A x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.25
+XMT2B x VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.25
 XMP2A Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
 XMP2B Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
 XMP2C Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.57 l=0.15

@@ -13,7 +13,7 @@ array = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(array)
 
 ROW_CELLS = ["ans_tap_1", "ans_delay_1", "ans_trimdelay_1"]
-SITES = {"ans_tap_1": 1, "ans_delay_1": 18, "ans_trimdelay_1": 18,
+SITES = {"ans_tap_1": 1, "ans_delay_1": 25, "ans_trimdelay_1": 25,
          "sky130_fd_sc_hd__tapvpwrvgnd_1": 1, "sky130_fd_sc_hd__nand2_1": 3, "sky130_fd_sc_hd__fill_1": 1,
          "sky130_fd_sc_hd__dfxtp_1": 16}
 DBU_SITE = 460
@@ -150,7 +150,7 @@ def test_a_dropped_cut_is_reported():
 
 
 def test_a_row_without_taps_is_reported():
-    placed = [("ans_delay_1", 0, 0, 18), ("sky130_fd_sc_hd__fill_1", 0, 18, 1)]
+    placed = [("ans_delay_1", 0, 0, 25), ("sky130_fd_sc_hd__fill_1", 0, 25, 1)]
     assert array.far_from_tap(placed, SITES) == [("ans_delay_1", 0, 0)]
 
 
