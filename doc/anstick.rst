@@ -123,15 +123,15 @@ Every cell also has the ports VPWR, VGND, VPB and VNB. The area is the width tim
      - sky130_fd_sc_hd__tapvpwrvgnd_1
    * - ans_delay_1
      - A, Y
-     - 18 sites (8.28 um)
-     - 22.5216
-     - 13
+     - 26 sites (11.96 um)
+     - 32.5312
+     - 24
      - sky130_fd_sc_hd__buf_1
    * - ans_trimdelay_1
      - A, T0, T1, T2, Y
-     - 18 sites (8.28 um)
-     - 22.5216
-     - 13
+     - 26 sites (11.96 um)
+     - 32.5312
+     - 24
      - no single kit cell; it is compared with the kit-cell trimmed stage (sky130_fd_sc_hd__inv_1 and __einvp_1, __einvp_2 and __einvp_4 on one node, then __inv_1)
 
 ans_delay_1 is two inverters in series (Y = A). The pull-down of the first inverter reaches VGND through node x and the four starving branches, whose gates are tied to VPWR. Fingers are separate devices in parallel.
@@ -150,66 +150,66 @@ ans_trimdelay_1 is the slow-line stage. It is the same circuit with the gates of
      - Gate in ans_trimdelay_1
    * - mp1
      - pfet_01v8
-     - 2
-     - 0.42
+     - 3
+     - 0.56
      - 0.15
      - A
      - A
    * - mn1
      - nfet_01v8
-     - 2
+     - 4
      - 0.65
      - 0.35
      - A
      - A
    * - mb
      - nfet_01v8
-     - 1
+     - 2
      - 0.65
      - 0.50
      - VPWR
      - VPWR
    * - mt0
      - nfet_01v8
-     - 1
+     - 2
      - 0.65
      - 1.00
      - VPWR
      - T0
    * - mt1
      - nfet_01v8
-     - 1
+     - 2
      - 0.65
      - 0.52
      - VPWR
      - T1
    * - mt2
      - nfet_01v8
-     - 1
+     - 2
      - 0.65
      - 0.25
      - VPWR
      - T2
    * - mp2
      - pfet_01v8
-     - 4
-     - 0.50
+     - 7
+     - 0.57
      - 0.15
      - n1
      - n1
    * - mn2
      - nfet_01v8
-     - 1
+     - 2
      - 0.42
      - 0.15
      - n1
      - n1
 
-From left to right the n row holds mn2, the two fingers of mn1 around their shared n1 drain, and the starving strip (mt1, mt0, mb, mt2). The p row holds the four fingers of mp2, with VPWR at both ends and between the two pairs and Y between the fingers of each pair, and the two fingers of mp1 around their n1 drain. The n1 drain of mn1 lies between its two x sources, so node x crosses it on a met1 jumper between 0.99 and 1.45 um. Its mcons keep ct.2 from the diffusion contacts under them, and mx2 keeps m1.2 from the met1 landing of pin A, both as arcs of the compaction. The A pin and its poly contact sit between mn1 and the strip, and an li1 bridge over them joins the strip's x to mn1. The compacted width is 8.000 um.
+Both stages are drawn at scale 2 of the study Mismatch budget (second round), which doubled every width of the first-round stages and split them into fingers of at most 0.65 um (nfet) and 0.635 um (pfet). From left to right the n row holds pin A and its poly contact, the four fingers of mn1, the two fingers of mn2 and the starving strip (mt1, mt0, mb, mt2, two fingers each), which shares its first VGND source with mn2. The p row holds the three fingers of mp1 above mn1 and the seven fingers of mp2. The A strap runs under the left half of mp2, so the mp2 gates are joined by a poly strap above the row, and pn1 hangs from it between mp2d and mn2. The x sources of mn1 lie between its n1 drains, so node x crosses them on a met1 jumper. Every branch has one gate contact over the drain between its two fingers, in the common poly contact band. The compacted width is 11.58 um.
 
-ans_trimdelay_1 keeps this order. In ans_delay_1 one poly strap joins the four strip gates to a single contact. In ans_trimdelay_1 each strip gate has its own poly contact straight above it, with the pad along the band (``pad=h``), so the x wire of the strip still passes under the contacts. The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The T0 gate is reached through its single contact pt0 only, which the fault trim_gate_contact removes from the layout. The critical path in x is the one of ans_delay_1, through the first inverter, the A contact and the strip, so the cell also compacts to 8.000 um and 18 sites. Its search has 28 dual pairs, as that of ans_delay_1.
+ans_trimdelay_1 keeps this order. In ans_delay_1 every branch gate is on VPWR. In ans_trimdelay_1 each branch's contact ends a spur from the strap between its two gates, with the pad along the band (``pad=h``). The T0, T1 and T2 pins sit on their contacts, at a height that the compaction sets, and mb's contact is tied up to the VPWR rail. The two T0 gates are reached through their single contact pt0 only, which the fault trim_gate_contact removes from the layout. The n row sets the width of both cells, 26 sites. The search of ans_delay_1 has 47 dual pairs and that of ans_trimdelay_1 62, more than the enumeration takes (plan:miss:enumeration_pairs), so both are held against CP-SAT alone in ``make optimality``. No single dual pair of either stage binds, so the fault dropped_dual_arc is planted in the stick case stack2 (design review, row S8).
 
-Every pfet is pfet_01v8 under a full-width HVTP collar. The kit's cells carry HVTP from 1.25 um to the top of the row over their whole width, so a cell without HVTP among them lets the HVTP of two flipped rows meet at a corner (hvtp.1 and hvtp.2). For one release the stages used pfet_01v8_hvt under the kit's band instead (design review, rows S2 and S5), which slowed the trimmed edge and doubled the stage's step spread at ss. The collar keeps HVTP continuous along the top of every row while no pfet_01v8 gate lies under it. Its lower edge is a node of G_y that every pfet gate pushes up by hvtp.4, and it stands at 2.325 um in both stages (0.395 um tall, against hvtp.1 of 0.38 um). p diffusion starts at 1.485 um, so a pfet finger is at most 0.675 um wide with the default table and 0.635 um with the relaxed one. mp2 is therefore drawn as four fingers of 0.50 um at its former total width, which costs two sites. Neither deck checks hvtp.4 against drawn HVTP, so check/gate_distance.py (``make gate-distance``, in CI) measures every pfet gate of the written layouts against the collar and both cell sides, and fails on a layout whose gate lies 5 nm too close (tests/faults/collar_gate_close.patch, applied to a copy by tests/python/test_gate_distance.py). mt2 stays at 0.65/0.25 um, the length chosen for the high-Vt stages. With pfet_01v8 the code nearest 15 ps moves from 4 to 3 at ss.
+Every pfet is pfet_01v8 under a full-width HVTP collar. The kit's cells carry HVTP from 1.25 um to the top of the row over their whole width, so a cell without HVTP among them lets the HVTP of two flipped rows meet at a corner (hvtp.1 and hvtp.2). For one release the stages used pfet_01v8_hvt under the kit's band instead (design review, rows S2 and S5), which slowed the trimmed edge and doubled the stage's step spread at ss. The collar keeps HVTP continuous along the top of every row while no pfet_01v8 gate lies under it. Its lower edge is a node of G_y that every pfet gate pushes up by hvtp.4, and it stands at 2.325 um in both stages (0.395 um tall, against hvtp.1 of 0.38 um). p diffusion starts at 1.485 um, so a pfet finger is at most 0.675 um wide with the default table and 0.635 um with the relaxed one. mp2 was first drawn as four fingers of 0.50 um at its former total width, which cost two sites, and is seven fingers of 0.57 um at scale 2. Neither deck checks hvtp.4 against drawn HVTP, so check/gate_distance.py (``make gate-distance``, in CI) measures every pfet gate of the written layouts against the collar and both cell sides, and fails on a layout whose gate lies 5 nm too close (tests/faults/collar_gate_close.patch, applied to a copy by tests/python/test_gate_distance.py). mt2 stays at 0.65/0.25 um a finger, the length chosen for the high-Vt stages (study Mismatch budget, Trim). With pfet_01v8 the code nearest 15 ps is 2 at tt and 3 at ss.
 
 Line stage bench
 ----------------

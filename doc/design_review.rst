@@ -143,6 +143,11 @@ The table holds the faults found in the plan of the converter and in the compact
      - Every kit cell carries HVTP from 1.25 to 2.72 um over its full width. A pfet_01v8 cell without HVTP, placed in flipped rows with kit cells at its diagonal corners, leaves the kit's HVTP meeting at each corner (hvtp.1, hvtp.2). Signoff's sampled abutment rows met it only with three cells. Moving to pfet_01v8_hvt departs from the design's devices and doubled the stage's step sigma at ss.
      - pfet_01v8 under a full-width HVTP collar from at most 2.34 um to the top edge. Its lower edge is a node of G_y, and every pfet gate keeps hvtp.4 (0.18 um) below it and from both cell sides, as arcs. The .mag writer draws the collar as a mask hint.
      - Unit tests Collar.* (the arcs, a compacted gate hvtp.4 under the drawn collar, a 0.67 um finger that fits and a 0.68 um one that closes a cycle through hvtp.4 and hvtp.1, and the kit's band kept by a high-Vt cell and by the tap). check/gate_distance.py (``make gate-distance``, in CI) measures every pmos gate of the written layouts: 180 nm to the collar and at least 400 nm to the sides in both stages, whose collars are 0.395 um tall. tests/python/test_gate_distance.py runs it on a copy built with tests/faults/collar_gate_close.patch, where two gates lie 175 nm from the collar, and on missing, garbled and edge-case layouts, which must fail. The row array (check/row_array.py, judged by ``signoff run signoff/row_array.toml --only drc,faults`` in ``make row-array``, in CI) places the row cells in seven flipped rows of 674 sites with every end of a row cell at diagonal corners to sky130_fd_sc_hd__tapvpwrvgnd_1, __nand2_1, __fill_1 and __dfxtp_1, to the other row cells and to its own mirror. Its drc passes, and its [[fault]] no_collar (tests/faults/no_collar.patch, the .mag writer without the collar) fails hvtp.1 and hvtp.2 at 32 places each.
+   * - R25
+     - high
+     - Scaling the sampler alone (x2, 14 fF a tap) slows the stages of scale 1 and leaves the DNL at 0.52 LSB at ss in the review's trial, and the design of scale 1 with pfet_01v8 gives 0.95 LSB at ss in 200 samples.
+     - One common scale for both stages and the sampler, the smallest whose 200-sample DNL at ss, and the largest of its 20 pools, stay within 0.5 LSB and whose INL stays within 1.0 LSB at both corners. No scale run meets it: the DNL at ss is 0.97, 0.83 and 0.78 LSB at scales 2, 2.5 and 3 (row S7). The stages are drawn at scale 2, which leaves the sampler 1.03 ps of offset sigma at ss and 1.48 ps at tt, and the gap is carried by the sampler's circuit (plan:case:mismatch_dnl, plan:miss:sampler_sigma).
+     - The study Mismatch budget, second round: ``make mismatch-scales`` of 2026-12-20 14:57 UTC and ``make mismatch`` of the drawn stages, 200 samples a corner each, with netlist hashes in the sample files. The stage's share is held by the rows stage_step_sigma_tt and stage_step_sigma_ss on signoff's own 40 samples of the extracted stages. The sampler's row comes with ans_sampler_1.
    * - R31
      - high
      - hvtp.4 is a spacing, so it widens to 0.22 um in the relaxed table, and a 0.675 um finger sized for the default table closes a positive cycle in G_y under RULES=relaxed.
@@ -183,7 +188,16 @@ The table holds the faults found in the plan of the converter and in the compact
      - Found while R28 was built: a first rule that also took a gate's own wire for part of the gate, so that a poly contact joined to it by a narrower stub got no poly.2 arc to it, put the pad of tests/cases/pad_stub.stk 25 nm from the gate wire. KLayout's poly.2 reported the notch left above and below the stub, and Magic's poly.2 failed in the abutment rows. The earlier reading, that pad and stub count as one shape, had held only because the gate wire kept its arc.
      - The rule was taken back. A pad gets no poly.2 arc to its own gate device, while the gate's wire keeps poly.2 wherever the stub is narrower than the pad.
      - pad_stub passes drc and lvs again in ``make stick-cases``; the reference manual says where the notch remains.
-
+   * - S7
+     - high
+     - Found in the second round of the study Mismatch budget. The review's trial scaled the sampler's devices as single devices, up to 3.8 um of pfet at scale 2, which the HVTP collar cannot hold. Drawn as fingers of at most 0.635 um (pfet) and 0.65 um (nfet), they carry the kit's mismatch factor for narrow fingers, 1.43 times that of the single device for the input nfet and 1.51 times for the clock pfets, so the sampler's offset sigma at scale 2 (1.82 and 3.16 ps) is no smaller than at scale 1 (1.75 and 2.97 ps), against 0.76 and 1.19 ps in the trial.
+     - The study scales with the fingers that the cells will draw, and writes a device's fingers as one instance with the kit's multiplier, so the bench simulates as many devices at every scale. The choice of scale weighs what each scale leaves to the sampler. The sampler must be a circuit whose offset meets its share, because size alone would need about scale 8.
+     - The hand estimate of Second round (1.01 to 1.07 times the offset of scale 1 at scale 2, sampled 1.04 and 1.06), and plan:miss:sampler_sigma.
+   * - S8
+     - medium
+     - Found when the stages were redrawn at scale 2: their width is set by the 14 gates of the n row, so no single dual pair binds. With any one of the 59 pairs of ans_trimdelay_1 between two objects left out, the cell compacted to the same optimum, and the two objects of every poly.2, li.3 and licon.14 pair kept their rule (a scan on a copy of the graph builder, which did not measure the ct.2 and m1.2 pairs), so the fault dropped_dual_arc of that cell no longer broke a rule.
+     - The fault is planted where a pair binds and both gaps fall strictly between zero and the rule (R4): the li.3 pair between the diffusion contact cp0 and the poly contact pa of tests/cases/stack2.stk, whose li1 pads end 35 and 140 nm apart against 170 nm without it. It is a [[fault]] of signoff/kit_functions.toml, which ``make stick-cases`` runs with drc, lvs and abutment, so the case and the fault are judged in CI.
+     - tests/python/test_fault_dropped_dual_arc.py on the patched copy, and the fault run of ``make stick-cases``.
 Cases from the second review
 ----------------------------
 

@@ -6,7 +6,7 @@ The DNL of the converter is set by device mismatch. Every threshold t_k moves by
 Bench
 -----
 
-benches/mismatch_budget.py builds one slice in ngspice from the schematics of the line stages and one sampler file of benches/samplers/. The slow line is three ans_trimdelay_1 stages and the fast line three ans_delay_1 stages, which give each tap the slope and load of a slice. The second stage of each line drives the tap under test (D on the slow line, CLK on the fast line). The third stage and the sampler load that tap, and a second sampler loads the tap before it. Each tap carries 2 fF of wire (the strap to the next slice and the run to the sampler).
+benches/mismatch_budget.py builds one slice in ngspice from the schematics of the line stages and one sampler file of benches/samplers/, at a common scale that multiplies the width of every device of both stages and of the sampler (``--scale``, by default the scale at which the stages are drawn, which the header line of each stage schematic gives). The slow line is three ans_trimdelay_1 stages and the fast line three ans_delay_1 stages, which give each tap the slope and load of a slice. The second stage of each line drives the tap under test (D on the slow line, CLK on the fast line). The third stage and the sampler load that tap, and a second sampler loads the tap before it. Each tap carries 2 fF of wire (the strap to the next slice and the run to the sampler).
 
 .. list-table:: Load on each tap
    :header-rows: 1
@@ -20,7 +20,7 @@ benches/mismatch_budget.py builds one slice in ngspice from the schematics of th
    * - sampler input, budget
      - at most 4.5
 
-The input loads are measured in every run as the charge that each input draws from its tap over the rising edge, divided by the supply.
+The figures are those of common scale 1. The next stage and the sampler's budget grow with the scale, because the stage that drives the tap grows with them, and the wire stays at 2 fF. The input loads are measured in every run as the charge that each input draws from its tap over the rising edge, divided by the supply, and the table of a run marks a sampler over its budget.
 
 The models are loaded once per ngspice process. Python drives ngspice in pipe mode, so one process runs the bisection of many samples. Each sample sets its seed (1 + sample number) with ``setseed`` and then ``reset``, which draws new threshold shifts for every device. The bisection then changes only the STOP source with ``alter``, so every run of a sample sees the same draw. Both corners use the same seeds.
 
@@ -233,7 +233,7 @@ mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9
 
 The leaf cells were then given pfet_01v8_hvt under a full-width HVTP band, because without it the kit's HVTP meets at corners where a leaf cell stands between kit cells of neighbouring rows (design review, row S2). The high-Vt mp2 delayed the trimmed edge and every LSB grew, so mt2 was lengthened to 0.25 um with mb kept at 0.50 um. The cells have since returned to pfet_01v8 under an HVTP collar (anstick architecture, Leaf cells), with mt2 kept at 0.25 um. A pfet wider than 0.635 um is drawn as fingers, so mp2 is now four fingers of 0.50 um at the same total width. The sampler will be drawn on pfet_01v8 as well.
 
-The bench reads the devices of both stages from their schematics (cells/ans_trimdelay_1/ans_trimdelay_1.spice and cells/ans_delay_1/ans_delay_1.spice), so the schematic is the only place that holds each size. Every finger is a separate device with the junction area and perimeter of 0.26 um of diffusion on each side. The bench refuses a schematic whose devices are not nfet_01v8 or pfet_01v8. The table below gives the drawn sizes.
+The bench reads the devices of both stages from their schematics (cells/ans_trimdelay_1/ans_trimdelay_1.spice and cells/ans_delay_1/ans_delay_1.spice), so the schematic is the only place that holds each size. Every finger has the junction area and perimeter of 0.26 um of diffusion on each side. The runs of the first round wrote every finger as a separate device. The second round writes the fingers of a device as one instance with the kit's multiplier (``m`` and ``mult``), which gives the finger's model bin, the current of all its fingers and the mismatch spread of that many fingers in one device of the simulation. The bench refuses a schematic whose devices are not nfet_01v8 or pfet_01v8. The table below gives the drawn sizes.
 
 .. list-table:: Sizes of both line stages (w and l in um)
    :header-rows: 1
@@ -278,7 +278,7 @@ The bench reads the devices of both stages from their schematics (cells/ans_trim
 Results
 -------
 
-The chosen design ran with 200 samples a corner, with pfet_01v8 and mp2 in four fingers (``make mismatch``, started 2026-12-20 12:12 UTC, 29.1 minutes on 8 cores shared with other jobs). The run started on commit 57b110a with the regular-Vt schematics and this bench not yet committed, which the files record as uncommitted changes. The samples are committed in reports/mismatch_budget_tt_025C_1v80.csv and reports/mismatch_budget_ss_100C_1v60.csv, which benches/mismatch_budget.py writes. They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead.
+The chosen design ran with 200 samples a corner, with pfet_01v8 and mp2 in four fingers (``make mismatch``, started 2026-12-20 12:12 UTC, 29.1 minutes on 8 cores shared with other jobs). The run started on commit 57b110a with the regular-Vt schematics and this bench not yet committed, which the files record as uncommitted changes. The samples are committed in reports/mismatch_budget_x1_tt_025C_1v80.csv and reports/mismatch_budget_x1_ss_100C_1v60.csv, which benches/mismatch_budget.py writes (under their former names, without the scale). They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead.
 
 The first line of each sample file is a comment that records the SHA-256 of every netlist that the samples came from, with its path: both stage schematics, benches/samplers/tgff.sp and benches/samplers/hold.sp (the deck includes hold.sp for every sampler). The bench hashes these files when it starts and again when it ends, and writes nothing if one of them has changed, because every ngspice process reads the sampler files again.
 
@@ -430,6 +430,151 @@ Second check
 The ratio moved from 0.95 to 1.25 and stays inside its band. The sampled group sigma comes from 40 samples, so part of the move is the spread of that estimate. The check takes its largest group from the last groups run, so it was not run again with the current stages either.
 
 tests/python/test_mismatch_budget.py tests the bisection against a stand-in for ngspice whose threshold is known, the bands of the check just inside and just past each end, and the failures on a garbled, missing or unbracketed result. It also holds the bench's stages to the drawn schematics, and checks that the hash line comes first, names every netlist of the deck and changes with any of them.
+
+Second round
+------------
+
+The first round left the DNL over 0.5 LSB at both corners with tgff at scale 3 and the stages of the table above. The second round scales every device width of both line stages and of the sampler together, so that the stage's output edge and the sampler's input grow at the same rate and the tap's slope stays put. Scale 1 is the design of the first round. Every device whose total width exceeds one finger is split into the fewest fingers of equal width on the 5 nm grid, at most 0.635 um for pfets (HVTP collar) and 0.65 um for nfets (the widest n finger that the stages draw). A sampler pfet of 0.64 um at scale 1, just over the limit, is cut to one finger of 0.635 um rather than split into two of 0.32 um. ``make mismatch-scales`` runs 200 samples a corner at each of the scales 2, 2.5 and 3 in turn (started 2026-12-20 14:57 UTC on commit 104104b, 21.6, 22.5 and 32.6 minutes on 8 cores shared with other jobs), and benches/mismatch_lines.py builds 2,000 lines from each. The files are reports/mismatch_budget_xS_CORNER.csv and reports/mismatch_lines_xS.json. Scale 1 is the run of Results, whose pfets were single devices of up to 1.92 um.
+
+.. list-table:: 200 samples a corner at each common scale, tt_025C_1v80 / ss_100C_1v60
+   :header-rows: 1
+
+   * - Scale
+     - Sampler input (fF)
+     - Step sigma (LSB)
+     - Offset sigma (ps)
+     - DNL p95 (LSB), pools
+     - INL p95 (LSB), pools
+   * - 1
+     - 4.09 / 3.97
+     - 0.097 / 0.161
+     - 1.75 / 2.97
+     - 0.558 / 0.949, 0.51 to 0.60 / 0.87 to 1.03
+     - 0.637 / 1.068, 0.58 to 0.68 / 0.97 to 1.16
+   * - 2
+     - 8.24 / 8.00
+     - 0.072 / 0.122
+     - 1.82 / 3.16
+     - 0.557 / 0.967, 0.51 to 0.60 / 0.89 to 1.03
+     - 0.575 / 0.985, 0.52 to 0.62 / 0.90 to 1.07
+   * - 2.5
+     - 10.30 / 10.04
+     - 0.062 / 0.105
+     - 1.60 / 2.78
+     - 0.484 / 0.833, 0.44 to 0.52 / 0.76 to 0.89
+     - 0.499 / 0.849, 0.46 to 0.54 / 0.77 to 0.92
+   * - 3
+     - 12.34 / 12.04
+     - 0.058 / 0.098
+     - 1.45 / 2.53
+     - 0.450 / 0.782, 0.41 to 0.48 / 0.72 to 0.83
+     - 0.463 / 0.797, 0.42 to 0.50 / 0.73 to 0.86
+
+No scale meets the DNL at ss. Every sampler stays within its load budget (4.5 fF times the scale) at every scale. The step sigma falls as one over the square root of the scale, because the stage fingers keep their widths and only their number grows. The sampler's offset sigma does not fall from scale 1 to scale 2, and after that it falls as one over the square root of the scale. The kit's mismatch models multiply the threshold spread of a device by a factor of its finger's width and length, which grows as the finger narrows (benches/stage_mismatch.py, nfet_factor, and the pfet's own factor in the kit's models). The first round drew the sampler's wide devices as single devices, and scale 2 splits them into fingers. For the input inverter's nfet, which leads the sampler's offset (Dominant devices), the factor is 2.13 at 1.26/0.15 um and 3.06 at 0.63/0.15 um, 1.43 times as much, and for the clock inverters' pfets 1.51 times as much at 0.55 um as at 1.92 um. Twice the area divides the spread by 1.41, so the hand estimate puts the offset sigma at scale 2 at 1.01 to 1.07 times that of scale 1, 1.77 to 1.87 ps at tt and 3.0 to 3.2 ps at ss, against 1.82 and 3.16 ps sampled. The review's trial had found 0.76 and 1.19 ps at scale 2 with single devices, which cannot be drawn under the collar. At ss the DNL of 2.93 times the square root of (step squared plus twice the offset squared) is 1.02, 0.88 and 0.82 LSB at the three scales, against 0.97, 0.83 and 0.78 from the lines. Reaching 0.5 LSB at ss with this sampler would need about scale 8.
+
+The stages are therefore drawn at scale 2. The DNL rule of the study is not met at any scale that was run, so the choice rests on what each scale leaves to the sampler. The stage's step spread alone gives 2.93 x 0.122 = 0.36 LSB at ss at scale 2, and the sampler's share of the 0.5 LSB budget (below) grows from about 0.57 ps at scale 1 to 1.03 ps at scale 2, but only to 1.25 ps at scale 2.5 and 1.27 ps at scale 3, for 1.25 and 1.5 times the stage's area and power. The sampler misses its share by a factor of about 3 at ss at every scale, so the gap is the sampler's circuit, not its size. At scale 2 both stages compact to 26 sites (11.96 um), within the reach of one tap of the kit's rows, while the scale 2.5 drawing took 33 sites (15.18 um) and needed taps on both sides. The sampler of the converter (ans_sampler_1) must reach an offset sigma of 1.03 ps at ss and 1.48 ps at tt on these stages, a third of that of tgff at scale 2 at ss.
+
+.. list-table:: Line stages at scale 2 (w and l in um)
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - w
+     - l
+   * - mp1
+     - 3
+     - 0.56
+     - 0.15
+   * - mn1
+     - 4
+     - 0.65
+     - 0.35
+   * - mb
+     - 2
+     - 0.65
+     - 0.50
+   * - mt0
+     - 2
+     - 0.65
+     - 1.00
+   * - mt1
+     - 2
+     - 0.65
+     - 0.52
+   * - mt2
+     - 2
+     - 0.65
+     - 0.25
+   * - mp2
+     - 7
+     - 0.57
+     - 0.15
+   * - mn2
+     - 2
+     - 0.42
+     - 0.15
+
+Trim
+~~~~
+
+At scale 2 with mt2 at 0.25 um, as in the scale runs, the codes nearest 15 ps were code 2 at tt (13.8 ps, 7.7 % off) and code 3 at ss (13.8 ps, 8.3 % off), and codes 3 and 4 lay 1.0 ps apart at tt and 2.0 ps apart at ss. mt2 is the branch of T2, the largest unit. At 0.25 um its channel is short enough that it carries less than four times the current of mt0, so code 4 (mt2 alone) came close to code 3 (mt0 and mt1). ``mismatch_budget.py trim --scale 2`` gave the nominal LSB of every code with mt2 shorter and wider (started 2026-12-20 15:42 UTC on commit 104104b, nominal runs without mismatch):
+
+.. list-table:: Nominal LSB per trim code at scale 2 (ps), tt_025C_1v80 / ss_100C_1v60
+   :header-rows: 1
+
+   * - mt2
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - 2 x 0.65/0.25
+     - 36.9 / 62.2
+     - 19.5 / 33.0
+     - 13.8 / 24.0
+     - 8.0 / 13.8
+     - 7.0 / 11.8
+     - 3.6 / 6.0
+     - 2.0 / 3.3
+   * - 2 x 0.65/0.21
+     - 37.5 / 63.3
+     - 20.2 / 34.1
+     - 14.5 / 25.1
+     - 8.6 / 14.9
+     - 6.2 / 10.3
+     - 3.2 / 5.3
+     - 1.7 / 3.0
+   * - 2 x 0.65/0.20
+     - 37.7 / 63.6
+     - 20.3 / 34.4
+     - 14.6 / 25.3
+     - 8.7 / 15.2
+     - 6.0 / 10.0
+     - 3.1 / 5.2
+     - 1.7 / 2.9
+   * - 3 x 0.53/0.25
+     - 37.7 / 63.4
+     - 20.4 / 34.5
+     - 14.7 / 25.5
+     - 8.9 / 15.4
+     - 5.7 / 9.6
+     - 3.0 / 5.0
+     - 1.6 / 2.8
+
+Code 7 is the fast stage's own circuit and gives 0 at every corner. In this bench mt2 at 0.20 um puts code 2 at 14.6 ps at tt (2.7 % off) and code 3 at 15.2 ps at ss (1.3 % off), and opens codes 3 and 4 to 2.7 ps apart at tt. A third finger gives the same codes and costs a gate in the n row. The stages were drawn with mt2 at 0.20 um and extracted, and the stage bench of the sign-off (benches/stage_lsb.sp, the sampler's input as a 10.2 fF capacitor on every tap) then gave code 2 at 16.83 ps at tt, 12 % off (``make lsb-check`` of 2026-12-20 16:19 UTC). With mt2 at 0.25 um the same bench gave 6.2 % at tt and 7.2 % at ss (``signoff run --only spec`` of 15:42 UTC). The wiring of the extracted cells slows both stages and lengthens every LSB by about 15 %, so the schematic bench's shortfall of about 8 % at 0.25 um becomes an excess of 6 to 7 %, and 0.20 um an excess of 12 %. mt2 therefore stays at 0.65/0.25 um. On the extracted stages with mt2 at 0.25 um the code nearest 15 ps is code 2 at tt (15.94 ps, with 22.81 and 9.19 ps beside it) and code 3 at ss (16.08 ps, with 27.83 and 13.44 ps beside it), from ``make lsb-check`` of 16:27 UTC and ``benches/lsb_check.py --corner ss_100C_1v60`` of 16:25 UTC. The converter's own LSB comes from the extracted array with its sampler and wiring, so the stretch row tdc_lsb_error_fine depends on where the whole trim curve lands, and a trim code within 10 % of 15 ps at both corners is not assured by the trim's step. A finer step near 15 ps would need a fourth trim bit or a smaller unit branch, which this design does not have.
+
+Shares
+~~~~~~
+
+The stage is drawn, so its step takes its sampled sigma with a margin of 1.1 for the spread of signoff's smaller sample, and the sampler's offset takes the rest of the budget: 2.93 x sqrt(step share^2 + 2 x offset share^2) = 0.5 LSB at each corner (benches/mismatch_lines.py, shares). A threshold moves by its own sampler's offset and its neighbour's, so the offset counts twice.
+
+DRAWN_SHARES
+
+The stage's share is a [[spec]] row of signoff/anstick.toml at each corner, on the bench stage_lsb with signoff's own 40 mismatch samples of the extracted cells and ``statistic = "sigma"`` of the LSB at the corner's code (stage_step_sigma_tt and stage_step_sigma_ss). Each row holds at its own corner only, because the share and the code differ between corners. The sampler's row comes with ans_sampler_1.
+
+DRAWN_RUN
 
 Open items
 ----------
