@@ -96,7 +96,8 @@ KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 stick-cases: cells
 	$(PYTHON) check/kit_bench.py --anstick $(ANSTICK) --rules rules/sky130.rules --config signoff/kit_functions.toml \
-		--kit-lef $(KIT_LEF) --checks drc,lvs --also abutment,faults --out build/kit/kit_table.md $(KIT_CASES)
+		--kit-lef $(KIT_LEF) --checks drc,lvs --also abutment --out build/kit/kit_table.md $(KIT_CASES)
+	signoff run signoff/dual_arc.toml --only drc,faults
 
 # the cases' layouts alone, for the build of a fault
 kit-layouts: tool

@@ -216,7 +216,7 @@ Line stage bench
 
 benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it on the extracted ans_delay_1 and ans_trimdelay_1 at each corner. A fast line of four ans_delay_1 and eight slow lines of four ans_trimdelay_1, one at each trim code, are driven by one input edge. Every tap carries the next stage, 4.1 fF for the sampler's input (the study Mismatch budget) and 2 fF of wire. The LSB of code c is the rising delay (A at 50 % to Y at 50 %) of the second slow stage at code c less that of the second fast stage. Two rows hold it: the code nearest 15 ps lies within 25 % of it (stage_lsb_error), and code 0 less code 7 is at least 10 ps (stage_trim_span).
 
-.. list-table:: LSB per trim code (ps), extracted cells with pfet_01v8; tt and ss from the signoff run of 2026-12-20 13:11 UTC, ff from benches/lsb_check.py --corner ff_n40C_1v95 on the same cells
+.. list-table:: LSB per trim code (ps), extracted cells at scale 2; tt and ss from the signoff run of 2026-12-20 16:31 UTC, ff from benches/lsb_check.py --corner ff_n40C_1v95 of 16:25 UTC on the same cells
    :header-rows: 1
 
    * - Corner
@@ -231,44 +231,44 @@ benches/stage_lsb.sp is a project bench of signoff/anstick.toml. signoff runs it
      - nearest 15 ps
      - span
    * - tt_025C_1v80
-     - 42.99
-     - 23.07
-     - 16.11
-     - 9.38
-     - 8.04
-     - 4.18
-     - 2.19
+     - 42.94
+     - 22.81
+     - 15.94
+     - 9.19
+     - 7.94
+     - 4.08
+     - 2.13
      - 0
-     - code 2, 7.4 %
+     - code 2, 6.2 %
      - 43.0
    * - ss_100C_1v60
-     - 72.59
-     - 39.13
-     - 27.97
-     - 16.32
-     - 13.51
-     - 6.98
-     - 3.78
+     - 72.99
+     - 38.91
+     - 27.82
+     - 16.08
+     - 13.41
+     - 6.85
+     - 3.70
      - 0
-     - code 3, 8.8 %
-     - 72.6
+     - code 3, 7.2 %
+     - 73.1
    * - ff_n40C_1v95
-     - 26.58
-     - 14.11
-     - 9.67
-     - 5.58
-     - 5.06
-     - 2.63
-     - 1.35
+     - 26.25
+     - 13.79
+     - 9.46
+     - 5.40
+     - 4.94
+     - 2.53
+     - 1.29
      - 0
-     - code 1, 5.9 %
-     - 26.6
+     - code 1, 8.1 %
+     - 26.3
 
-ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The worse corner, ss, leaves 16.2 % of margin to its row. Codes 3 and 4 lie close together (9.4 and 8.0 ps at tt), because the lengthened mt2 alone nearly matches mt0 and mt1 together; the codes still fall in order at every corner.
+ff_n40C_1v95 is recorded without a row, because the locked corners are tt and ss. The worse corner, ss, leaves 17.8 % of margin to its row. Codes 3 and 4 lie close together (9.2 and 7.9 ps at tt), because mt2 at 0.25 um alone nearly matches mt0 and mt1 together (study Mismatch budget, Trim); the codes still fall in order at every corner.
 
 benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb-check``, in CI). An operating-point run holds n1 of the extracted ans_trimdelay_1 at vdd/2, with A high and Y low as at the start of the edge, and gives the pull-down current I at the code nearest 15 ps and the next code. A small-signal run at 100 MHz gives the capacitance C of n1. C V / 2 I estimates the delay of each code, and the difference between the two codes is compared with the transient's. The estimate takes the pull-down at full gate drive, while A is still rising during most of the fall of n1, and it takes the swing of n1 to vdd/2, while mp2 turns on only further down, so the transient difference is the larger and the ratio lies below 1. The band 0.45 to 0.85 was chosen after seeing the ratios of the pfet_01v8 stages (0.56, 0.67 and 0.69), and a factor of 2 either way falls outside it. ``make lsb-check`` also runs a copy with a deliberate factor of 2 on the current (tests/faults/lsb_check_current.patch), which must fail and does (ratio 0.24). The same run compares the trim's effect on the two output edges. Codes 0 to 7 must move the rising edge at least ten times as far as the falling edge.
 
-.. list-table:: Second check of the LSB, benches/lsb_check.py --corner on the cells with pfet_01v8, runs of 2026-12-20 13:12 UTC
+.. list-table:: Second check of the LSB, benches/lsb_check.py on the cells at scale 2, make lsb-check of 2026-12-20 16:27 UTC (tt) and runs with --corner of 16:25 UTC
    :header-rows: 1
 
    * - Corner
@@ -279,28 +279,28 @@ benches/lsb_check.py checks the bench's LSB by a second method at tt (``make lsb
      - ratio
      - rising / falling trim
    * - tt_025C_1v80 (codes 2, 3)
-     - 163.4, 186.0
-     - 5.55
-     - 3.72
+     - 326.7, 372.0
+     - 11.13
+     - 3.73
      - 6.74
      - 0.55, pass
-     - 43.0 / 3.1 ps, 14.1, pass
+     - 43.0 / 3.0 ps, 14.4, pass
    * - ss_100C_1v60 (codes 3, 4)
-     - 97.1, 102.5
-     - 5.45
-     - 2.37
-     - 2.78
-     - 0.85 (above the band's end), fails the band
-     - 72.7 / 4.1 ps, 17.7, pass
+     - 194.3, 205.1
+     - 11.01
+     - 2.39
+     - 2.64
+     - 0.91 (above the band's end), fails the band
+     - 73.2 / 3.9 ps, 18.6, pass
    * - ff_n40C_1v95 (codes 1, 2)
-     - 243.4, 280.5
-     - 5.75
-     - 3.05
-     - 4.44
-     - 0.69, pass
-     - 26.6 / 2.3 ps, 11.6, pass
+     - 486.8, 561.0
+     - 11.46
+     - 3.04
+     - 4.34
+     - 0.70, pass
+     - 26.3 / 2.2 ps, 11.8, pass
 
-Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. With the high-Vt stages the ss ratio fell under the band (0.44) and the ff edge ratio under 10 (9.4). With pfet_01v8 the ff row passes, and the ss ratio lies just above the band. At ss the code nearest 15 ps is now 3, and codes 3 and 4 differ by only 2.8 ps in the transient, so the estimate's fixed error is a large share of the difference. The miss is listed on signoff/pending as plan:miss:lsb_check_corners, and the band is not widened.
+Only the tt run gates CI. The ss and ff rows were run once with ``--corner``. The currents and the capacitance of n1 doubled with the scale, so every delay estimate stayed where it was. With the high-Vt stages the ss ratio fell under the band (0.44) and the ff edge ratio under 10 (9.4). With pfet_01v8 the ff row passes, and the ss ratio lies above the band (0.86 at scale 1, 0.91 at scale 2). At ss the code nearest 15 ps is 3, and codes 3 and 4 differ by only 2.6 ps in the transient, so the estimate's fixed error is a large share of so small a difference (plan:miss:lsb_check_corners).
 
 
 Routed block tdc16_ans
@@ -310,25 +310,23 @@ tdc16_ans is the 16-slice converter placed and routed by the ORFS flow (sky130hd
 
 flow/tdc16_ans/config.mk skips synthesis (the netlist is made of library cells) and reads the committed LEF and Liberty and the rebuilt GDS. flow/tdc16_ans/keep.tcl joins the power pins with global_connect, then marks every instance and every signal net dont_touch before the floorplan. DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, the incremental, post-CTS and antenna repairs are off, and the SDC has no clock. The resize and clock-tree steps still run, and find nothing that they may change. flow/tdc16_ans/tapcell.tcl places ans_tap_1, whose LEF is CLASS CORE WELLTAP, at most 14 um from every cell. ``make instance-check`` then finds the netlist's 73 instances with their masters in the routed database.
 
-.. list-table:: tdc16_ans with the 18-site line stages, make block of 2026-12-20 (8 threads, OR_SEED = 1), figures from the flow's 6_report and 5_2_route logs
+.. list-table:: tdc16_ans with the 26-site line stages of scale 2, make block of 2026-12-20 16:24 UTC (8 threads, OR_SEED = 1), figures from the flow's logs and the final database
    :header-rows: 1
 
    * - Figure
      - Value
    * - die and core area
-     - 3869.5 um2 and 3284.4 um2 (core utilisation 40 %, aspect ratio 1, margin 2 um)
+     - 4828.2 um2 and 4057.6 um2 (core utilisation 40 %, aspect ratio 1, margin 2 um)
    * - cell area and utilisation
-     - 1412.6 um2 with the taps (1355.0 um2 before them), 43.0 % of the core
+     - 1778.0 um2 with the taps (1715.4 um2 before them), 43.8 % of the core
    * - instances
-     - 73 of the netlist, 46 ans_tap_1 and 292 fill cells
+     - 73 of the netlist, 50 ans_tap_1 and 350 fill cells
    * - wire length
-     - 1375 um (met1 606, met2 659, met3 109 um)
+     - 1544 um (met1 643, met2 779, met3 121 um)
    * - detailed router
-     - pin access for 60 groups of pins with no pin left without an access point; 11 violations after the first pass (met1: 9 spacing, 1 short, 1 recheck), 1 after the second and third and 0 after the fourth; 0 antenna violations
-   * - flow time
-     - 1.3 minutes with the instance check
+     - pin access with no pin left without an access point; 30 violations after the first pass and 0 after the second
 
-The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20 13:11 UTC): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1154 devices. It does not judge the block's timing, antennas or density.
+The pins are li1 and 0.17 um wide, off the li1 track grid, and the router reached every one through an mcon without a violation, so no cell was redrawn for pin access. Signoff's routed check passes on the block (signoff run of 2026-12-20 16:31 UTC): the block uses every row cell as now drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1550 devices. It does not judge the block's timing, antennas or density.
 
 
 Constraint graphs

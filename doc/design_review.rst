@@ -102,7 +102,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - high
      - With every instance dont_touch before the floorplan, the power-grid step skips them (ODB-0383), so instances keep unconnected power pins and only the taps inserted later are joined.
      - The power pins are joined with global_connect first, then every instance is marked dont_touch. The supply nets VDD and VSS stay free, because the grid adds their terminals (OpenROAD refuses a terminal on a dont_touch net, ODB-0376).
-     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1154 devices (signoff run of 2026-12-20 13:11 UTC, with the 18-site line stages).
+     - flow/tdc16_ans/keep.tcl. The routed check's LVS of tdc16_ans matches 1550 devices (signoff run of 2026-12-20 16:31 UTC, with the 26-site line stages of scale 2).
    * - S2
      - high
      - Found by the abutment rows of signoff: the leaf cells carried no HVTP, because their pfets were pfet_01v8, while the kit's cells carry HVTP from 1.25 um to the top of the row over their whole width. Where a leaf cell's side lines up with kit cells in the neighbouring row, the kit cells' HVTP shapes meet at a corner (hvtp.1 and hvtp.2). Signoff's abutment rows met it with ans_delay_1 beside sky130_fd_sc_hd__dfxtp_1. HVTP strips 0.38 um wide at both cell sides moved the corners between the strips of leaf cells in neighbouring rows.
@@ -196,8 +196,8 @@ The table holds the faults found in the plan of the converter and in the compact
    * - S8
      - medium
      - Found when the stages were redrawn at scale 2: their width is set by the 14 gates of the n row, so no single dual pair binds. With any one of the 59 pairs of ans_trimdelay_1 between two objects left out, the cell compacted to the same optimum, and the two objects of every poly.2, li.3 and licon.14 pair kept their rule (a scan on a copy of the graph builder, which did not measure the ct.2 and m1.2 pairs), so the fault dropped_dual_arc of that cell no longer broke a rule.
-     - The fault is planted where a pair binds and both gaps fall strictly between zero and the rule (R4): the li.3 pair between the diffusion contact cp0 and the poly contact pa of tests/cases/stack2.stk, whose li1 pads end 35 and 140 nm apart against 170 nm without it. It is a [[fault]] of signoff/kit_functions.toml, which ``make stick-cases`` runs with drc, lvs and abutment, so the case and the fault are judged in CI.
-     - tests/python/test_fault_dropped_dual_arc.py on the patched copy, and the fault run of ``make stick-cases``.
+     - The fault is planted where a pair binds and both gaps fall strictly between zero and the rule (R4): the li.3 pair between the diffusion contact cp0 and the poly contact pa of tests/cases/stack2.stk, whose li1 pads end 35 and 140 nm apart against 170 nm without it. It is the [[fault]] of signoff/dual_arc.toml, which holds stack2 alone, because the drc of signoff/kit_functions.toml stays open for the kit functions that do not compact and a fault counts only against a check that passes without it. ``make stick-cases`` runs it with drc and faults, in CI.
+     - tests/python/test_fault_dropped_dual_arc.py on the patched copy. ``signoff run signoff/dual_arc.toml --only drc,faults`` of 2026-12-20 17:02 UTC: the fault is caught by li.3 of stack2 in KLayout and in Magic.
 Cases from the second review
 ----------------------------
 

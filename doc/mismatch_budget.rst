@@ -233,9 +233,9 @@ mb is shortened to 0.50 um, which puts code 2 at 15.8 ps (tt) and code 3 at 16.9
 
 The leaf cells were then given pfet_01v8_hvt under a full-width HVTP band, because without it the kit's HVTP meets at corners where a leaf cell stands between kit cells of neighbouring rows (design review, row S2). The high-Vt mp2 delayed the trimmed edge and every LSB grew, so mt2 was lengthened to 0.25 um with mb kept at 0.50 um. The cells have since returned to pfet_01v8 under an HVTP collar (anstick architecture, Leaf cells), with mt2 kept at 0.25 um. A pfet wider than 0.635 um is drawn as fingers, so mp2 is now four fingers of 0.50 um at the same total width. The sampler will be drawn on pfet_01v8 as well.
 
-The bench reads the devices of both stages from their schematics (cells/ans_trimdelay_1/ans_trimdelay_1.spice and cells/ans_delay_1/ans_delay_1.spice), so the schematic is the only place that holds each size. Every finger has the junction area and perimeter of 0.26 um of diffusion on each side. The runs of the first round wrote every finger as a separate device. The second round writes the fingers of a device as one instance with the kit's multiplier (``m`` and ``mult``), which gives the finger's model bin, the current of all its fingers and the mismatch spread of that many fingers in one device of the simulation. The bench refuses a schematic whose devices are not nfet_01v8 or pfet_01v8. The table below gives the drawn sizes.
+The bench reads the devices of both stages from their schematics (cells/ans_trimdelay_1/ans_trimdelay_1.spice and cells/ans_delay_1/ans_delay_1.spice), so the schematic is the only place that holds each size. Every finger has the junction area and perimeter of 0.26 um of diffusion on each side. The runs of the first round wrote every finger as a separate device. The second round writes the fingers of a device as one instance with the kit's multiplier (``m`` and ``mult``), which gives the finger's model bin, the current of all its fingers and the mismatch spread of that many fingers in one device of the simulation. The bench refuses a schematic whose devices are not nfet_01v8 or pfet_01v8. The table below gives the sizes drawn in the first round, and Second round those drawn now.
 
-.. list-table:: Sizes of both line stages (w and l in um)
+.. list-table:: Sizes of both line stages in the first round, scale 1 (w and l in um)
    :header-rows: 1
 
    * - Device
@@ -278,7 +278,7 @@ The bench reads the devices of both stages from their schematics (cells/ans_trim
 Results
 -------
 
-The chosen design ran with 200 samples a corner, with pfet_01v8 and mp2 in four fingers (``make mismatch``, started 2026-12-20 12:12 UTC, 29.1 minutes on 8 cores shared with other jobs). The run started on commit 57b110a with the regular-Vt schematics and this bench not yet committed, which the files record as uncommitted changes. The samples are committed in reports/mismatch_budget_x1_tt_025C_1v80.csv and reports/mismatch_budget_x1_ss_100C_1v60.csv, which benches/mismatch_budget.py writes (under their former names, without the scale). They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead.
+The design chosen in the first round ran with 200 samples a corner, with pfet_01v8 and mp2 in four fingers (``make mismatch``, started 2026-12-20 12:12 UTC, 29.1 minutes on 8 cores shared with other jobs). The run started on commit 57b110a with the regular-Vt schematics and this bench not yet committed, which the files record as uncommitted changes. The samples are committed in reports/mismatch_budget_x1_tt_025C_1v80.csv and reports/mismatch_budget_x1_ss_100C_1v60.csv, which benches/mismatch_budget.py writes (under their former names, without the scale). They are schematic-level samples. The converter's bench will draw its samples from the extracted cells instead.
 
 The first line of each sample file is a comment that records the SHA-256 of every netlist that the samples came from, with its path: both stage schematics, benches/samplers/tgff.sp and benches/samplers/hold.sp (the deck includes hold.sp for every sampler). The bench hashes these files when it starts and again when it ends, and writes nothing if one of them has changed, because every ngspice process reads the sampler files again.
 
@@ -570,13 +570,33 @@ Shares
 
 The stage is drawn, so its step takes its sampled sigma with a margin of 1.1 for the spread of signoff's smaller sample, and the sampler's offset takes the rest of the budget: 2.93 x sqrt(step share^2 + 2 x offset share^2) = 0.5 LSB at each corner (benches/mismatch_lines.py, shares). A threshold moves by its own sampler's offset and its neighbour's, so the offset counts twice.
 
-DRAWN_SHARES
+.. list-table:: Spreads and shares of the drawn design, 200 samples a corner (LSB, with ps in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - LSB (ps)
+     - step sigma
+     - step share
+     - offset sigma
+     - offset share
+   * - tt_025C_1v80
+     - 13.84
+     - 0.072 (1.00)
+     - 0.079 (1.10)
+     - 0.131 (1.82)
+     - 0.107 (1.48)
+   * - ss_100C_1v60
+     - 13.76
+     - 0.122 (1.68)
+     - 0.134 (1.85)
+     - 0.230 (3.16)
+     - 0.075 (1.03)
 
 The stage's share is a [[spec]] row of signoff/anstick.toml at each corner, on the bench stage_lsb with signoff's own 40 mismatch samples of the extracted cells and ``statistic = "sigma"`` of the LSB at the corner's code (stage_step_sigma_tt and stage_step_sigma_ss). Each row holds at its own corner only, because the share and the code differ between corners. The sampler's row comes with ans_sampler_1.
 
-DRAWN_RUN
+``make mismatch`` ran the drawn stages (started 2026-12-20 16:23 UTC, 29.8 minutes on 8 cores shared with other jobs) and wrote reports/mismatch_budget_x2_tt_025C_1v80.csv and reports/mismatch_budget_x2_ss_100C_1v60.csv, whose first line holds the SHA-256 of the drawn schematics. The files record commit e4d3e8c, read when the run ended, whose cells and benches are those of the run. Its 200 sample rows at each corner are identical to those of the scale run at scale 2, because the drawn schematics hold exactly the devices that the bench derives from scale 1, and so are its figures: DNL 0.557 LSB at tt and 0.967 LSB at ss, INL 0.575 and 0.985 LSB (reports/mismatch_lines_x2.json). signoff's own 40 samples of the extracted stages give a step sigma of 0.995 ps at tt and 1.643 ps at ss (signoff run of 2026-12-20 16:31 UTC), against 1.00 and 1.68 ps from the study's schematics, so both rows pass within their shares of 1.10 and 1.85 ps. The stage bench loads each tap with a capacitor where the study has the sampler's devices, and the two agree within 1 % at tt and 3 % at ss.
 
 Open items
 ----------
 
-The sampler target is missed (plan:miss:sampler_sigma), and with it the DNL at both corners and the INL at ss (plan:case:mismatch_dnl). With pfet_01v8 the step spread at ss alone stays under the DNL limit, so the sampler's offset is now the larger share at both corners. The groups and the second check date from the high-Vt stages. The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, with signoff's own mismatch samples of the stage pair and of the sampler as rows of signoff/anstick.toml.
+No common scale meets the DNL at ss with tgff, and the sampler misses its share of the budget by a factor of about 3 at ss at the drawn scale (plan:miss:sampler_sigma, plan:case:mismatch_dnl). The groups and the second check date from the high-Vt stages of the first round and were not run at scale 2. The samples are of schematics. The extracted ans_sampler_1, ans_delay_1 and ans_trimdelay_1 will replace them, and the stage's rows already run on signoff's samples of the extracted stages.
