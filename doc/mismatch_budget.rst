@@ -472,7 +472,7 @@ The first round left the DNL over 0.5 LSB at both corners with tgff at scale 3 a
 
 No scale meets the DNL at ss. Every sampler stays within its load budget (4.5 fF times the scale) at every scale. The step sigma falls as one over the square root of the scale, because the stage fingers keep their widths and only their number grows. The sampler's offset sigma does not fall from scale 1 to scale 2, and after that it falls as one over the square root of the scale. The kit's mismatch models multiply the threshold spread of a device by a factor of its finger's width and length, which grows as the finger narrows (benches/stage_mismatch.py, nfet_factor, and the pfet's own factor in the kit's models). The first round drew the sampler's wide devices as single devices, and scale 2 splits them into fingers. For the input inverter's nfet, which leads the sampler's offset (Dominant devices), the factor is 2.13 at 1.26/0.15 um and 3.06 at 0.63/0.15 um, 1.43 times as much, and for the clock inverters' pfets 1.51 times as much at 0.55 um as at 1.92 um. Twice the area divides the spread by 1.41, so the hand estimate puts the offset sigma at scale 2 at 1.01 to 1.07 times that of scale 1, 1.77 to 1.87 ps at tt and 3.0 to 3.2 ps at ss, against 1.82 and 3.16 ps sampled. The review's trial had found 0.76 and 1.19 ps at scale 2 with single devices, which cannot be drawn under the collar. At ss the DNL of 2.93 times the square root of (step squared plus twice the offset squared) is 1.02, 0.88 and 0.82 LSB at the three scales, against 0.97, 0.83 and 0.78 from the lines. Reaching 0.5 LSB at ss with this sampler would need about scale 8.
 
-The stages are therefore drawn at scale 2. The DNL rule of the study is not met at any scale that was run, so the choice rests on what each scale leaves to the sampler. The stage's step spread alone gives 2.93 x 0.122 = 0.36 LSB at ss at scale 2, and the sampler's share of the 0.5 LSB budget (below) grows from about 0.57 ps at scale 1 to 1.03 ps at scale 2, but only to 1.25 ps at scale 2.5 and 1.27 ps at scale 3, for 1.25 and 1.5 times the stage's area and power. The sampler misses its share by a factor of about 3 at ss at every scale, so the gap is the sampler's circuit, not its size. At scale 2 both stages compact to 26 sites (11.96 um), within the reach of one tap of the kit's rows, while the scale 2.5 drawing took 33 sites (15.18 um) and needed taps on both sides. The sampler of the converter (ans_sampler_1) must reach an offset sigma of 1.03 ps at ss and 1.48 ps at tt on these stages, a third of that of tgff at scale 2 at ss.
+The stages are therefore drawn at scale 2. The DNL rule of the study is not met at any scale that was run, so the choice rests on what each scale leaves to the sampler. The stage's step spread alone gives 2.93 x 0.122 = 0.36 LSB at ss at scale 2, and the sampler's share of the 0.5 LSB budget (below) grows from nothing at scale 1, where the step with its margin spends the whole budget at ss, to 1.03 ps at scale 2, but only to 1.25 ps at scale 2.5 and 1.27 ps at scale 3, for 1.25 and 1.5 times the stage's area and power. The sampler misses its share by a factor of about 3 at ss at every scale, so the gap is the sampler's circuit, not its size. At scale 2 both stages compact to 26 sites (11.96 um), within the reach of one tap of the kit's rows, while a drawing at scale 2.5 took 33 sites (15.18 um), over the reach of one tap, so the row array's check of tap reach failed on it. The sampler of the converter (ans_sampler_1) must reach an offset sigma of 1.03 ps at ss and 1.48 ps at tt on these stages, a third of that of tgff at scale 2 at ss.
 
 .. list-table:: Line stages at scale 2 (w and l in um)
    :header-rows: 1
