@@ -212,8 +212,9 @@ def hash_line(hashes):
     return "sha256 " + ", ".join(f"{name} {digest}" for name, digest in hashes.items())
 
 
-def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF, common=1.0):
+def deck(corner, sampler, scale, code, stages=STAGES, wire=WIRE_FF, common=None):
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    common = drawn_common() if common is None else common
     return f"""mismatch budget, sampler {sampler} at scale {scale}, common scale {common:g}, driven by the line stages
 
 .lib {pdk} {corner['process']}_mm
@@ -380,8 +381,8 @@ def job_folder(*parts):
 def nominal(corner_name, sampler, scale, variant="drawn", stages=None, common=None, wire=WIRE_FF):
     """LSB and threshold at every trim code with mismatch off, and the code nearest the target LSB."""
     corner = corners()[corner_name]
-    own_stages, own_common = design(variant.split("_")[0])
-    stages, common = stages or own_stages, common or own_common
+    if stages is None:
+        stages, common = design(variant)
     spice = Spice(deck(corner, sampler, scale, 0, stages, wire, common),
                   job_folder(sampler, scale, corner_name, variant, "nominal"), corner["vdd"])
     try:
