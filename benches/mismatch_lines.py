@@ -247,14 +247,15 @@ def main(argv=None):
         for figure, row in figures.items():
             row["limit"] = limits[figure]
             row["pass"] = row["value"] <= limits[figure]
+        # a step that spends the budget leaves no shares, and the figures are still reported
         try:
-            share = shares(samples, limits["dnl_lsb"])
+            share, spent = shares(samples, limits["dnl_lsb"]), None
         except InputError as error:
-            print(f"mismatch_lines: {path}: {error}", file=sys.stderr)
-            return 1
+            share, spent = None, str(error)
         results.append({"path": str(path), "lsb_ps": samples.lsb_ps, "samples": len(samples.steps), **figures,
-                        "shares": share})
+                        "shares": share, "spent": spent})
     passed = all(result[figure]["pass"] for result in results for figure in FIGURES)
+    passed = passed and all(result["shares"] is not None for result in results)
 
     # report
     print(f"{arguments.lines} lines of {SLICES} slices, seed {arguments.seed}, {PERCENTILE}th percentile by nearest rank, "
@@ -269,6 +270,9 @@ def main(argv=None):
             print(f"  {figure:8} {row['limit']:6.2f} {row['nominal']:8.3f} {row['value']:7.3f} {row['worst']:7.3f} "
                   f"{row['pool_min']:9.3f} {row['pool_max']:9.3f} {row['pool_sd']:8.3f}  {'pass' if row['pass'] else 'FAIL'}")
         share = result["shares"]
+        if share is None:
+            print(f"  FAIL: {result['spent']}")
+            continue
         print(f"  sigma of step {share['step_sigma_lsb']:.4f} LSB, of offset {share['offset_sigma_lsb']:.4f} LSB, "
               f"{spread_factor():.3f} x sqrt(step^2 + 2 offset^2) = {share['predicted_dnl_lsb']:.3f} LSB")
         print(f"  shares of the {limits['dnl_lsb']:g} LSB budget, the step's with a margin of {STAGE_MARGIN:g}: "

@@ -194,3 +194,14 @@ def test_step_that_spends_the_budget_fails(sigma, fails):
             lines.shares(samples, 0.5, margin=1.1)
     else:
         assert lines.shares(samples, 0.5, margin=1.1)["offset_share_lsb"] > 0
+
+
+def test_spent_budget_still_reports_the_figures(tmp_path):
+    path = write_pool(tmp_path / "pool.csv", [BASE + 2.6, BASE - 2.6] * 100, [OFFSET] * 200)
+    out = tmp_path / "figures.json"
+    result = run(path, "--lines", 200, "--pools", 2, "--json", out)
+    assert result.returncode == 1
+    assert "FAIL: the step alone" in result.stdout
+    report = json.loads(out.read_text())["files"][0]
+    assert report["shares"] is None
+    assert report["dnl_lsb"]["value"] > 0
