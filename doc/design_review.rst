@@ -198,6 +198,11 @@ The table holds the faults found in the plan of the converter and in the compact
      - Found when the stages were redrawn at scale 2: their width is set by the 14 gates of the n row, so no single dual pair binds. With any one of the 59 pairs of ans_trimdelay_1 between two objects left out, the cell compacted to the same optimum, and the two objects of every poly.2, li.3 and licon.14 pair kept their rule (a scan on a copy of the graph builder, which did not measure the ct.2 and m1.2 pairs), so the fault dropped_dual_arc of that cell no longer broke a rule.
      - The fault is planted where a pair binds and both gaps fall strictly between zero and the rule (R4): the li.3 pair between the diffusion contact cp0 and the poly contact pa of tests/cases/stack2.stk, whose li1 pads end 35 and 140 nm apart against 170 nm without it. It is the [[fault]] of signoff/dual_arc.toml, which holds stack2 alone, because the drc of signoff/kit_functions.toml stays open for the kit functions that do not compact and a fault counts only against a check that passes without it. ``make stick-cases`` runs it with drc and faults, in CI.
      - tests/python/test_fault_dropped_dual_arc.py on the patched copy. ``signoff run signoff/dual_arc.toml --only drc,faults`` of 2026-12-20 16:53 UTC: the fault is caught by li.3 of stack2 in KLayout and in Magic.
+   * - S9
+     - low
+     - The reference manual, Line stage bench, named 4.1 fF of sampler input on every tap, while the bench loads 8.2 fF, the sampler's input at scale 2.
+     - The sentence names 8.2 fF.
+     - benches/stage_lsb.sp, tap_load.
 Cases from the second review
 ----------------------------
 
