@@ -203,6 +203,7 @@ The table holds the faults found in the plan of the converter and in the compact
      - The reference manual, Line stage bench, named 4.1 fF of sampler input on every tap, while the bench loads 8.2 fF, the sampler's input at scale 2.
      - The sentence names 8.2 fF.
      - benches/stage_lsb.sp, tap_load.
+
 Cases from the second review
 ----------------------------
 
